@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+# ============================================================================
+# offset.py    offset, trim search and residual of one part
+# ============================================================================
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from tomet.ngspice import SimulationError
+from tomet.search import (MeasurementError, TrimRangeError, bisect_near, bisect_offset,
+                          find_trim_code, smaller_residual)
+from tomet.tilebench import TRIM_POINT, InjectionBench
+
+RESIDUAL_WINDOW  = 1.5e-3
+CORNER_WINDOW    = 4e-3
+REPEAT_WINDOW    = 1e-3
+
+
+def trimmed(bench):
+    try:
+        pair = find_trim_code(bench.decide_at_code)
+    except TrimRangeError as error:
+        print(f"note: {error}", file=sys.stderr)
+        pair = (error.code, error.neighbour)
+
+    def residual_at(code):
+        bench.set_code(code)
+        return bisect_near(bench.decide, 0.0, RESIDUAL_WINDOW)
+
+    return smaller_residual(pair, residual_at)
+
+
+def measure(bench, corner, baseline):
+    figures = {}
+
+    # ---- trim point ----
+    bench.set_code(0)
+    untrimmed = bisect_offset(bench.decide)
+    figures["untrimmed_trim_point_mv"] = untrimmed * 1e3
+    if baseline:
+        figures["untrimmed_mv"] = untrimmed * 1e3
+        return figures
+
+    code, residual = trimmed(bench)
+    figures["trim_code"] = code
+    figures["residual_trim_point_mv"] = residual * 1e3
+
+    # ---- corner, code frozen ----
+    corner_untrimmed, corner_residual = untrimmed, residual
+    if corner != TRIM_POINT:
+        bench.set_conditions(*corner)
+        bench.set_code(code)
+        corner_residual = bisect_near(bench.decide, residual, CORNER_WINDOW)
+        bench.set_code(0)
+        corner_untrimmed = bisect_near(bench.decide, untrimmed, CORNER_WINDOW)
+        bench.set_conditions(*TRIM_POINT)
+    figures["untrimmed_mv"] = corner_untrimmed * 1e3
+    figures["residual_mv"] = abs(corner_residual) * 1e3
+
+    # ---- same draw after the corner ----
+    bench.set_code(0)
+    again = bisect_near(bench.decide, untrimmed, REPEAT_WINDOW)
+    figures["trim_point_repeat_mv"] = abs(again - untrimmed) * 1e3
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--baseline", action="store_true",
+                        help="pre-charge to VDD (SUBVDD = 0), untrimmed offset only")
+    options = parser.parse_args()
+
+    corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    bench = InjectionBench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                           os.environ["SIGNOFF_NETLIST"], subvdd=not options.baseline)
+    try:
+        figures = measure(bench, corner, options.baseline)
+    except (SimulationError, MeasurementError) as error:
+        print(f"offset bench failed: {error}", file=sys.stderr)
+        return 1
+    finally:
+        bench.close()
+
+    figures["coupling_ratio"] = bench.ratio
+    figures["transients"] = bench.transients
+    figures["transient_cpu_ms"] = 1e3 * bench.cpu / bench.transients
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

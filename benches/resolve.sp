@@ -1,0 +1,93 @@
+* TOMET resolve bench: 1 mV decisions, EVA and CLK to BIT
+* ============================================================================
+* resolve.sp    decision time for a 1 mV input
+* ============================================================================
+.param tgap=0.3n amp=0.1 vcm=0.6
+.csparam supply={vdd}
+
+* ---- supply and static pins ----
+VDD    vdd    0      {vdd}
+VSUB   subvdd 0      {vdd}
+VT0    t0     0      0
+VT1    t1     0      0
+VT2    t2     0      0
+VT3    t3     0      0
+VT4    t4     0      0
+VT5    t5     0      0
+VT6    t6     0      0
+
+* ---- clock through a kit buffer ----
+VCLK   clkin  0      PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
+XCLKB  clk    clkin  vdd 0 sg13g2_buf_4
+
+* ---- injection, -1, +1, -1 mV in cycles 0, 1, 2 ----
+VINA   ina    0      PWL(0 {vcm} {5n+tgap} {vcm} {5n+tgap+40p} {vcm-amp/2} 11n {vcm-amp/2} 11.04n {vcm}
++                        {15n+tgap} {vcm} {15n+tgap+40p} {vcm+amp/2} 21n {vcm+amp/2} 21.04n {vcm}
++                        {25n+tgap} {vcm} {25n+tgap+40p} {vcm-amp/2} 31n {vcm-amp/2} 31.04n {vcm})
+VINB   inb    0      PWL(0 {vcm} {5n+tgap} {vcm} {5n+tgap+40p} {vcm+amp/2} 11n {vcm+amp/2} 11.04n {vcm}
++                        {15n+tgap} {vcm} {15n+tgap+40p} {vcm-amp/2} 21n {vcm-amp/2} 21.04n {vcm}
++                        {25n+tgap} {vcm} {25n+tgap+40p} {vcm+amp/2} 31n {vcm+amp/2} 31.04n {vcm})
+XRA    ina    ina2   0 rppd w=1u l=3.8u b=0
+XRB    inb    inb2   0 rppd w=1u l=3.8u b=0
+XCA    ina2   a      cap_cmim w=3u l=3u
+XCB    inb2   b      cap_cmim w=3u l=3u
+
+* ---- tile and its load ----
+.include cells/tomet_tile.spice
+XTILE  clk subvdd t0 t1 t2 t3 t4 t5 t6 bit a b vdd 0 tomet_tile
+XFLOP  q qn clk bit vdd vdd 0 sg13g2_dfrbp_1
+
+.option method=gear reltol=1e-4
+.save v(a) v(b) v(bit) v(clk) v(xtile.pch) v(xtile.eva)
+
+.control
+let half = supply/2
+
+* ---- gap of the first cycle ----
+tran 20p 8n 0 50p
+meas tran t_pch when v(xtile.pch)=$&half fall=1 from=5n
+meas tran t_eva when v(xtile.eva)=$&half rise=1 from=5n
+let gap_mid = (t_pch + t_eva)/2 - 5e-9
+let before = t_pch + 10e-12
+let after = t_eva - 40e-12
+set gap_value = "$&gap_mid"
+set before_at = "$&before"
+set after_at = "$&after"
+alterparam tgap = $gap_value
+reset
+
+* ---- coupling ratio, 100 mV source step ----
+tran 20p 8n 0 50p
+meas tran cm_before find v(a) at=$before_at
+meas tran cm_after find v(a) at=$after_at
+meas tran cmb_before find v(b) at=$before_at
+meas tran cmb_after find v(b) at=$after_at
+let ratio = ((cmb_after - cm_after) - (cmb_before - cm_before))/0.1
+let drift = ((cm_after + cmb_after) - (cm_before + cmb_before))/2
+let source_amp = 1e-3/ratio
+set ratio_value = "$&ratio"
+set drift_value = "$&drift"
+set amp_value = "$&source_amp"
+alterparam amp = $amp_value
+reset
+
+* ---- three decisions at -1, +1, -1 mV ----
+tran 20p 33n 0 50p
+meas tran t_eva1 when v(xtile.eva)=$&half rise=1 from=15n
+meas tran t_clk1 when v(clk)=$&half rise=1 from=14.5n
+meas tran t_up when v(bit)=$&half rise=1 from=15n
+meas tran t_eva2 when v(xtile.eva)=$&half rise=1 from=25n
+meas tran t_clk2 when v(clk)=$&half rise=1 from=24.5n
+meas tran t_down when v(bit)=$&half fall=1 from=25n
+meas tran vpre find v(a) at=14.9n
+let t_resolve_ns = max(t_up - t_eva1, t_down - t_eva2)*1e9
+let t_clk_bit_ns = max(t_up - t_clk1, t_down - t_clk2)*1e9
+let cm_drift_mv = $drift_value*1e3
+let coupling = $ratio_value
+echo "t_resolve_ns = $&t_resolve_ns"
+echo "t_clk_bit_ns = $&t_clk_bit_ns"
+echo "cm_drift_mv = $&cm_drift_mv"
+echo "v_precharge_v = $&vpre"
+echo "coupling_ratio = $&coupling"
+.endc
+.end

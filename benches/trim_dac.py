@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+# ============================================================================
+# trim_dac.py    trim transfer at the carries and end points
+# ============================================================================
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from tomet.ngspice import SimulationError
+from tomet.search import MeasurementError, bisect_near, bisect_offset
+from tomet.tilebench import TRIM_POINT, InjectionBench
+
+RESOLUTION = 0.05e-3
+WINDOW     = 2e-3
+
+# Adjacent pairs that change the most bits, on both sides of zero
+CARRIES = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (62, 63)]
+PAIRS = CARRIES + [(-high, -low) for low, high in CARRIES]
+
+
+def transfer(bench, codes):
+    """Offset at each code, in rising code order, each bracket from its neighbour."""
+    offsets = {}
+    bench.set_code(0)
+    offsets[0] = bisect_offset(bench.decide, resolution=RESOLUTION)
+    for direction in (1, -1):
+        previous, guess_step = 0, None
+        for code in sorted((c for c in codes if c * direction > 0), key=abs):
+            bench.set_code(code)
+            slope = guess_step if guess_step is not None else -0.6e-3 * direction
+            guess = offsets[previous] + slope * (code - previous)
+            offsets[code] = bisect_near(bench.decide, guess, WINDOW, RESOLUTION)
+            guess_step = (offsets[code] - offsets[previous]) / (code - previous)
+            previous = code
+    return offsets
+
+
+def main():
+    corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    bench = InjectionBench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                           os.environ["SIGNOFF_NETLIST"])
+    codes = sorted({code for pair in PAIRS for code in pair})
+    try:
+        if corner != TRIM_POINT:
+            reference = transfer(bench, [-63, 63])
+            bench.set_conditions(*corner)
+        offsets = transfer(bench, codes)
+        if corner == TRIM_POINT:
+            reference = offsets
+    except (SimulationError, MeasurementError) as error:
+        print(f"trim_dac bench failed: {error}", file=sys.stderr)
+        return 1
+    finally:
+        bench.close()
+
+    steps = {pair: offsets[pair[0]] - offsets[pair[1]] for pair in PAIRS}
+    for code in sorted(offsets):
+        print(f"note: code {code:+3d} offset {offsets[code] * 1e3:+8.3f} mV", file=sys.stderr)
+    for (low, high), step in steps.items():
+        if step <= 0:
+            print(f"note: offset does not fall from code {low} to {high} ({step * 1e3:+.3f} mV)",
+                  file=sys.stderr)
+    span = offsets[-63] - offsets[63]
+    figures = {
+        "step_mv": max(abs(step) for step in steps.values()) * 1e3,
+        "least_step_mv": min(steps.values()) * 1e3,
+        "range_up_mv": (offsets[0] - offsets[63]) * 1e3,
+        "range_down_mv": (offsets[-63] - offsets[0]) * 1e3,
+        "kappa": span / (reference[-63] - reference[63]) - 1,
+        "offset_code0_mv": offsets[0] * 1e3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

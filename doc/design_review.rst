@@ -1,0 +1,187 @@
+.. ============================================================================
+.. design_review.rst    plan review findings and their cover
+.. ============================================================================
+
+TOMET plan review
+=================
+
+1 Scope
+-------
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. They worked concrete cases through it by reading,
+and simulated nothing. Each finding below has its failing case, its severity,
+the change made or the reason for none, and the test or run that covers it.
+No limit of the specification was eased. The second table holds the cases of
+a second reading of the plan, and the third the faults found in the first
+transistor-level cut, which go through the same review.
+
+2 Findings of the plan review
+-----------------------------
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pre-charge PMOS fighting a diode load lets the start overdrive follow
+       VDD - Vtp. Sized for 0.28 V at 1.2 V it drifts by 15 % with supply and
+       by 30 % at the corners, so the worst of 40 residuals reaches 2.7 to
+       3 mV (limit 2.5 mV) and the worst-corner entropy falls to 0.3 to 0.6.
+     - serious
+     - Drift budget of 0.08 at every corner. VPC is fed from a current source
+       and the loads are diode-connected replicas of the pull-down. The
+       first cut has a simple mirror whose current follows VDD. The
+       threshold-referenced bias cell with its start-up bench is not built yet
+       and is listed as pending.
+     - trim_dac prints kappa at every corner; offset rows residual and
+       residual_typ (40 seeds); start-up bench (pending).
+   * - R2
+     - The PMOS pair conducts through the release in the sub-VDD setting,
+       raising both nodes by 50 to 200 mV in the gap, so the nodes do not
+       float for the injection and PMOS mismatch enters.
+     - serious
+     - The PMOS pair sits on a header driven by HDRB, which falls 0.1 to
+       0.3 ns after EVA.
+     - resolve prints cm_drift_mv at every corner; row header_delay on the
+       clock generator; offset rows at ff_hot.
+   * - R3
+     - The trim transfer is not linear, so a rounded code leaves 0.66 mV
+       (limit 0.6 mV) and a linear model misses by over 0.4 mV above code 19.
+     - serious
+     - The code is found by a sign search on the transistors and the residual
+       is bisected at the code and its neighbour, keeping the smaller.
+     - tests of the search on a known logarithmic transfer; row residual_typ;
+       row model_agreement (pending with the model).
+   * - R4
+     - A 0.4 % unit leg needs a long latch-side device, so 63 units load each
+       node with about 210 fF, lowering noise and entropy and raising power.
+     - serious
+     - Latch-side devices are minimum length unit fingers, and the weight sits
+       on series devices. The gate load came out at about 40 fF a node
+       against a 20 fF budget, because a unit must carry 2.3 % of a side (see
+       F3 below).
+     - noise bench at codes 0 and +-63; row power.
+   * - R5
+     - Extraction splits the length error over the drawn fingers, so a
+       four-finger pull-down lowers the sub-VDD to VDD ratio to about 0.9.
+     - serious
+     - Each pull-down is drawn as two 10 um by 0.18 um instances in the
+       schematic, as the layout will be.
+     - offset and offset_vdd at 40 seeds on the schematic; the extracted core
+       is pending.
+   * - R6
+     - A min-entropy claim of 0.5 bit with alpha = 2^-20 alarms a compliant
+       part within its first window.
+     - serious
+     - Claim 0.25 bit with alpha = 2^-40, cutoffs 161 and 938 of 1024, as
+       parameters.
+     - health-test bench cases (pending with the health test).
+   * - R7
+     - A bisection that never checks its bracket returns a constant on a dead
+       tile, so sigma reads 0 and the rows pass.
+     - moderate
+     - Both ends are decided first and must differ in the right sense. A
+       bracket that does not flip, an offset beyond it or a mid-rail BIT
+       raises, and the bench exits non-zero.
+     - tests of the bisection with a stuck decision, +80 mV and a mid-rail
+       read.
+   * - R8
+     - BIT timing is promised from CLK but budgeted from EVA, so BIT can land
+       3.4 ns after CLK at ss_cold.
+     - moderate
+     - The resolve bench prints both times. EVA to BIT is the locked row and
+       CLK to BIT has a project row at 2.5 ns.
+     - rows resolve_time and clock_to_bit at every corner.
+   * - R9
+     - The planted faults and a full-code trim bench push CI past 30 minutes.
+     - moderate
+     - Sign searches, narrow brackets after the first bisection, trim_dac on
+       the carries and end points only, and the planted fault on a row that
+       runs at one corner. The CPU time of one transient and of the whole run
+       is recorded in the design notes.
+     - timed CI run.
+
+3 Second reading of the plan
+----------------------------
+
+The case of the second reading is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The agreement row compares the model with each seed's own transistor
+       transfer at typical, so the calculated offset spread and kappa that
+       set the entropy rows never enter it. With half the true spread and a
+       kappa of 0.2 at ss_cold, the model reports a median entropy of 0.80
+       where the part gives 0.49, and every row passes.
+     - serious
+     - The model must also predict, at each corner and with the entropy
+       bench's own parameters, the spread of the 40 transistor residuals, and
+       fail when the two differ by more than the sampling error. The model is
+       not built yet, so the rule stands in the pending list.
+     - pending item model-spread.
+
+4 Faults found in the first cut
+-------------------------------
+
+These faults were found by simulation of the first transistor-level cut.
+They changed the trim legs and the core ports, so they are reviewed here
+too. The following table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Legs switched at their source start from the floating TAIL level. When
+       TAIL falls at release, the legs that the code turns on kick the far
+       node down through their gates, which outweighs their current. At code
+       +63 the nodes split by -24 mV within 50 ps, and the trim moves the
+       offset the wrong way.
+     - serious
+     - Every latch-side source sits at VSS through its weight device and
+       never swings. A switch clocked by EVA on both sides opens the legs of
+       A and B together.
+     - trim_dac at every corner (sign and steps of the transfer).
+   * - F2
+     - A side switch or weight device next to a node adds capacitance to one
+       node only. About 1.3 mV of offset follows from each fF of imbalance,
+       so a shared side switch on the node gave 27 mV at code 0.
+     - serious
+     - The node-side switch is the EVA switch, present on both sides. Side
+       and weight switches sit below the latch-side device.
+     - trim_dac offset_code0_mv; offset rows.
+   * - F3
+     - Inner leg nodes left floating start each cycle from a level set by
+       leakage, so code 0 and code -1 differed by 12.9 mV and a band of
+       offsets could not be trimmed.
+     - serious
+     - A minimum NMOS on PCH empties the inner node of each side in
+       pre-charge.
+     - trim_dac steps across the sign change (codes -1 and 0).
+   * - F4
+     - Width-scaled single-finger bits did not scale as 2^k (the step at the
+       31 to 32 carry was 7.9 mV).
+     - serious
+     - Each bit is drawn as 2^k unit fingers.
+     - row trim_step at every corner.

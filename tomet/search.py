@@ -1,0 +1,162 @@
+# ============================================================================
+# search.py    offset bisection and trim-code search
+# ============================================================================
+
+FULL_LOW   = -64e-3
+FULL_HIGH  = 64e-3
+RESOLUTION = 0.1e-3
+CODE_MAX   = 63
+
+
+class MeasurementError(Exception):
+    pass
+
+
+class TrimRangeError(MeasurementError):
+    """The offset lies beyond the trim range.
+
+    code and neighbour hold the pair clamped at that end of the range, so a
+    caller that still wants the residual of the end code can bisect it.
+    """
+
+    def __init__(self, message, code, neighbour):
+        super().__init__(message)
+        self.code = code
+        self.neighbour = neighbour
+
+
+class CountedDecision:
+    """Wraps a decision function and counts its calls."""
+
+    def __init__(self, decide):
+        self.decide = decide
+        self.count = 0
+
+    def __call__(self, value):
+        self.count += 1
+        return self.decide(value)
+
+
+# ============================================================================
+# BIT reading
+# ============================================================================
+
+def read_bit(volts, vdd):
+    if volts >= 0.9 * vdd:
+        return 1
+    if volts <= 0.1 * vdd:
+        return 0
+    raise MeasurementError(
+        f"BIT is mid-rail at {volts:.3f} V with VDD {vdd:.3f} V")
+
+
+def _decision(decide, value):
+    bit = decide(value)
+    if bit not in (0, 1):
+        raise MeasurementError(f"decision at {value!r} returned {bit!r}, not 0 or 1")
+    return int(bit)
+
+
+# ============================================================================
+# Offset bisection
+# ============================================================================
+
+def _narrow(decide, low, high, resolution):
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if _decision(decide, middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def bisect_offset(decide, low=FULL_LOW, high=FULL_HIGH, resolution=RESOLUTION):
+    at_low = _decision(decide, low)
+    at_high = _decision(decide, high)
+
+    if at_low == at_high:
+        raise MeasurementError(
+            f"BIT is {at_low} at both {low * 1e3:+.2f} mV and {high * 1e3:+.2f} mV, "
+            f"so the tile is stuck or its offset is outside the bracket")
+    if at_low == 1:
+        raise MeasurementError(
+            f"BIT is 1 at {low * 1e3:+.2f} mV and 0 at {high * 1e3:+.2f} mV, "
+            f"so the sense of the decision is swapped")
+
+    return _narrow(decide, low, high, resolution)
+
+
+def bisect_near(decide, guess, half_width, resolution=RESOLUTION):
+    low = max(guess - half_width, FULL_LOW)
+    high = min(guess + half_width, FULL_HIGH)
+
+    if _decision(decide, low) == 0 and _decision(decide, high) == 1:
+        return _narrow(decide, low, high, resolution)
+
+    # A bracket that does not flip, or flips the wrong way, says nothing
+    # about the offset, so only the full bracket may raise.
+    return bisect_offset(decide, resolution=resolution)
+
+
+# ============================================================================
+# Trim code
+# ============================================================================
+
+def find_trim_code(decide_at_code):
+    """Returns (code, code + 1): BIT is 0 at code and 1 at code + 1.
+
+    The search runs on the virtual ends -64 (BIT 0) and +64 (BIT 1), so the
+    128 possible boundaries of the 127 codes take exactly 7 decisions.
+    """
+    below, above = -CODE_MAX - 1, CODE_MAX + 1
+    while above - below > 1:
+        middle = (below + above) // 2
+        if _decision(decide_at_code, middle):
+            above = middle
+        else:
+            below = middle
+
+    if below < -CODE_MAX:
+        raise TrimRangeError(
+            f"BIT is 1 at every code down to {-CODE_MAX}, "
+            f"so the offset is below the trim range", -CODE_MAX, -CODE_MAX + 1)
+    if above > CODE_MAX:
+        raise TrimRangeError(
+            f"BIT is 0 at every code up to {CODE_MAX}, "
+            f"so the offset is above the trim range", CODE_MAX, CODE_MAX - 1)
+    return below, above
+
+
+def smaller_residual(codes, residual_at):
+    """Returns (code, residual) of the code whose bisected |V_os| is smaller."""
+    residuals = {code: residual_at(code) for code in codes}
+    code = min(residuals, key=lambda candidate: abs(residuals[candidate]))
+    return code, residuals[code]
+
+
+# ============================================================================
+# Trim pins
+# ============================================================================
+
+def code_pins(code):
+    """Returns the levels of T6..T0, T6 first."""
+    if isinstance(code, bool) or not isinstance(code, int):
+        raise ValueError(f"trim code {code!r} is not an integer")
+    if abs(code) > CODE_MAX:
+        raise ValueError(f"trim code {code} is beyond +-{CODE_MAX}")
+
+    magnitude = abs(code)
+    return (int(code < 0),) + tuple((magnitude >> bit) & 1 for bit in range(5, -1, -1))
+
+
+def pins_code(pins):
+    """Inverse of code_pins; a negative zero (T6 = 1, T5..T0 = 0) reads as 0."""
+    pins = tuple(pins)
+    if len(pins) != 7 or any(level not in (0, 1) for level in pins):
+        raise ValueError(f"trim pins {pins!r} are not seven levels of 0 or 1")
+
+    magnitude = 0
+    for level in pins[1:]:
+        magnitude = 2 * magnitude + level
+    return -magnitude if pins[0] else magnitude

@@ -1,0 +1,170 @@
+# ============================================================================
+# tilebench.py    one tile on the injection bench, one mismatch draw
+# ============================================================================
+
+import os
+import time
+
+import numpy
+
+from tomet.ngspice import Session, SimulationError
+from tomet.search import MeasurementError, code_pins, read_bit
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+TRIM_POINT = (27.0, 1.2)
+
+# ---- bench timing (s) ----
+CLOCK_RISE   = 0.3e-9
+EDGE         = 50e-12
+STEP_EDGE    = 40e-12
+SETTLE       = 2.2e-9
+COMMON_MODE  = 0.6
+RATIO_STEP   = 0.2
+
+PINS = ("t6", "t5", "t4", "t3", "t2", "t1", "t0")
+
+DECK = """* offset bench, tile with injection capacitors
+.include {header}
+.include {netlist}
+.include {root}/cells/tomet_tile.spice
+
+* ---- supply and static pins ----
+VDD    vdd    0      {vdd}
+VSUB   subvdd 0      {subvdd}
+{pins}
+
+* ---- clock through a kit buffer ----
+VCLK   clkin  0      PWL(0 0 {clock_rise} 0 {clock_top} {vdd})
+XCLKB  clk    clkin  vdd 0 sg13g2_buf_4
+
+* ---- differential injection ----
+* Kit resistors give the source its impedance, kit MIM capacitors couple
+* the step onto the floating nodes inside the non-overlap gap.
+VINA   ina    0      PWL(0 {common} 0.5n {common} 0.54n {common})
+VINB   inb    0      PWL(0 {common} 0.5n {common} 0.54n {common})
+XRA    ina    ina2   0 rppd w=1u l=3.8u b=0
+XRB    inb    inb2   0 rppd w=1u l=3.8u b=0
+XCA    ina2   a      cap_cmim w=3u l=3u
+XCB    inb2   b      cap_cmim w=3u l=3u
+
+* ---- tile and its load ----
+XTILE  clk subvdd t0 t1 t2 t3 t4 t5 t6 bit a b vdd 0 tomet_tile
+XFLOP  q qn clk bit vdd vdd 0 sg13g2_dfrbp_1
+
+.save v(a) v(b) v(bit) v(xtile.pch) v(xtile.eva)
+.option method=gear reltol=1e-4
+.end
+"""
+
+
+class InjectionBench:
+    """The whole tile with its bench, held in one ngspice process.
+
+    Temperature, supply, trim code and input change by alter and option, never
+    by reset, so the trim point and the corner see one mismatch draw.
+    """
+
+    def __init__(self, folder, header, netlist, subvdd=True):
+        self.subvdd = subvdd
+        self.temp, self.vdd = TRIM_POINT
+        self.code = 0
+        self.transients = 0
+        self.cpu = 0.0
+
+        pins = "\n".join(f"V{pin.upper():<5} {pin:<6} 0      0" for pin in PINS)
+        deck = DECK.format(header=header, netlist=netlist, root=ROOT, pins=pins,
+                           vdd=self.vdd, subvdd=self.vdd if subvdd else 0,
+                           clock_rise=CLOCK_RISE, clock_top=CLOCK_RISE + EDGE,
+                           common=COMMON_MODE)
+        path = os.path.join(folder, "offset_bench.sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        self.session = Session(path)
+        self.set_conditions(*TRIM_POINT)
+
+    def close(self):
+        self.session.close()
+
+    # ------------------------------------------------------------------------
+    # Conditions
+    # ------------------------------------------------------------------------
+
+    def set_conditions(self, temp, vdd):
+        self.temp, self.vdd = temp, vdd
+        run = self.session.command
+        run(f"alter vdd dc = {vdd}")
+        run(f"alter vsub dc = {vdd if self.subvdd else 0}")
+        run(f"alter @vclk[pwl] = [ 0 0 {CLOCK_RISE} 0 {CLOCK_RISE + EDGE} {vdd} ]")
+        run(f"option temp={temp}")
+        self.set_code(self.code)
+        self._find_gap()
+
+    def set_code(self, code):
+        for pin, level in zip(PINS, code_pins(code)):
+            self.session.command(f"alter v{pin} dc = {level * self.vdd}")
+        self.code = code
+
+    # ------------------------------------------------------------------------
+    # Transients
+    # ------------------------------------------------------------------------
+
+    def _transient(self, source_step):
+        high = COMMON_MODE + source_step / 2
+        low = COMMON_MODE - source_step / 2
+        start = self.step_at - STEP_EDGE / 2
+        for name, level in (("vina", high), ("vinb", low)):
+            self.session.command(
+                f"alter @{name}[pwl] = [ 0 {COMMON_MODE} {start} {COMMON_MODE} "
+                f"{start + STEP_EDGE} {level} ]")
+
+        began = time.process_time()
+        self.session.command(f"tran 20p {self.stop} 0 50p")
+        self.cpu += time.process_time() - began
+        self.transients += 1
+
+    def _crossing(self, name, falling):
+        times = self.session.vector("time")
+        volts = self.session.vector(name)
+        after = times > CLOCK_RISE
+        side = volts < self.vdd / 2 if falling else volts > self.vdd / 2
+        hits = numpy.nonzero(after & side)[0]
+        if len(hits) == 0:
+            raise MeasurementError(f"{name} never {'falls' if falling else 'rises'} after the clock edge")
+        return times[hits[0]]
+
+    def _find_gap(self):
+        """Places the injection step in the middle of the non-overlap gap."""
+        self.step_at = CLOCK_RISE + 0.3e-9
+        self.stop = CLOCK_RISE + 3e-9
+        self._transient(0.0)
+        pch_fall = self._crossing("v(xtile.pch)", falling=True)
+        eva_rise = self._crossing("v(xtile.eva)", falling=False)
+        if eva_rise - pch_fall < 2 * STEP_EDGE:
+            raise MeasurementError(
+                f"non-overlap gap of {(eva_rise - pch_fall) * 1e12:.0f} ps leaves no room for the step")
+        self.step_at = 0.5 * (pch_fall + eva_rise)
+        self.stop = eva_rise + SETTLE
+        self.gap = (pch_fall, eva_rise)
+        self.ratio = self._coupling_ratio()
+
+    def _coupling_ratio(self):
+        """Node step over source step, read before the release."""
+        self._transient(RATIO_STEP)
+        before = self.step_at - STEP_EDGE
+        after = self.gap[1] - 30e-12
+        value = self.session.value_at
+        change = (value("v(a)", after) - value("v(b)", after)) - (value("v(a)", before) - value("v(b)", before))
+        ratio = change / RATIO_STEP
+        if not 0.01 < ratio < 0.5:
+            raise MeasurementError(f"coupling ratio {ratio:.4f} is not that of the bench capacitors")
+        return ratio
+
+    def decide(self, node_volts):
+        """BIT after one release with node_volts (V(A) - V(B)) injected."""
+        self._transient(node_volts / self.ratio)
+        return read_bit(self.session.value_at("v(bit)", self.stop - 50e-12), self.vdd)
+
+    def decide_at_code(self, code):
+        self.set_code(code)
+        return self.decide(0.0)
