@@ -18,6 +18,10 @@ RESIDUAL_WINDOW  = 1.5e-3
 CORNER_WINDOW    = 4e-3
 REPEAT_WINDOW    = 1e-3
 
+# Residuals are bisected finer than the 0.1 mV of an untrimmed offset,
+# because they are held to 0.6 mV.
+RESIDUAL_RESOLUTION = 0.05e-3
+
 
 def trimmed(bench):
     try:
@@ -28,7 +32,7 @@ def trimmed(bench):
 
     def residual_at(code):
         bench.set_code(code)
-        return bisect_near(bench.decide, 0.0, RESIDUAL_WINDOW)
+        return bisect_near(bench.decide, 0.0, RESIDUAL_WINDOW, RESIDUAL_RESOLUTION)
 
     return smaller_residual(pair, residual_at)
 
@@ -53,7 +57,7 @@ def measure(bench, corner, baseline):
     if corner != TRIM_POINT:
         bench.set_conditions(*corner)
         bench.set_code(code)
-        corner_residual = bisect_near(bench.decide, residual, CORNER_WINDOW)
+        corner_residual = bisect_near(bench.decide, residual, CORNER_WINDOW, RESIDUAL_RESOLUTION)
         bench.set_code(0)
         corner_untrimmed = bisect_near(bench.decide, untrimmed, CORNER_WINDOW)
         bench.set_conditions(*TRIM_POINT)
@@ -86,6 +90,7 @@ def main():
 
     figures["coupling_ratio"] = bench.ratio
     figures["transients"] = bench.transients
+    figures["slow_decisions"] = bench.slow_decisions
     figures["transient_cpu_ms"] = 1e3 * bench.cpu / bench.transients
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -11,13 +11,10 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tomet.ngspice import SimulationError
 from tomet.search import MeasurementError, bisect_near, bisect_offset
 from tomet.tilebench import TRIM_POINT, InjectionBench
+from tomet.transfer import CODES, steps, trim_figures
 
 RESOLUTION = 0.05e-3
 WINDOW     = 2e-3
-
-# Adjacent pairs that change the most bits, on both sides of zero
-CARRIES = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (62, 63)]
-PAIRS = CARRIES + [(-high, -low) for low, high in CARRIES]
 
 
 def transfer(bench, codes):
@@ -41,12 +38,11 @@ def main():
     corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
     bench = InjectionBench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
                            os.environ["SIGNOFF_NETLIST"])
-    codes = sorted({code for pair in PAIRS for code in pair})
     try:
         if corner != TRIM_POINT:
             reference = transfer(bench, [-63, 63])
             bench.set_conditions(*corner)
-        offsets = transfer(bench, codes)
+        offsets = transfer(bench, CODES)
         if corner == TRIM_POINT:
             reference = offsets
     except (SimulationError, MeasurementError) as error:
@@ -55,23 +51,13 @@ def main():
     finally:
         bench.close()
 
-    steps = {pair: offsets[pair[0]] - offsets[pair[1]] for pair in PAIRS}
     for code in sorted(offsets):
         print(f"note: code {code:+3d} offset {offsets[code] * 1e3:+8.3f} mV", file=sys.stderr)
-    for (low, high), step in steps.items():
+    for (low, high), step in steps(offsets).items():
         if step <= 0:
             print(f"note: offset does not fall from code {low} to {high} ({step * 1e3:+.3f} mV)",
                   file=sys.stderr)
-    span = offsets[-63] - offsets[63]
-    figures = {
-        "step_mv": max(abs(step) for step in steps.values()) * 1e3,
-        "least_step_mv": min(steps.values()) * 1e3,
-        "range_up_mv": (offsets[0] - offsets[63]) * 1e3,
-        "range_down_mv": (offsets[-63] - offsets[0]) * 1e3,
-        "kappa": span / (reference[-63] - reference[63]) - 1,
-        "offset_code0_mv": offsets[0] * 1e3,
-    }
-    for name, value in figures.items():
+    for name, value in trim_figures(offsets, reference).items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -1,7 +1,7 @@
 * ============================================================================
 * tomet_core.spice    cross-coupled entropy latch with pre-charge
 * ============================================================================
-.subckt tomet_core A B VPC PCHB EVA HDRB VDD VSS
+.subckt tomet_core A B VPC PCH PCHB EVA HDRB VDD VSS
 
 * ---- pull-down pair ----
 * Two 10 um fingers a side, drawn and extracted as separate instances, so
@@ -23,10 +23,13 @@ XMHDR  HDR  HDRB VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=2  ; feeds one node to 
 
 * ---- pre-charge and equaliser ----
 * In the sub-VDD setting VPC sits one NMOS threshold above ground, so these
-* switches run with little overdrive and are sized for it.
+* switches run with little overdrive and are sized for it. The equaliser is
+* a transmission gate, because with its PMOS alone the last bit was still
+* on A - B at the end of pre-charge.
 XMPCA  A    PCHB VPC  VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; settles the node within 4 ns at ss_cold
 XMPCB  B    PCHB VPC  VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; mirror of XMPCA
 XMEQ   A    PCHB B    VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; shorts the load mismatch out of A - B
+XMEQN  A    PCH  B    VSS sg13_lv_nmos w=2u   l=0.13u ng=1  ; NMOS half, the PMOS alone is too weak at 0.6 V
 
 * ---- wire estimate ----
 CWA    A    VSS  6f

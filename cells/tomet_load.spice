@@ -4,25 +4,46 @@
 .subckt tomet_load A B VPC PCH SUBVDD VDD VSS
 
 * ---- diode loads ----
-* Each load is a narrow replica of one pull-down side at the same length,
-* so the node settles one threshold plus a small overdrive above ground.
-XMLA   A    A      LSA  VSS sg13_lv_nmos w=0.5u l=0.18u ng=1  ; 1/40 of a side, sets the start overdrive
-XMLB   B    B      LSB  VSS sg13_lv_nmos w=0.5u l=0.18u ng=1  ; mirror of XMLA
+* Each load is a scaled replica of one pull-down side, so the node settles
+* one threshold plus a small overdrive above ground.
+XMLA   A    A      LSA  VSS sg13_lv_nmos w=1u   l=2u    ng=1  ; 2 um2 holds its mismatch behind the equaliser
+XMLB   B    B      LSB  VSS sg13_lv_nmos w=1u   l=2u    ng=1  ; mirror of XMLA
 XMSA   LSA  PCH    LEA  VSS sg13_lv_nmos w=2u   l=0.13u ng=1  ; clocked, off with the pre-charge
 XMSB   LSB  PCH    LEB  VSS sg13_lv_nmos w=2u   l=0.13u ng=1  ; mirror of XMSA
 XMEA   LEA  SUBVDD VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1  ; removes the loads for the baseline
 XMEB   LEB  SUBVDD VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1  ; mirror of XMEA
 
-* ---- VPC feed ----
+* ---- feed enable ----
+* FEEDB is low only in pre-charge with SUBVDD high.
+XMNA1  FEEDB  PCH    FEEDN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNA2  FEEDN  SUBVDD VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPA1  FEEDB  PCH    VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMPA2  FEEDB  SUBVDD VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* ---- feed into each node ----
+* A source into each node keeps charging the node that the last decision
+* left low. Fed through VPC and a PMOS switch, that node sits in the dead
+* zone of the switch at 1.08 V and -40 C and keeps the last bit.
+XMFA   FA     FEEDB  VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1  ; switch at VDD, full gate drive
+XMFB   FB     FEEDB  VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1  ; mirror of XMFA
+XMCA   A      VBP    FA   VDD sg13_lv_pmos w=2u   l=1u    ng=2  ; 16 uA, twice the reference
+XMCB   B      VBP    FB   VDD sg13_lv_pmos w=2u   l=1u    ng=2  ; mirror of XMCA
+
+* ---- reference ----
 * First-cut bias: the reference current follows VDD, so the start overdrive
 * does too. A threshold-referenced cell replaces it when corners are closed.
-XRREF  VBP  VSS    VSS  rhigh w=0.5u l=25u b=0                 ; about 60 kOhm, 8 uA reference
-XMREF  VBP  VBP    VDD  VDD sg13_lv_pmos w=1u   l=1u   ng=1  ; reference diode
-XMSRC  VPC  VBP    VDD  VDD sg13_lv_pmos w=4u   l=1u   ng=4  ; four times the reference into VPC
-XMVDD  VPC  SUBVDD VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2  ; ties VPC to VDD for the baseline
+XRREF  VBP    VSS    VSS  rhigh w=0.5u l=25u b=0                 ; about 60 kOhm, 8 uA reference
+XMREF  VBP    VBP    VDD  VDD sg13_lv_pmos w=2u   l=1u    ng=1  ; reference diode
+
+* ---- baseline ----
+* With SUBVDD low VPC is tied to VDD and the core pre-charges to VDD. With
+* SUBVDD high VPC floats, and the core's pre-charge switches only join A
+* and B through it.
+XMVDD  VPC    SUBVDD VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2
 
 * ---- wire estimate ----
-CWBP   VBP  VSS  2f
-CWSA   LSA  VSS  1f
-CWSB   LSB  VSS  1f
+CWBP   VBP    VSS  2f
+CWFE   FEEDB  VSS  2f
+CWSA   LSA    VSS  1f
+CWSB   LSB    VSS  1f
 .ends tomet_load

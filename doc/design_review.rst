@@ -185,3 +185,45 @@ too. The following table lists them.
      - serious
      - Each bit is drawn as 2^k unit fingers.
      - row trim_step at every corner.
+   * - F5
+     - A shared side switch under the legs of a side leaves the far side's
+       legs to fill one large node at release once any weight is on. The
+       transfer was S-shaped, 0.21 mV for the first code and 1.05 mV near
+       code 16.
+     - serious
+     - Each leg has its own side switch below its weight.
+     - row trim_step at every corner.
+   * - F6
+     - At ss_cold a level near 0.55 V is in the dead zone of the PMOS
+       pre-charge switches, so the node left low by the last decision stays
+       low. 27 mV of the last bit was left on A - B, and the tile returned 64
+       of 128 bits.
+     - serious
+     - Each node has its own PMOS source switched at VDD. VPC only ties the
+       nodes to VDD in the baseline, and floats in the sub-VDD setting.
+     - row tile at every corner; resolve deck.
+   * - F7
+     - The PMOS equaliser alone leaves 0.7 mV of the last bit at tt, so a
+       +1 mV input decided the wrong way.
+     - serious
+     - The equaliser is a transmission gate, with an NMOS on PCH. The
+       latch-side source of each leg is emptied on PCH, so it cannot
+       discharge into the losing node in pre-charge.
+     - rows resolve_time and tile.
+   * - F8
+     - The first loads (0.5 um by 0.18 um) carried 13 mV of threshold sigma,
+       and part of it stayed on A - B behind the equaliser. The sub-VDD
+       setting spread more than the baseline (ratio 1.15 against 0.9).
+     - serious
+     - Loads of 1 um by 2 um.
+     - goal precharge_sigma_ratio; rows offset_sigma_typ and
+       offset_sigma_vdd_precharge.
+   * - F9
+     - The unit leg's own mismatch makes the step at a carry differ from one
+       unit by more than half a unit, so a seed can be left above 0.6 mV
+       after trim.
+     - serious
+     - Unit of 0.2 um by 0.8 um, at the same W/L as before and 1.8 times the
+       area. The trim's range, compression and drift over the corners are
+       open with the bias cell.
+     - rows residual_typ, trim_step, trim_range_up and trim_range_down.

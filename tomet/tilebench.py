@@ -19,6 +19,7 @@ CLOCK_RISE   = 0.3e-9
 EDGE         = 50e-12
 STEP_EDGE    = 40e-12
 SETTLE       = 2.2e-9
+SETTLE_SLOW  = 4.5e-9
 COMMON_MODE  = 0.6
 RATIO_STEP   = 0.2
 
@@ -70,6 +71,7 @@ class InjectionBench:
         self.temp, self.vdd = TRIM_POINT
         self.code = 0
         self.transients = 0
+        self.slow_decisions = 0
         self.cpu = 0.0
 
         pins = "\n".join(f"V{pin.upper():<5} {pin:<6} 0      0" for pin in PINS)
@@ -161,9 +163,23 @@ class InjectionBench:
         return ratio
 
     def decide(self, node_volts):
-        """BIT after one release with node_volts (V(A) - V(B)) injected."""
+        """BIT after one release with node_volts (V(A) - V(B)) injected.
+
+        Near the flip point the latch can still be resolving when BIT is first
+        read, so a mid-rail BIT gets one longer run, still inside evaluate.
+        Only a BIT that is mid-rail after that is a failure.
+        """
         self._transient(node_volts / self.ratio)
-        return read_bit(self.session.value_at("v(bit)", self.stop - 50e-12), self.vdd)
+        volts = self.session.value_at("v(bit)", self.stop - 50e-12)
+        if 0.1 * self.vdd < volts < 0.9 * self.vdd:
+            self.slow_decisions += 1
+            normal, self.stop = self.stop, self.gap[1] + SETTLE_SLOW
+            try:
+                self._transient(node_volts / self.ratio)
+                volts = self.session.value_at("v(bit)", self.stop - 50e-12)
+            finally:
+                self.stop = normal
+        return read_bit(volts, self.vdd)
 
     def decide_at_code(self, code):
         self.set_code(code)

@@ -1,0 +1,34 @@
+# ============================================================================
+# transfer.py    trim transfer figures from measured offsets
+# ============================================================================
+
+# Adjacent pairs that change the most bits, on both sides of zero
+CARRIES = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (62, 63)]
+PAIRS = CARRIES + [(-high, -low) for low, high in CARRIES]
+CODES = sorted({code for pair in PAIRS for code in pair})
+
+
+def steps(offsets):
+    """Fall of the offset across each measured pair, in volts."""
+    return {pair: offsets[pair[0]] - offsets[pair[1]] for pair in PAIRS}
+
+
+def trim_figures(offsets, reference):
+    """offsets: offset at each code of CODES; reference: at -63 and 63 at the trim point."""
+    missing = [code for code in CODES if code not in offsets]
+    if missing:
+        raise KeyError(f"no offset measured at codes {missing}")
+
+    fall = steps(offsets)
+    span = offsets[-63] - offsets[63]
+    reference_span = reference[-63] - reference[63]
+    if reference_span <= 0:
+        raise ValueError(f"trim span at the trim point is {reference_span * 1e3:+.3f} mV, not positive")
+    return {
+        "step_mv": max(abs(step) for step in fall.values()) * 1e3,
+        "least_step_mv": min(fall.values()) * 1e3,
+        "range_up_mv": (offsets[0] - offsets[63]) * 1e3,
+        "range_down_mv": (offsets[-63] - offsets[0]) * 1e3,
+        "kappa": span / reference_span - 1,
+        "offset_code0_mv": offsets[0] * 1e3,
+    }

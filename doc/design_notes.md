@@ -6,7 +6,13 @@ Each design failure met so far is kept here with its cause and its fix, in the o
 
 **1.1 The NMOS pair alone regenerates little.** With the header 0.2 ns after EVA, a 1 mV start had grown only to about 3 mV when the PMOS pair came on (scratch core bench, tt). The common mode falls from 0.63 V to near threshold within about 50 ps of release, and the gain of that fall is only a few e-folds. Most of the decision is therefore made near threshold, where Id/gm is close to n·UT (about 33 mV) rather than the 0.14 V that the plan's budget assumes. This sets the trim unit (2.3 % of a side, not 0.46 %) and means the PMOS pair's mismatch is divided by a small gain. Not fixed in the first cut. The 40-seed offset rows measure the result.
 
-**1.2 PMOS pre-charge switches at the sub-VDD level.** The pre-charge and equaliser PMOS pass a level near 0.6 V with their gates at 0, so their overdrive is VPC minus |Vtp|, about 0.15 V at tt and at ss_cold (with |Vtp| of 0.52 V there). They are sized at 3 um so that the nodes settle within the pre-charge half cycle. At tt VPC sits 58 mV above the nodes.
+**1.2 The pre-charge switches have a dead zone at ss_cold.** In the first cut a mirror fed VPC and the PMOS pre-charge switches passed its current to A and B. At 1.08 V and -40 C a level near 0.55 V is out of reach of both halves of a switch (the PMOS needs about 0.58 V of Vsg with body effect, the NMOS has 0.53 V of Vgs against about 0.5 V). The node that the last decision left low was not charged, and 27 mV of the last bit was still on A - B at the end of pre-charge (resolve deck, ss_cold). The tile returned 64 of 128 bits at ss_cold (tile deck, first whole run). Fix: each node has its own PMOS source, switched at the VDD side where its switch has full gate drive. VPC now only ties the nodes to VDD in the baseline and floats in the sub-VDD setting.
+
+**1.3 The PMOS equaliser alone leaves the last bit on the nodes.** At the sub-VDD level the PMOS equaliser has little overdrive, so the tail of the differential decays slowly. At tt the nodes still held -0.7 mV of the last decision when the next input was stepped, and a +1 mV input decided the wrong way (resolve deck). Fix: the equaliser is a transmission gate, with an NMOS on PCH.
+
+**1.4 Load mismatch behind the equaliser.** The first loads were 0.5 um by 0.18 um, with a threshold sigma of about 13 mV each. With the equaliser's finite resistance a few mV of that stayed on A - B at release, and the sub-VDD setting spread more than the VDD baseline (7.68 mV against 6.69 mV over 40 seeds at tt, first whole run, so a ratio of 1.15 against the 0.9 goal). Fix: loads of 1 um by 2 um, whose W/L keeps the pre-charge level near 0.5 V and whose area holds the mismatch down. The ratio then came out at 4.43 mV over 5.89 mV, 0.75 (offset and offset_vdd benches, 40 seeds, tt, schematic).
+
+**1.5 Memory of the last bit at ss_cold.** After the fixes above, 1.8 mV of the last decision is still on A - B at the end of pre-charge at ss_cold, and it decays with a time constant near 0.8 ns, much slower than the node's own RC (resolve deck). Part of it is that EVA falls 0.65 ns after CLK at ss_cold, which shortens pre-charge to about 4 ns. The tile deck returns all 128 bits at ss_cold with +-2.5 mV inputs. Not closed.
 
 ## 2 Trim legs
 
@@ -18,7 +24,17 @@ Each design failure met so far is kept here with its cause and its fix, in the o
 
 **2.4 Width-scaled bits did not scale.** With each bit drawn as one finger of width 2^k units, the step at the 31 to 32 carry was 7.9 mV and at 15 to 16 was 3.6 mV (tt, nominal). Narrow unit fingers behave differently from wide ones in the kit's model. Fix: each bit is drawn as 2^k unit fingers (ng = 2^k), which is also how the layout will draw them. The carry steps then fell to 0.56 to 0.75 mV.
 
-**2.5 Gate load over budget.** A leg that moves the offset by 0.6 mV must add about 2.3 % of a side's current (see 1.1), so the 63 latch-side unit gates total about 3 um² and load each node by about 40 fF against the plan's 20 fF. The noise estimate at codes 0 and +-63 is 0.35 mV rms (noise bench, tt). Not fixed.
+**2.5 Side switches shared under the legs.** A side switch shared by the six legs of a side left the far side's legs to fill one large node (about 80 um of junction) at release as soon as any weight was on. That charge cancelled the first legs' current, and the transfer came out S-shaped, with 0.21 mV from code 0 to 1 and 1.05 mV near code 16. Fix: each leg has its own side switch below its weight, so the filled nodes scale with the code.
+
+**2.6 Minimum-length units do not follow their width.** With the decision made near threshold, the narrow minimum-length unit (0.22 um by 0.13 um) was set by narrow-width and short-channel effects. Scaling its width by 0.61 left the range at 42 mV and the steps at 1.1 to 1.5 mV (trim_dac bench, tt). A unit at the pull-down's length followed the plan's law, about u times Id/gm of the pull-down, with steps of 2.7 mV at 0.3 um by 0.18 um. The unit is now set by its W/L at a long length (0.15 um by 0.6 um gave 0.88 mV for the first code and 34 mV at code 63).
+
+**2.7 The shared EVA switch compresses the transfer.** The top codes are compressed by the drop across the shared EVA switch as well as by the logarithmic law: with a 64 um switch the range at code 63 rose from 34 mV to 54 mV at the same first step. A wider switch loads EVA by about 250 fF and was not taken. The first cut has 34 mV of range and a largest step of 1.11 mV at tt, and 26 mV of range and kappa of -0.28 at ff_hot (trim_dac bench, first whole run).
+
+**2.8 Unit mismatch sets the largest steps.** A 0.15 um by 0.6 um unit has a threshold sigma of about 13 mV, so the step at a carry can differ from one unit by more than half a unit. One seed of 40 at tt was left with 0.70 mV after trim (limit 0.6 mV, offset bench). The unit was enlarged to 0.2 um by 0.8 um, at the same W/L and 1.8 times the area, and the worst residual of the same 40 seeds fell to 0.61 mV (offset bench, tt, with the residual bracket still at 0.094 mV). The residual bisection now stops at 0.05 mV.
+
+**2.10 The transfer is uneven and its range is short.** With the larger unit, the faster equaliser and the larger loads together, the low bits act too little and the high bits too much: code 1 moves the offset by +0.04 mV (the wrong way), bit 1 by 0.35 mV, and the carries near code 16 step by 1.25 mV, while code 63 reaches only 16.7 mV (trim_dac bench, tt). The charge that the legs of both sides draw at release, which is not in proportion to the code, is the likely cause. The legs need a rework (unit cells, and the inner-node charge taken out of the trim) together with the bias cell. Rows trim_step, trim_range_up and trim_range_down stay pending.
+
+**2.9 Gate load over budget.** The 63 latch-side unit gates on each node come to about 85 fF against the plan's 20 fF. The node is about 150 fF in all, from the coupling ratio of 0.086 measured by the offset bench. The noise estimate at codes 0 and +-63 is 0.30 to 0.38 mV rms (noise bench, first whole run). Not fixed.
 
 ## 3 Output latch
 
@@ -32,16 +48,34 @@ Each design failure met so far is kept here with its cause and its fix, in the o
 
 **3.5 Offset from the output gate's load.** That copy loaded the set output only, and every 20 mV case failed. Fix: a matching gate load on the reset output.
 
-## 4 Benches and measurement
+## 4 Clock generator
 
-**4.1 The shared library ignores SPICE_USERINIT_DIR.** libngspice reads .spiceinit only from the working folder or the home folder, so the kit's OSDI models did not load. Fix: the session changes into that folder around the library's start-up and fails when no .spiceinit is there.
+**4.1 CLK to EVA was 0.55 ns at ss_cold.** PCH took four stages behind a small input inverter. Fix: PCH comes from one NAND and one inverter, and the input inverter favours its falling edge.
 
-**4.2 Operating points that converge only by source stepping.** The tile's operating point fails dynamic and true gmin stepping and then converges by source stepping. The session first treated the intermediate "stepping failed" notes as errors. Fix: such a note counts only when no later stepping completes. An operating point that no stepping finds still ends in a transient op, which is an error.
+**4.2 Power over the 30 uW budget.** The first cut drew 33 uW at tt, 20 uW of it in its own nodes. Fix: two fingers on every device of 1 um or more, PCHB pulled up early through an always-on transmission gate in place of a series stack, and one feedback inverter shared by the header and pre-charge paths (29.3 uW).
 
-**4.3 Temperature inside one process.** `option temp=` takes effect without a reset, and a reset restores the deck's own temperature. The offset bench therefore changes supply, trim pins and input with `alter` and the temperature with `option`, and never resets, so one mismatch draw serves the trim point and the corner.
+**4.3 Gap spread over the corners.** Short inverters spread the non-overlap gap too far between ss_cold and ff_hot. Fix: the gap is set by one long-channel inverter (0.32 um), whose delay grows with temperature.
 
-**4.4 Control-language traps.** In a deck's control section a `.param` is not a vector (the decks use `.csparam`), vectors made by `meas` are lost when the next analysis makes a new plot (values are carried in `set` variables), and `<` is read as a redirection (the tile deck uses `lt`).
+**4.4 Header enable late at ss_cold.** EVA to HDRB was 0.31 to 0.33 ns. Fix: a short-channel feedback inverter and a wider NOR PMOS (0.29 ns).
 
-## 5 CPU time
+**4.5 Wire estimates moved CLK to EVA to 0.500 ns at ss_cold.** Fix: a shorter gap inverter and two feedback inverters fewer. The margin is small: at ss and 125 C CLK to EVA is 0.493 ns (clkgen bench, run once outside CI).
 
-One bisection transient of the whole tile (3 ns after an operating point) takes about 1.0 s of CPU: 0.26 s for the operating point and 0.6 s for the transient (offset bench at tt, nominal). An untrimmed bisection over +-64 mV to 0.1 mV takes 13 transients, the trim search 7, and a narrow bisection 6 to 9.
+## 5 Benches and measurement
+
+**5.1 The shared library ignores SPICE_USERINIT_DIR.** libngspice reads .spiceinit only from the working folder or the home folder, so the kit's OSDI models did not load. Fix: the session changes into that folder around the library's start-up and fails when no .spiceinit is there.
+
+**5.2 Operating points that converge only by source stepping.** The tile's operating point fails dynamic and true gmin stepping and then converges by source stepping. The session first treated the intermediate "stepping failed" notes as errors. Fix: such a note counts only when no later stepping completes. An operating point that no stepping finds still ends in a transient op, which is an error.
+
+**5.3 Temperature inside one process.** `option temp=` takes effect without a reset, and a reset restores the deck's own temperature. The offset bench therefore changes supply, trim pins and input with `alter` and the temperature with `option`, and never resets, so one mismatch draw serves the trim point and the corner.
+
+**5.4 Control-language traps.** In a deck's control section a `.param` is not a vector (the decks use `.csparam`), vectors made by `meas` are lost when the next analysis makes a new plot (values are carried in `set` variables), and `<` is read as a redirection (the tile deck uses `lt`).
+
+**5.5 BIT read before it settled.** At the ss process the first offset runs failed with BIT mid-rail, because near the flip point the sense stage takes up to 3.4 ns from EVA there and BIT was read at 2.2 ns. Fix: a mid-rail BIT gets one run to 4.5 ns after EVA, still inside evaluate, and only a BIT mid-rail after that fails. The number of such decisions is printed as slow_decisions.
+
+**5.6 Operating points that do not converge.** For two seeds of 40 at ss_cold (seeds 7 and 12 in the first whole run) the operating point at -40 C and 1.08 V failed every stepping. Seed 12 was tried again by hand, and failed the same way after a reset to the deck's own -40 C, with larger iteration limits, with a larger gmin, without the flip-flop and without the kit resistors. Seed 7 was not tried by hand. Not fixed.
+
+**5.7 Command output read as figures.** Every `meas` result is printed as `name = value` and read as a figure. The clock generator and output latch benches send their measurements to /dev/null.
+
+## 6 CPU time
+
+One decision transient of the whole tile takes 0.86 to 1.64 s of CPU, with a median of 1.15 s, over the 112 offset runs that finished in the last whole sign-off run (8 cores, 2026-12-23). About a quarter of it is the operating point, which needs gmin or source stepping. An untrimmed bisection over +-64 mV to 0.1 mV takes 13 transients, the trim search 7, and a narrow bisection 6 to 9, so a part takes 66 transients on average. The whole sign-off run took 34 minutes of wall time and 199 minutes of CPU, against the 30 minutes that CI aims at. The offset bench at the three corners takes 30 of those minutes.

@@ -1,0 +1,87 @@
+# TOMET metastability entropy tile
+
+TOMET is a true random number entropy tile for IHP SG13G2 (sg13_lv devices, 1.2 V) that feeds key and nonce generation in a security processor. A cross-coupled latch is pre-charged, released once every 100 MHz clock cycle and left to resolve on its own thermal noise, and the bit is captured on BIT. In the sub-VDD setting (SUBVDD = 1) clocked diode-connected NMOS loads hold the pre-charged nodes one threshold plus a small overdrive above ground, so current-factor mismatch biases the bits less than in the VDD baseline (SUBVDD = 0). A 7-bit sign-magnitude trim word on static pins cancels the remaining offset. It is chosen once per part at 27 C and 1.2 V and then frozen.
+
+This is the first transistor-level cut. Every block is a hand-written SPICE subcircuit on the PDK, and the tile is simulated as a whole in ngspice. The core is not drawn yet, and the Python model and the SystemVerilog health test are not built yet.
+
+## 1 Blocks
+
+The tile contains five leaf blocks, and the top level only wires them.
+
+```
+ CLK ──► tomet_clkgen ── PCH, PCHB, EVA, HDRB ─────────────────┐
+                                                               │
+ SUBVDD ─► tomet_load ── VPC ──► tomet_core ◄──────────────────┤
+           feeds, loads ═════════ A ═══ B ═══ tomet_trim ◄─ T[6:0]
+                                  │     │                      │
+                                  └─► tomet_outlatch ◄─ EVA ───┘ ──► BIT
+```
+
+The blocks are listed in the following table.
+
+| Block | File | Content |
+|---|---|---|
+| tomet_core | cells/tomet_core.spice | cross-coupled NMOS pull-downs (two 10 um / 0.18 um instances a side), footer on EVA, PMOS pair on a header enabled by HDRB, PMOS pre-charge from VPC, transmission-gate equaliser on PCH and PCHB |
+| tomet_load | cells/tomet_load.spice | one diode-connected replica load a side, switched by PCH and SUBVDD; a PMOS source from a mirror into each node, switched at VDD in pre-charge when SUBVDD = 1; VPC tied to VDD when SUBVDD = 0 |
+| tomet_trim | cells/tomet_trim.spice | six binary-weighted legs a side, drawn as unit fingers, opened on EVA and emptied on PCH, selected by T5..T0 and the side bit T6 |
+| tomet_outlatch | cells/tomet_outlatch.spice | delay from EVA to a sense enable, StrongARM sense stage on A and B, set-reset latch that holds BIT through pre-charge, output buffer |
+| tomet_clkgen | cells/tomet_clkgen.spice | input buffer and non-overlapping PCH, PCHB, EVA and the late header enable HDRB |
+| tomet_tile | cells/tomet_tile.spice | top level |
+
+The tile ports are listed in the following table. A and B are brought out only for the injection capacitors of the testbenches and are left open in a product instance.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | 100 MHz clock, high is evaluate |
+| SUBVDD | input, static | 1 selects sub-VDD pre-charge, 0 the VDD baseline |
+| T6..T0 | input, static | trim code c in sign-magnitude, T6 = 1 for c < 0; c > 0 adds legs on side B and lowers the offset |
+| BIT | output | 1 when A resolves high, held until the next decision |
+| A, B | analog | latch nodes, for characterisation only |
+
+## 2 Results
+
+The results below come from one whole sign-off run on the schematic (`signoff run signoff/tomet.toml`, 2026-12-23), with the kit's junction areas and estimated wire loads. No figure is from an extracted layout or from the model yet, because neither exists. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Untrimmed offset sigma, sub-VDD (mV) | at most 8 | 4.81 | 6.59 (32 seeds) | 4.79 | met at tt; 8 ss_cold seeds fail their operating point |
+| Untrimmed offset sigma, VDD baseline (mV) | | 7.08 | | | measured |
+| Sub-VDD over baseline sigma | at most 0.9 | 0.68 | | | met |
+| Residual after trim at 27 C, 1.2 V, worst of 40 (mV) | at most 0.6 | 0.586 | | | met |
+| Residual at the corner, code frozen, worst of 40 (mV) | at most 2.5 | 0.586 | 12.2 | 7.36 | missed at ss_cold and ff_hot |
+| Largest adjacent trim step (mV) | at most 1.0 | 1.25 | 1.64 | 1.70 | missed |
+| Trim range, code 0 to +63 (mV) | at least 30 | 16.7 | 29.2 | 12.6 | missed |
+| Trim range, code 0 to -63 (mV) | at least 30 | 17.1 | 25.3 | 13.2 | missed |
+| EVA to BIT, 1 mV input (ns) | at most 2.5 | 1.40 | no BIT edge | 1.04 | missed at ss_cold |
+| CLK to BIT, 1 mV input (ns) | at most 2.5 | 1.76 | no BIT edge | 1.32 | missed at ss_cold |
+| Tile, bits right of 128 at +-2.5 mV | 128 | 128 | 64 | 128 | met at tt (tile_typ); missed at ss_cold |
+| Whole-tile power (uW) | at most 120 | 98.3 | | | met |
+| Decision noise estimate (mV rms) | stretch, at least 1.2 | 0.26 | 0.25 | 0.32 | stretch, missed |
+| Median entropy, health test, flow | | | | | not built |
+
+The noise figure is an estimate from .noise at the pre-charged balance point and does not include the noise added during regeneration. Every row not met, and every part not built yet, stands in signoff/pending with its reason. The design notes in doc/design_notes.md record each failure met in this cut and what was done about it.
+
+## 3 Use
+
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with its shared library, the IHP SG13G2 PDK under $PDK_ROOT, GNU make and Python 3.11 with numpy and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+
+The tile at the typical corner is run, and its results printed, by
+
+    make tile
+
+The tests (pytest, then `signoff run signoff/tomet.toml` on every bench at every corner) are run by
+
+    make test
+
+which is also what CI runs, through .ci/run. The whole run took 34 minutes on 8 cores.
+
+## 4 Files
+
+| Folder | Content |
+|---|---|
+| cells/ | the blocks and the top level |
+| benches/ | ngspice testbenches, and the offset and trim benches in Python; benches/tile.sp is generated by benches/make_tile.py |
+| tomet/ | measurement code: ngspice session, bisection and trim search, injection bench |
+| tests/ | pytest tests of the measurement code, and the planted faults in tests/faults/ |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | plan review (design_review.rst) and design notes (design_notes.md) |
