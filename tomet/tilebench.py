@@ -169,17 +169,19 @@ class InjectionBench:
         read, so a mid-rail BIT gets one longer run, still inside evaluate.
         Only a BIT that is mid-rail after that is a failure.
         """
-        self._transient(node_volts / self.ratio)
-        volts = self.session.value_at("v(bit)", self.stop - 50e-12)
-        if 0.1 * self.vdd < volts < 0.9 * self.vdd:
+        try:
+            return self._read_after(node_volts)
+        except MeasurementError:
             self.slow_decisions += 1
             normal, self.stop = self.stop, self.gap[1] + SETTLE_SLOW
             try:
-                self._transient(node_volts / self.ratio)
-                volts = self.session.value_at("v(bit)", self.stop - 50e-12)
+                return self._read_after(node_volts)
             finally:
                 self.stop = normal
-        return read_bit(volts, self.vdd)
+
+    def _read_after(self, node_volts):
+        self._transient(node_volts / self.ratio)
+        return read_bit(self.session.value_at("v(bit)", self.stop - 50e-12), self.vdd)
 
     def decide_at_code(self, code):
         self.set_code(code)
