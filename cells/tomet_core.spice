@@ -6,27 +6,27 @@
 * ---- pull-down pair ----
 * Two 10 um fingers a side, drawn and extracted as separate instances, so
 * that the length error of each finger is drawn on its own.
-XMNA1  A    B    TAIL VSS sg13_lv_nmos w=10u  l=0.18u ng=1  ; W L 1.8 um2 a finger, sigma Vt 2.9 mV a side pair
+XMNA1  A    B    TAIL VSS sg13_lv_nmos w=10u  l=0.18u ng=1  ; W L 1.8 um2, 2.9 mV threshold sigma a finger
 XMNA2  A    B    TAIL VSS sg13_lv_nmos w=10u  l=0.18u ng=1  ; second finger of side A
 XMNB1  B    A    TAIL VSS sg13_lv_nmos w=10u  l=0.18u ng=1  ; mirror of XMNA1
 XMNB2  B    A    TAIL VSS sg13_lv_nmos w=10u  l=0.18u ng=1  ; mirror of XMNA2
 
 * ---- footer ----
-XMFOOT TAIL EVA  VSS  VSS sg13_lv_nmos w=24u  l=0.13u ng=4  ; 1.5 mA peak at release, about 40 mV drop
+XMFOOT TAIL EVA  VSS  VSS sg13_lv_nmos w=24u  l=0.13u ng=4  ; carries both pull-downs at release
 
 * ---- pull-up pair on header ----
 * The header stays off through pre-charge and the gap and turns on after
 * EVA, so the NMOS pair decides alone and the nodes float for injection.
 XMPA   A    B    HDR  VDD sg13_lv_pmos w=2u   l=0.13u ng=1  ; restores the winning node, enabled late
 XMPB   B    A    HDR  VDD sg13_lv_pmos w=2u   l=0.13u ng=1  ; mirror of XMPA
-XMHDR  HDR  HDRB VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=2  ; feeds one node to VDD within 0.5 ns
+XMHDR  HDR  HDRB VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=2  ; feeds the winning node to VDD
 
 * ---- pre-charge and equaliser ----
-* In the sub-VDD setting VPC sits one NMOS threshold above ground, so these
-* switches run with little overdrive and are sized for it. The equaliser is
-* a transmission gate, because with its PMOS alone the last bit was still
-* on A - B at the end of pre-charge.
-XMPCA  A    PCHB VPC  VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; settles the node within 4 ns at ss_cold
+* VPC is VDD in the baseline. In the sub-VDD setting it floats and these
+* switches only join A and B through it. The equaliser is a transmission
+* gate, because with its PMOS alone the last bit was still on A - B at the
+* end of pre-charge.
+XMPCA  A    PCHB VPC  VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; pre-charges to VDD in the baseline
 XMPCB  B    PCHB VPC  VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; mirror of XMPCA
 XMEQ   A    PCHB B    VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; shorts the load mismatch out of A - B
 XMEQN  A    PCH  B    VSS sg13_lv_nmos w=2u   l=0.13u ng=1  ; NMOS half, the PMOS alone is too weak at 0.6 V

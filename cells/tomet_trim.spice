@@ -18,15 +18,15 @@ XMRB   XB   PCH  VSS  VSS sg13_lv_nmos w=0.3u    l=0.13u ng=1   ; empties XB in 
 XMRA   XA   PCH  VSS  VSS sg13_lv_nmos w=0.3u    l=0.13u ng=1   ; empties XA in pre-charge
 
 * ---- legs on side B ----
-* Each bit is drawn as 2^k unit fingers, so that the bits scale exactly.
+* Each bit is drawn as 2^k unit fingers, so that bits are made of equal units.
 * Narrow units are stronger than their W/L, so the unit is set by length.
-* The latch-side sources never swing, so a leg turned on by its code does
-* not kick the far node at release. The side switch sits in each leg
+* The latch-side sources start every release at VSS, so a leg turned on by
+* its code does not kick the far node at release. The side switch sits in each leg
 * below its weight, so the far side's legs fill only their own small
 * inner nodes, in proportion to the code. A latch-side source left high by
 * the last decision would discharge through its gate into the losing node
 * during pre-charge, so it is emptied on PCH as well.
-XMLB0  XB   A    MB0  VSS sg13_lv_nmos w=0.2u    l=0.8u ng=1   ; W/L sets a 0.9 mV step, area its mismatch
+XMLB0  XB   A    MB0  VSS sg13_lv_nmos w=0.2u    l=0.8u ng=1   ; W/L sets the step, area its mismatch
 XMWB0  MB0  T0   NB0  VSS sg13_lv_nmos w=0.44u   l=0.13u ng=1   ; wide, drops little
 XMSB0  NB0  T6B  VSS  VSS sg13_lv_nmos w=0.44u   l=0.13u ng=1   ; side select, same size
 XMRB0  MB0  PCH  VSS  VSS sg13_lv_nmos w=0.15u   l=0.13u ng=1  ; empties the latch-side source in pre-charge
@@ -52,7 +52,7 @@ XMSB5  NB5  T6B  VSS  VSS sg13_lv_nmos w=14.08u  l=0.13u ng=32
 XMRB5  MB5  PCH  VSS  VSS sg13_lv_nmos w=0.15u   l=0.13u ng=1
 
 * ---- legs on side A ----
-XMLA0  XA   B    MA0  VSS sg13_lv_nmos w=0.2u    l=0.8u ng=1   ; W/L sets a 0.9 mV step, area its mismatch
+XMLA0  XA   B    MA0  VSS sg13_lv_nmos w=0.2u    l=0.8u ng=1   ; W/L sets the step, area its mismatch
 XMWA0  MA0  T0   NA0  VSS sg13_lv_nmos w=0.44u   l=0.13u ng=1   ; wide, drops little
 XMSA0  NA0  T6   VSS  VSS sg13_lv_nmos w=0.44u   l=0.13u ng=1   ; side select, same size
 XMRA0  MA0  PCH  VSS  VSS sg13_lv_nmos w=0.15u   l=0.13u ng=1  ; empties the latch-side source in pre-charge

@@ -73,9 +73,11 @@ The tests (pytest, then `signoff run signoff/tomet.toml` on every bench at every
 
     make test
 
-which is also what CI runs, through .ci/run. The whole run took 34 minutes on 8 cores.
+which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 30 minutes on 8 cores and ended with SIGNOFF OPEN.
 
 ## 4 Files
+
+The project is laid out as follows.
 
 | Folder | Content |
 |---|---|

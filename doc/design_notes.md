@@ -60,6 +60,8 @@ Each design failure met so far is kept here with its cause and its fix, in the o
 
 **4.5 Wire estimates moved CLK to EVA to 0.500 ns at ss_cold.** Fix: a shorter gap inverter and two feedback inverters fewer. The margin is small: at ss and 125 C CLK to EVA is 0.493 ns (clkgen bench, run once outside CI).
 
+**4.6 EVA carries more than its bench load.** The clock generator was sized with a 24 um footer and one small inverter on EVA. In the tile EVA also drives the trim's two 32 um EVA switches and the output latch's delay, about three times that gate area. The clock generator bench does not include them; the tile benches (resolve, tile, power, offset) run with the whole load. Not resized yet.
+
 ## 5 Benches and measurement
 
 **5.1 The shared library ignores SPICE_USERINIT_DIR.** libngspice reads .spiceinit only from the working folder or the home folder, so the kit's OSDI models did not load. Fix: the session changes into that folder around the library's start-up and fails when no .spiceinit is there.
@@ -78,4 +80,4 @@ Each design failure met so far is kept here with its cause and its fix, in the o
 
 ## 6 CPU time
 
-One decision transient of the whole tile takes 0.86 to 1.64 s of CPU, with a median of 1.15 s, over the 112 offset runs that finished in the last whole sign-off run (8 cores, 2026-12-23). About a quarter of it is the operating point, which needs gmin or source stepping. An untrimmed bisection over +-64 mV to 0.1 mV takes 13 transients, the trim search 7, and a narrow bisection 6 to 9, so a part takes 66 transients on average. The whole sign-off run took 34 minutes of wall time and 199 minutes of CPU, against the 30 minutes that CI aims at. The offset bench at the three corners takes 30 of those minutes.
+One decision transient of the whole tile takes 0.86 to 1.64 s of CPU, with a median of 1.15 s, over the 112 offset runs that finished in the last whole sign-off run (8 cores, 2026-12-23). About a quarter of it is the operating point, which needs gmin or source stepping. An untrimmed bisection over +-64 mV to 0.1 mV takes 13 transients, the trim search 7, and a narrow bisection 6 to 9, so a part takes 66 transients on average. The whole sign-off run took 34 minutes of wall time and 199 minutes of CPU, and .ci/run on a clean clone took 30 minutes and 183 minutes of CPU, against the 30 minutes that CI aims at. The offset bench at the three corners takes 27 of those minutes.
