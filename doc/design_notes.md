@@ -80,4 +80,4 @@ Each design failure met so far is kept here with its cause and its fix, in the o
 
 ## 6 CPU time
 
-One decision transient of the whole tile takes 0.86 to 1.64 s of CPU, with a median of 1.15 s, over the 112 offset runs that finished in the last whole sign-off run (8 cores, 2026-12-23). About a quarter of it is the operating point, which needs gmin or source stepping. An untrimmed bisection over +-64 mV to 0.1 mV takes 13 transients, the trim search 7, and a narrow bisection 6 to 9, so a part takes 66 transients on average. The whole sign-off run took 34 minutes of wall time and 199 minutes of CPU, and .ci/run on a clean clone took 30 minutes and 183 minutes of CPU, against the 30 minutes that CI aims at. The offset bench at the three corners takes 27 of those minutes.
+One decision transient of the whole tile takes 0.86 to 1.64 s of CPU, with a median of 1.15 s, over the 112 offset runs that finished in the last whole sign-off run (8 cores, 2026-12-23). About a quarter of it is the operating point, which needs gmin or source stepping. An untrimmed bisection over +-64 mV to 0.1 mV takes 13 transients, the trim search 7, and a narrow bisection 6 to 9, so a part takes 66 transients on average. The whole sign-off run took 34 minutes of wall time and 199 minutes of CPU, and .ci/run on a clean clone took 30 minutes and 183 minutes of CPU, against the 30 minutes that CI aims at. The spec benches take 27 of those minutes, most of it the offset bench at the three corners.
