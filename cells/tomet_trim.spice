@@ -21,9 +21,9 @@ XMRA   XA   PCH  VSS  VSS sg13_lv_nmos w=0.3u    l=0.13u ng=1   ; empties XA in 
 * Each bit is drawn as 2^k unit fingers, so that bits are made of equal units.
 * Narrow units are stronger than their W/L, so the unit is set by length.
 * The latch-side sources start every release at VSS, so a leg turned on by
-* its code does not kick the far node at release. The side switch sits in each leg
-* below its weight, so the far side's legs fill only their own small
-* inner nodes, in proportion to the code. A latch-side source left high by
+* its code does not kick the far node at release. The side switch sits in
+* each leg below its weight, so the far side's legs fill only their own
+* small inner nodes, in proportion to the code. A latch-side source left high by
 * the last decision would discharge through its gate into the losing node
 * during pre-charge, so it is emptied on PCH as well.
 XMLB0  XB   A    MB0  VSS sg13_lv_nmos w=0.2u    l=0.8u ng=1   ; W/L sets the step, area its mismatch

@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from tomet.search import MeasurementError
-from tomet.tilebench import CLOCK_RISE, RATIO_STEP, InjectionBench
+from tomet.tilebench import CLOCK_RISE, InjectionBench
 
 VDD = 1.2
 
@@ -81,7 +81,6 @@ def test_narrow_gap_is_refused():
 def test_coupling_ratio_is_read_back(ratio):
     bench = bench_on(Waveforms(CLOCK_RISE + 0.2e-9, CLOCK_RISE + 0.45e-9, ratio=ratio))
     assert bench.ratio == pytest.approx(ratio, rel=1e-3)
-    assert RATIO_STEP * bench.ratio == pytest.approx(RATIO_STEP * ratio, rel=1e-3)
 
 
 def test_absurd_coupling_ratio_fails():
