@@ -24,15 +24,13 @@ VCIN    clk_drv  clk  0
 XDUT    clk  pch  pchb  eva  hdrb  vdd_blk  0  tomet_clkgen
 
 * ---- phase loads ----
-XLPCH1  0          pch   0          0          sg13_lv_nmos w=1u   l=0.13u ng=1
-XLPCH2  0          pch   0          0          sg13_lv_nmos w=1u   l=0.13u ng=1
-XLPCB1  vdd_bench  pchb  vdd_bench  vdd_bench  sg13_lv_pmos w=3u   l=0.13u ng=1
-XLPCB2  vdd_bench  pchb  vdd_bench  vdd_bench  sg13_lv_pmos w=3u   l=0.13u ng=1
-XLPCB3  vdd_bench  pchb  vdd_bench  vdd_bench  sg13_lv_pmos w=3u   l=0.13u ng=1
-XLFOOT  0          eva   0          0          sg13_lv_nmos w=24u  l=0.13u ng=4
-XLEVN   0          eva   0          0          sg13_lv_nmos w=0.5u l=0.13u ng=1
-XLEVP   vdd_bench  eva   vdd_bench  vdd_bench  sg13_lv_pmos w=1u   l=0.13u ng=1
-XLHDR   vdd_bench  hdrb  vdd_bench  vdd_bench  sg13_lv_pmos w=10u  l=0.13u ng=2
+* The clock generator drives the tile's own blocks, so that the phases see
+* their real gate and wire load at every trim code.
+VSUB    subvdd     0  {vdd}
+XCORE   a  b  vpc  pch  pchb  eva  hdrb  vdd_bench  0  tomet_core
+XLOAD   a  b  vpc  pch  subvdd  vdd_bench  0  tomet_load
+XTRIM   a  b  eva  pch  0  0  0  0  0  0  0  vdd_bench  0  tomet_trim
+XOUT    a  b  eva  bit  vdd_bench  0  tomet_outlatch
 
 * ---- wire estimate ----
 CWPCH   pch   0  5f

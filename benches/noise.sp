@@ -1,50 +1,46 @@
-* TOMET noise bench: differential node noise at release
+* TOMET noise bench: differential node noise at the decision
 * ============================================================================
 * noise.sp    decision noise estimate from .noise
 * ============================================================================
-* The estimate is the differential noise on A - B integrated from .noise at
-* the pre-charged balance point, which the pre-charge switches freeze onto
-* the nodes at release. Noise added during regeneration is not included,
-* because ngspice has no periodic noise analysis.
+* The latch is held in evaluate with CLK high, so the operating point is the
+* released latch's balanced, metastable point with footer and header on.
+* There the differential mode has a negative conductance, and the noise
+* integrated on A - B is the kT/C-like estimate of the decision noise. It
+* leaves out the noise added while the common mode falls from the pre-charge
+* level, because ngspice has no periodic noise analysis. The pre-charge
+* figure is the noise frozen onto the nodes at release, kept for comparison.
 .param vcm=0.6
 .csparam supply={vdd}
 
-* ---- supply and static pins, clock held low ----
-VDD    vdd    0      {vdd}
-VSUB   subvdd 0      {vdd}
-VT0    t0     0      0
-VT1    t1     0      0
-VT2    t2     0      0
-VT3    t3     0      0
-VT4    t4     0      0
-VT5    t5     0      0
-VT6    t6     0      0
-VCLK   clkin  0      0
-XCLKB  clk    clkin  vdd 0 sg13g2_buf_4
+* ---- clock held high, evaluate ----
+VCLK   clkin  0      {vdd}
 
-* ---- injection network as in the other benches ----
+* ---- injection sources, AC on A only ----
 VINA   ina    0      {vcm} ac 1
 VINB   inb    0      {vcm}
-XRA    ina    ina2   0 rppd w=1u l=3.8u b=0
-XRB    inb    inb2   0 rppd w=1u l=3.8u b=0
-XCA    ina2   a      cap_cmim w=3u l=3u
-XCB    inb2   b      cap_cmim w=3u l=3u
 
-* ---- tile and its load ----
 .include cells/tomet_tile.spice
-XTILE  clk subvdd t0 t1 t2 t3 t4 t5 t6 bit a b vdd 0 tomet_tile
-XFLOP  q qn clk bit vdd vdd 0 sg13g2_dfrbp_1
+.include benches/tile_bench.inc
 
 .control
 let level = supply
 set high = "$&level"
 
-* ---- code 0 ----
+* ---- metastable point, code 0 ----
+op
+let split_mv = (v(a) - v(b))*1e3
+let cm_meta = (v(a) + v(b))/2
+set split_value = "$&split_mv"
+set cm_value = "$&cm_meta"
 noise v(a,b) vina dec 20 1k 200g
-let noise_code0_mv = onoise_total*1e3
-set code0 = "$&noise_code0_mv"
+let noise_mv = onoise_total*1e3
+set meta = "$&noise_mv"
 
-* ---- code +63, legs on side B ----
+* ---- pre-charge point, codes 0, +63 and -63 ----
+alter vclk dc = 0
+noise v(a,b) vina dec 20 1k 200g
+let noise_pre0 = onoise_total*1e3
+set pre0 = "$&noise_pre0"
 alter vt0 dc = $high
 alter vt1 dc = $high
 alter vt2 dc = $high
@@ -52,19 +48,18 @@ alter vt3 dc = $high
 alter vt4 dc = $high
 alter vt5 dc = $high
 noise v(a,b) vina dec 20 1k 200g
-let noise_up_mv = onoise_total*1e3
-set up = "$&noise_up_mv"
-
-* ---- code -63, legs on side A ----
+let noise_pre_up = onoise_total*1e3
+set up = "$&noise_pre_up"
 alter vt6 dc = $high
 noise v(a,b) vina dec 20 1k 200g
-let noise_down_mv = onoise_total*1e3
-set down = "$&noise_down_mv"
+let noise_pre_down = onoise_total*1e3
+set down = "$&noise_pre_down"
 
-let noise_mv = min(min($code0, $up), $down)
-echo "noise_code0_mv = $code0"
-echo "noise_up_mv = $up"
-echo "noise_down_mv = $down"
-echo "noise_mv = $&noise_mv"
+let noise_precharge_mv = min(min($pre0, $up), $down)
+echo "meta_split_mv = $split_value"
+echo "meta_cm_v = $cm_value"
+echo "noise_mv = $meta"
+echo "noise_precharge_code0_mv = $pre0"
+echo "noise_precharge_mv = $&noise_precharge_mv"
 .endc
 .end

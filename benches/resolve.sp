@@ -5,20 +5,8 @@
 .param tgap=0.3n amp=0.1 vcm=0.6
 .csparam supply={vdd}
 
-* ---- supply and static pins ----
-VDD    vdd    0      {vdd}
-VSUB   subvdd 0      {vdd}
-VT0    t0     0      0
-VT1    t1     0      0
-VT2    t2     0      0
-VT3    t3     0      0
-VT4    t4     0      0
-VT5    t5     0      0
-VT6    t6     0      0
-
 * ---- clock through a kit buffer ----
 VCLK   clkin  0      PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
-XCLKB  clk    clkin  vdd 0 sg13g2_buf_4
 
 * ---- injection, -1, +1, -1 mV in cycles 0, 1, 2 ----
 VINA   ina    0      PWL(0 {vcm} {5n+tgap} {vcm} {5n+tgap+40p} {vcm-amp/2} 11n {vcm-amp/2} 11.04n {vcm}
@@ -27,15 +15,8 @@ VINA   ina    0      PWL(0 {vcm} {5n+tgap} {vcm} {5n+tgap+40p} {vcm-amp/2} 11n {
 VINB   inb    0      PWL(0 {vcm} {5n+tgap} {vcm} {5n+tgap+40p} {vcm+amp/2} 11n {vcm+amp/2} 11.04n {vcm}
 +                        {15n+tgap} {vcm} {15n+tgap+40p} {vcm-amp/2} 21n {vcm-amp/2} 21.04n {vcm}
 +                        {25n+tgap} {vcm} {25n+tgap+40p} {vcm+amp/2} 31n {vcm+amp/2} 31.04n {vcm})
-XRA    ina    ina2   0 rppd w=1u l=3.8u b=0
-XRB    inb    inb2   0 rppd w=1u l=3.8u b=0
-XCA    ina2   a      cap_cmim w=3u l=3u
-XCB    inb2   b      cap_cmim w=3u l=3u
-
-* ---- tile and its load ----
 .include cells/tomet_tile.spice
-XTILE  clk subvdd t0 t1 t2 t3 t4 t5 t6 bit a b vdd 0 tomet_tile
-XFLOP  q qn clk bit vdd vdd 0 sg13g2_dfrbp_1
+.include benches/tile_bench.inc
 
 .option method=gear reltol=1e-4
 .save v(a) v(b) v(bit) v(clk) v(xtile.pch) v(xtile.eva)
@@ -80,6 +61,19 @@ meas tran t_eva2 when v(xtile.eva)=$&half rise=1 from=25n
 meas tran t_clk2 when v(clk)=$&half rise=1 from=24.5n
 meas tran t_down when v(bit)=$&half fall=1 from=25n
 meas tran vpre find v(a) at=14.9n
+
+* ---- imprint of the last bit at the end of pre-charge ----
+meas tran t_end0 when v(xtile.pch)=$&half fall=1 from=14.5n
+meas tran t_end1 when v(xtile.pch)=$&half fall=1 from=24.5n
+set end0_at = "$&t_end0"
+set end1_at = "$&t_end1"
+meas tran a_end0 find v(a) at=$end0_at
+meas tran b_end0 find v(b) at=$end0_at
+meas tran a_end1 find v(a) at=$end1_at
+meas tran b_end1 find v(b) at=$end1_at
+let imprint_zero_mv = (a_end0 - b_end0)*1e3
+let imprint_one_mv = (a_end1 - b_end1)*1e3
+let imprint_mv = max(abs(imprint_zero_mv), abs(imprint_one_mv))
 let t_resolve_ns = max(t_up - t_eva1, t_down - t_eva2)*1e9
 let t_clk_bit_ns = max(t_up - t_clk1, t_down - t_clk2)*1e9
 let cm_drift_mv = $drift_value*1e3
@@ -88,6 +82,9 @@ echo "t_resolve_ns = $&t_resolve_ns"
 echo "t_clk_bit_ns = $&t_clk_bit_ns"
 echo "cm_drift_mv = $&cm_drift_mv"
 echo "v_precharge_v = $&vpre"
+echo "imprint_zero_mv = $&imprint_zero_mv"
+echo "imprint_one_mv = $&imprint_one_mv"
+echo "imprint_mv = $&imprint_mv"
 echo "coupling_ratio = $&coupling"
 .endc
 .end

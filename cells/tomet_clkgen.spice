@@ -20,8 +20,8 @@ XMLDPA  pchb_lead clkb      VDD       VDD  sg13_lv_pmos w=2.4u l=0.13u  ng=2  ; 
 XMLDPB  pchb_lead evab_fb   VDD       VDD  sg13_lv_pmos w=0.3u l=0.13u  ng=1  ; holds only, rising edge comes from clkb
 XMLDNA  pchb_lead clkb      lead_mid  VSS  sg13_lv_nmos w=0.7u l=0.13u  ng=1  ; restore edge, untimed
 XMLDNB  lead_mid  evab_fb   VSS       VSS  sg13_lv_nmos w=0.7u l=0.13u  ng=1  ; restore edge, untimed
-XMPCHN  PCH       pchb_lead VSS       VSS  sg13_lv_nmos w=2u   l=0.13u  ng=2  ; PCH fall starts the gap
-XMPCHP  PCH       pchb_lead VDD       VDD  sg13_lv_pmos w=2u   l=0.13u  ng=2  ; PCH rise under 80 ps
+XMPCHN  PCH       pchb_lead VSS       VSS  sg13_lv_nmos w=3u   l=0.13u  ng=2  ; PCH fall starts the gap, 10u equaliser on PCH
+XMPCHP  PCH       pchb_lead VDD       VDD  sg13_lv_pmos w=3u   l=0.13u  ng=2  ; PCH rise into the 10u equaliser
 
 * PCHB is the complement of PCH, except that its rising edge is pulled up
 * early from clkb_tg. The short fight with the NMOS lasts until PCH falls.
@@ -33,15 +33,15 @@ XMPBN   PCHB      PCH       VSS       VSS  sg13_lv_nmos w=1.2u l=0.13u  ng=2  ; 
 * Long channel, so that the delay follows mobility and spreads less from
 * ss_cold to ff_hot than a chain of short inverters.
 XMGAPN  gap_done  PCH       VSS       VSS  sg13_lv_nmos w=0.2u l=0.32u  ng=1  ; sets the gap
-XMGAPP  gap_done  PCH       VDD       VDD  sg13_lv_pmos w=0.4u l=0.32u  ng=1  ; sets the gap
+XMGAPP  gap_done  PCH       VDD       VDD  sg13_lv_pmos w=0.6u l=0.32u  ng=1  ; sets the gap
 
 * ---- evaluate phase ----
-XMEVNA  evab      clk_buf   eva_mid   VSS  sg13_lv_nmos w=2u   l=0.13u  ng=2  ; EVA rise path, drives the 7.8u driver
-XMEVNB  eva_mid   gap_done  VSS       VSS  sg13_lv_nmos w=2u   l=0.13u  ng=2  ; EVA rise path, drives the 7.8u driver
-XMEVPA  evab      clk_buf   VDD       VDD  sg13_lv_pmos w=1.5u l=0.13u  ng=2  ; EVA fall path
+XMEVNA  evab      clk_buf   eva_mid   VSS  sg13_lv_nmos w=3u   l=0.13u  ng=2  ; EVA rise path, drives the 10u driver
+XMEVNB  eva_mid   gap_done  VSS       VSS  sg13_lv_nmos w=3u   l=0.13u  ng=2  ; EVA rise path, drives the 10u driver
+XMEVPA  evab      clk_buf   VDD       VDD  sg13_lv_pmos w=2u   l=0.13u  ng=2  ; EVA fall path
 XMEVPB  evab      gap_done  VDD       VDD  sg13_lv_pmos w=0.5u l=0.13u  ng=1  ; holds only
-XMEVAN  EVA       evab      VSS       VSS  sg13_lv_nmos w=2.2u l=0.13u  ng=2  ; EVA fall under 80 ps
-XMEVAP  EVA       evab      VDD       VDD  sg13_lv_pmos w=5.6u l=0.13u  ng=2  ; EVA rise under 80 ps into the 24u footer
+XMEVAN  EVA       evab      VSS       VSS  sg13_lv_nmos w=3u   l=0.13u  ng=2  ; EVA fall, 160 ps at ss_cold
+XMEVAP  EVA       evab      VDD       VDD  sg13_lv_pmos w=10u  l=0.13u  ng=4  ; EVA rise 115 ps at ss_cold into footer, trim and sense delay
 
 * ---- evaluate feedback ----
 XMFBN   evab_fb   EVA       VSS       VSS  sg13_lv_nmos w=0.4u l=0.13u  ng=1  ; small load on EVA
@@ -51,8 +51,8 @@ XMFBP   evab_fb   EVA       VDD       VDD  sg13_lv_pmos w=0.8u l=0.13u  ng=1  ; 
 * HDRB rises from clkb, one stage ahead of EVA falling.
 XMHENA  hdr_en    clkb      VSS       VSS  sg13_lv_nmos w=0.5u l=0.13u  ng=1  ; HDRB rise ahead of EVA fall
 XMHENB  hdr_en    evab_fb   VSS       VSS  sg13_lv_nmos w=0.3u l=0.13u  ng=1  ; untimed
-XMHEPA  hdr_mid   clkb      VDD       VDD  sg13_lv_pmos w=1.2u l=0.13u  ng=2  ; sets EVA to HDRB delay
-XMHEPB  hdr_en    evab_fb   hdr_mid   VDD  sg13_lv_pmos w=1.2u l=0.13u  ng=2  ; sets EVA to HDRB delay
+XMHEPA  hdr_mid   clkb      VDD       VDD  sg13_lv_pmos w=1.8u l=0.13u  ng=2  ; sets EVA to HDRB delay, 0.26 ns at ss_cold
+XMHEPB  hdr_en    evab_fb   hdr_mid   VDD  sg13_lv_pmos w=1.8u l=0.13u  ng=2  ; sets EVA to HDRB delay, 0.26 ns at ss_cold
 XMHDRN  HDRB      hdr_en    VSS       VSS  sg13_lv_nmos w=1.5u l=0.13u  ng=2  ; HDRB fall under 80 ps into the 10u header
 XMHDRP  HDRB      hdr_en    VDD       VDD  sg13_lv_pmos w=2.2u l=0.13u  ng=2  ; HDRB rise under 80 ps
 

@@ -29,7 +29,7 @@ XMHDR  HDR  HDRB VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=2  ; feeds the winning 
 XMPCA  A    PCHB VPC  VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; pre-charges to VDD in the baseline
 XMPCB  B    PCHB VPC  VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; mirror of XMPCA
 XMEQ   A    PCHB B    VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; shorts the load mismatch out of A - B
-XMEQN  A    PCH  B    VSS sg13_lv_nmos w=2u   l=0.13u ng=1  ; NMOS half, the PMOS alone is too weak at 0.6 V
+XMEQN  A    PCH  B    VSS sg13_lv_nmos w=10u  l=0.13u ng=1  ; last bit decays in 0.4 ns at ss_cold, one finger keeps A and B alike
 
 * ---- wire estimate ----
 CWA    A    VSS  6f
