@@ -1,7 +1,7 @@
 * ============================================================================
 * tomet_load.spice    switchable sub-VDD pre-charge loads and feed
 * ============================================================================
-.subckt tomet_load A B VPC PCH SUBVDD VDD VSS
+.subckt tomet_load A B VPC PCH SUBVDD VBP VDD VSS
 
 * ---- diode loads ----
 * Each load is a scaled replica of one pull-down side, so the node settles
@@ -26,14 +26,8 @@ XMPA2  FEEDB  SUBVDD VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 * zone of the switch at 1.08 V and -40 C and keeps the last bit.
 XMFA   FA     FEEDB  VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1  ; switch at VDD, full gate drive
 XMFB   FB     FEEDB  VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1  ; mirror of XMFA
-XMCA   A      VBP    FA   VDD sg13_lv_pmos w=2u   l=1u    ng=2  ; one to one with the reference
+XMCA   A      VBP    FA   VDD sg13_lv_pmos w=2u   l=1u    ng=2  ; mirrors the bias cell's diode
 XMCB   B      VBP    FB   VDD sg13_lv_pmos w=2u   l=1u    ng=2  ; mirror of XMCA
-
-* ---- reference ----
-* First-cut bias: the reference current follows VDD, so the start overdrive
-* does too. A threshold-referenced cell replaces it when corners are closed.
-XRREF  VBP    VSS    VSS  rhigh w=0.5u l=25u b=0                 ; sets the reference current from VDD
-XMREF  VBP    VBP    VDD  VDD sg13_lv_pmos w=2u   l=1u    ng=1  ; reference diode
 
 * ---- baseline ----
 * With SUBVDD low VPC is tied to VDD and the core pre-charges to VDD. With

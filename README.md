@@ -6,7 +6,7 @@ This is the first transistor-level cut. Every block is a hand-written SPICE subc
 
 ## 1 Blocks
 
-The tile contains five leaf blocks, and the top level only wires them.
+The tile contains six leaf blocks, and the top level only wires them.
 
 ```
  CLK ──► tomet_clkgen ── PCH, PCHB, EVA, HDRB ─────────────────┐
@@ -22,7 +22,8 @@ The blocks are listed in the following table.
 | Block | File | Content |
 |---|---|---|
 | tomet_core | cells/tomet_core.spice | cross-coupled NMOS pull-downs (two 10 um / 0.18 um instances a side), footer on EVA, PMOS pair on a header enabled by HDRB, PMOS pre-charge from VPC, transmission-gate equaliser on PCH and PCHB |
-| tomet_load | cells/tomet_load.spice | one diode-connected replica load a side, switched by PCH and SUBVDD; a PMOS source from a mirror into each node, switched at VDD in pre-charge when SUBVDD = 1; VPC tied to VDD when SUBVDD = 0 |
+| tomet_load | cells/tomet_load.spice | one diode-connected replica load a side, switched by PCH and SUBVDD; a PMOS source into each node, biased from VBP and switched at VDD in pre-charge when SUBVDD = 1; VPC tied to VDD when SUBVDD = 0 |
+| tomet_bias | cells/tomet_bias.spice | threshold-referenced current in an rhigh resistor with its start-up, setting VBP for the two feeds of tomet_load |
 | tomet_trim | cells/tomet_trim.spice | six binary-weighted legs a side, drawn as unit fingers, opened on EVA and emptied on PCH, selected by T5..T0 and the side bit T6 |
 | tomet_outlatch | cells/tomet_outlatch.spice | delay from EVA to a sense enable, StrongARM sense stage on A and B, set-reset latch that holds BIT through pre-charge, output buffer |
 | tomet_clkgen | cells/tomet_clkgen.spice | input buffer and non-overlapping PCH, PCHB, EVA and the late header enable HDRB |
