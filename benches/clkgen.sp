@@ -28,7 +28,8 @@ XDUT    clk  pch  pchb  eva  hdrb  vdd_blk  0  tomet_clkgen
 * their real gate and wire load at every trim code.
 VSUB    subvdd     0  {vdd}
 XCORE   a  b  vpc  pch  pchb  eva  hdrb  vdd_bench  0  tomet_core
-XLOAD   a  b  vpc  pch  subvdd  vdd_bench  0  tomet_load
+XLOAD   a  b  vpc  pch  subvdd  vbp  vdd_bench  0  tomet_load
+XBIAS   vbp  vdd_bench  0  tomet_bias
 XTRIM   a  b  eva  pch  0  0  0  0  0  0  0  vdd_bench  0  tomet_trim
 XOUT    a  b  eva  bit  vdd_bench  0  tomet_outlatch
 

@@ -28,8 +28,8 @@ XMHDR  HDR  HDRB VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=2  ; feeds the winning 
 * end of pre-charge.
 XMPCA  A    PCHB VPC  VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; pre-charges to VDD in the baseline
 XMPCB  B    PCHB VPC  VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; mirror of XMPCA
-XMEQ   A    PCHB B    VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; shorts the load mismatch out of A - B
-XMEQN  A    PCH  B    VSS sg13_lv_nmos w=10u  l=0.13u ng=1  ; last bit decays in 0.4 ns at ss_cold, one finger keeps A and B alike
+XMEQ   A    PCHB B    VDD sg13_lv_pmos w=10u  l=0.13u ng=1  ; half of the last bit's decay at ss_cold, its charge offsets XMEQN's
+XMEQN  A    PCH  B    VSS sg13_lv_nmos w=14u  l=0.13u ng=1  ; with XMEQ the last bit decays in 0.45 ns at ss_cold
 
 * ---- wire estimate ----
 CWA    A    VSS  6f
