@@ -6,16 +6,31 @@ PYTHON  ?= python3
 CONFIG  := signoff/tomet.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all decks test pytest signoff tile clean
+.PHONY: all decks layout png test pytest signoff tile clean
 
 all: decks
 
 # ---- generated decks ----
-decks: build/decks/tile.sp
+# signoff reads the drawn core from build/gds, so the decks need it too.
+decks: build/decks/tile.sp layout
 
 build/decks/tile.sp: benches/make_tile.py benches/tile.sp.in
 	mkdir -p build/decks
 	$(PYTHON) benches/make_tile.py $@
+
+# ---- drawn core ----
+KLAYOUT      ?= klayout
+PDK_ROOT     ?= /opt/pdk
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/tomet_core.gds
+
+build/gds/tomet_core.gds: layout/tomet_core.py
+	$(KLAYOUT) -zz -r layout/tomet_core.py -rd out=$@
+
+png: layout/tomet_core.py
+	$(KLAYOUT) -zz -r layout/tomet_core.py -rd out=build/gds/tomet_core.gds -rd png=doc/tomet_core.png
 
 # ---- tests ----
 test: pytest signoff
@@ -25,6 +40,7 @@ pytest:
 
 signoff: decks
 	signoff run $(CONFIG)
+	signoff run signoff/tomet_core.toml
 
 # ---- tile at typical ----
 tile:

@@ -31,10 +31,4 @@ XMPCB  B    PCHB VPC  VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; mirror of XMPCA
 XMEQ   A    PCHB B    VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; shorts the load mismatch out of A - B
 XMEQN  A    PCH  B    VSS sg13_lv_nmos w=2u   l=0.13u ng=1  ; NMOS half, the PMOS alone is too weak at 0.6 V
 
-* ---- wire estimate ----
-CWA    A    VSS  6f
-CWB    B    VSS  6f
-CWT    TAIL VSS  8f
-CWH    HDR  VSS  4f
-CWP    VPC  VSS  4f
 .ends tomet_core
