@@ -31,10 +31,4 @@ XMPCB  B    PCHB VPC  VDD sg13_lv_pmos w=3u   l=0.13u ng=1  ; mirror of XMPCA
 XMEQ   A    PCHB B    VDD sg13_lv_pmos w=10u  l=0.13u ng=1  ; half of the last bit's decay at ss_cold, its charge offsets XMEQN's
 XMEQN  A    PCH  B    VSS sg13_lv_nmos w=14u  l=0.13u ng=1  ; with XMEQ the last bit decays in 0.45 ns at ss_cold
 
-* ---- wire estimate ----
-CWA    A    VSS  6f
-CWB    B    VSS  6f
-CWT    TAIL VSS  8f
-CWH    HDR  VSS  4f
-CWP    VPC  VSS  4f
 .ends tomet_core
