@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/tomet.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all decks layout png test pytest signoff tile clean
+.PHONY: all decks layout png test pytest signoff tile fit crossings clean
 
 all: decks
 
@@ -41,6 +41,16 @@ pytest:
 signoff: decks
 	signoff run $(CONFIG)
 	signoff run signoff/tomet_core.toml
+
+# ---- residual fit of the last offset run ----
+fit:
+	$(PYTHON) -m tomet.fit build/signoff/tomet/spec/offset
+
+# ---- crossings of the specified ranges, outside CI ----
+CROSSINGS := sf,fs,ss_hot_low,ff_hot_low,ss_cold_high,ff_cold_high,ss_passives_fast,ff_passives_slow
+crossings: decks
+	signoff sim benches/crossings.toml clkgen resolve startup outlatch trim_dac \
+		--corner $(CROSSINGS) --out build/crossings
 
 # ---- tile at typical ----
 tile:

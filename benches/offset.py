@@ -11,30 +11,31 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from tomet.ngspice import SimulationError
 from tomet.search import (MeasurementError, TrimRangeError, bisect_near, bisect_offset,
-                          find_trim_code, smaller_residual)
+                          find_trim_code, nearer_residual, smaller_residual)
 from tomet.tilebench import TRIM_POINT, InjectionBench
 
 RESIDUAL_WINDOW  = 1.5e-3
 CORNER_WINDOW    = 4e-3
-REPEAT_WINDOW    = 1e-3
+DRIFT_WINDOW     = 1.5e-3
+REPEAT_WINDOW    = 0.3e-3
 
-# Residuals are bisected finer than the 0.1 mV of an untrimmed offset,
-# because they are held to 0.6 mV.
+# Residuals at the trim point are bisected finer than the 0.1 mV of an
+# untrimmed offset, because they are held to 0.6 mV.
 RESIDUAL_RESOLUTION = 0.05e-3
 
 
 def trimmed(bench):
-    try:
-        pair = find_trim_code(bench.decide_at_code)
-    except TrimRangeError as error:
-        print(f"note: {error}", file=sys.stderr)
-        pair = (error.code, error.neighbour)
-
     def residual_at(code):
         bench.set_code(code)
         return bisect_near(bench.decide, 0.0, RESIDUAL_WINDOW, RESIDUAL_RESOLUTION)
 
-    return smaller_residual(pair, residual_at)
+    try:
+        pair = find_trim_code(bench.decide_at_code)
+    except TrimRangeError as error:
+        print(f"note: {error}", file=sys.stderr)
+        return smaller_residual((error.code, error.neighbour), residual_at)
+    return nearer_residual(pair, bench.set_code, bench.decide, RESIDUAL_WINDOW,
+                           RESIDUAL_RESOLUTION)
 
 
 def measure(bench, corner, baseline):
@@ -53,16 +54,22 @@ def measure(bench, corner, baseline):
     figures["residual_trim_point_mv"] = residual * 1e3
 
     # ---- corner, code frozen ----
+    # The corner's untrimmed offset is looked for where the residual moved.
     corner_untrimmed, corner_residual = untrimmed, residual
     if corner != TRIM_POINT:
         bench.set_conditions(*corner)
         bench.set_code(code)
-        corner_residual = bisect_near(bench.decide, residual, CORNER_WINDOW, RESIDUAL_RESOLUTION)
+        corner_residual = bisect_near(bench.decide, residual, CORNER_WINDOW)
         bench.set_code(0)
-        corner_untrimmed = bisect_near(bench.decide, untrimmed, CORNER_WINDOW)
+        corner_untrimmed = bisect_near(bench.decide, untrimmed + corner_residual - residual,
+                                       DRIFT_WINDOW)
         bench.set_conditions(*TRIM_POINT)
     figures["untrimmed_mv"] = corner_untrimmed * 1e3
     figures["residual_mv"] = abs(corner_residual) * 1e3
+    figures["residual_signed_mv"] = corner_residual * 1e3
+    figures["correction_mv"] = (untrimmed - residual) * 1e3
+    figures["corner_correction_mv"] = (corner_untrimmed - corner_residual) * 1e3
+    figures["drift_mv"] = (corner_untrimmed - untrimmed) * 1e3
 
     # ---- same draw after the corner ----
     bench.set_code(0)

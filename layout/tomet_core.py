@@ -27,8 +27,8 @@ DEVICES = {
     "XMHDR":  ("pmos", "6u",   "0.13u",  2),
     "XMPCA":  ("pmos", "3u",   "0.13u",  1),
     "XMPCB":  ("pmos", "3u",   "0.13u",  1),
-    "XMEQ":   ("pmos", "3u",   "0.13u",  1),
-    "XMEQN":  ("nmos", "2u",   "0.13u",  1),
+    "XMEQ":   ("pmos", "10u",  "0.13u",  1),
+    "XMEQN":  ("nmos", "14u",  "0.13u",  1),
 }
 
 # Instances drawn as mirror images or on a common centroid must be equal.

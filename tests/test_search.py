@@ -7,8 +7,9 @@ import math
 import pytest
 
 from tomet.search import (CountedDecision, MeasurementError, TrimRangeError,
-                          bisect_near, bisect_offset, code_pins, find_trim_code,
-                          pins_code, read_bit, smaller_residual)
+                          bisect_near, bisect_offset, bisect_signed, code_pins,
+                          find_trim_code, nearer_residual, pins_code, read_bit,
+                          smaller_residual)
 
 RESOLUTION = 0.1e-3
 Q0         = 0.64e-3
@@ -130,6 +131,66 @@ def test_smaller_residual_is_kept():
     chosen, residual = smaller_residual((code, neighbour), lambda code: transfer(offset, code))
     assert chosen == best_code(offset)
     assert residual == pytest.approx(transfer(offset, chosen))
+
+
+class TrimmedTile:
+    """A tile of known offset on the logarithmic transfer, one code at a time."""
+
+    def __init__(self, offset):
+        self.offset = offset
+        self.code = 0
+        self.decide = CountedDecision(lambda volts: int(volts > transfer(self.offset, self.code)))
+
+    def set_code(self, code):
+        self.code = code
+
+
+@pytest.mark.parametrize("offset, sign", [(0.37e-3, 1), (1.21e-3, 1), (-0.37e-3, -1),
+                                          (-1.21e-3, -1)])
+def test_signed_bisection_finds_offset(offset, sign):
+    decide = CountedDecision(tile(offset))
+    found = bisect_signed(decide, sign, 1.5e-3, 0.05e-3)
+    assert abs(found - offset) <= 0.05e-3 / 2
+    assert decide.count == 6
+
+
+@pytest.mark.parametrize("offset", [2.7e-3, 5.1e-3])
+def test_signed_bisection_falls_back_on_wrong_side(offset):
+    decide = CountedDecision(tile(offset))
+    found = bisect_signed(decide, 1, 1.5e-3, 0.05e-3)
+    assert abs(found - offset) <= 0.05e-3 / 2
+    assert decide.count > 6
+
+
+@pytest.mark.parametrize("offset", [10.0e-3, 10.3e-3, 10.5e-3, -7.7e-3, -7.95e-3, 0.31e-3,
+                                    22.2e-3])
+def test_nearer_residual_picks_the_smaller(offset):
+    part = TrimmedTile(offset)
+    pair = find_trim_code(lambda code: int(0.0 > transfer(offset, code)))
+    chosen, residual = nearer_residual(pair, part.set_code, part.decide, 1.5e-3, 0.05e-3)
+    assert chosen == best_code(offset)
+    assert abs(residual - transfer(offset, chosen)) <= 0.05e-3 / 2
+
+
+def test_nearer_residual_in_both_orders():
+    # The same two residuals, the smaller first and then second
+    for below, above in ((0.2e-3, -0.5e-3), (0.5e-3, -0.2e-3)):
+        residuals = {4: below, 5: above}
+        state = {"code": None}
+        decide = CountedDecision(lambda volts: int(volts > residuals[state["code"]]))
+        chosen, residual = nearer_residual((4, 5), lambda code: state.update(code=code),
+                                           decide, 1.5e-3, 0.05e-3)
+        expected = 4 if below < -above else 5
+        assert chosen == expected
+        assert abs(residual - residuals[expected]) <= 0.05e-3 / 2
+
+
+def test_nearer_residual_saves_decisions():
+    offset = 10.3e-3
+    part = TrimmedTile(offset)
+    pair = find_trim_code(lambda code: int(0.0 > transfer(offset, code)))
+    nearer_residual(pair, part.set_code, part.decide, 1.5e-3, 0.05e-3)
+    assert part.decide.count < 2 * 8
 
 
 # ============================================================================

@@ -135,6 +135,41 @@ def smaller_residual(codes, residual_at):
     return code, residuals[code]
 
 
+def bisect_signed(decide, sign, half_width, resolution=RESOLUTION):
+    """Bisects an offset already known to lie on one side of zero.
+
+    The decision at zero is taken as known (BIT is 1 - sign's bit there), so
+    only the far end is decided before narrowing. A far end that does not
+    flip falls back to the full bracket.
+    """
+    far = sign * half_width
+    if _decision(decide, far) == int(sign > 0):
+        low, high = sorted((0.0, far))
+        return _narrow(decide, low, high, resolution)
+    return bisect_offset(decide, resolution=resolution)
+
+
+def nearer_residual(pair, set_code, decide, half_width, resolution=RESOLUTION):
+    """Returns (code, residual) of the pair (below, above) nearer to zero.
+
+    BIT is 0 at below and 1 at above with no input, so the residual is
+    positive at below and negative at above. The first is bisected. One
+    decision at minus that residual then tells whether the second can be
+    smaller, and only then is it bisected, inside that residual.
+    """
+    below, above = pair
+    set_code(below)
+    first = bisect_signed(decide, +1, half_width, resolution)
+
+    if first <= resolution:
+        return below, first
+
+    set_code(above)
+    if _decision(decide, -first) == 1:
+        return below, first
+    return above, _narrow(decide, -first, 0.0, resolution)
+
+
 # ============================================================================
 # Trim pins
 # ============================================================================

@@ -73,6 +73,7 @@ class InjectionBench:
         self.transients = 0
         self.slow_decisions = 0
         self.cpu = 0.0
+        self.timings = {}
 
         pins = "\n".join(f"V{pin.upper():<5} {pin:<6} 0      0" for pin in PINS)
         deck = DECK.format(header=header, netlist=netlist, root=ROOT, pins=pins,
@@ -100,7 +101,14 @@ class InjectionBench:
         run(f"alter @vclk[pwl] = [ 0 0 {CLOCK_RISE} 0 {CLOCK_RISE + EDGE} {vdd} ]")
         run(f"option temp={temp}")
         self.set_code(self.code)
-        self._find_gap()
+
+        # The gap and the coupling ratio belong to the part and the
+        # conditions, so a return to earlier conditions reuses them.
+        if (temp, vdd) in self.timings:
+            self.step_at, self.stop, self.gap, self.ratio = self.timings[(temp, vdd)]
+        else:
+            self._find_gap()
+            self.timings[(temp, vdd)] = (self.step_at, self.stop, self.gap, self.ratio)
 
     def set_code(self, code):
         for pin, level in zip(PINS, code_pins(code)):
