@@ -17,9 +17,9 @@ XMFOOT TAIL EVA  VSS  VSS sg13_lv_nmos w=24u  l=0.13u ng=4  ; carries both pull-
 * ---- pull-up pair on header ----
 * The header stays off through pre-charge and the gap and turns on after
 * EVA, so the NMOS pair decides alone and the nodes float for injection.
-XMPA   A    B    HDR  VDD sg13_lv_pmos w=2u   l=0.13u ng=1  ; restores the winning node, enabled late
-XMPB   B    A    HDR  VDD sg13_lv_pmos w=2u   l=0.13u ng=1  ; mirror of XMPA
-XMHDR  HDR  HDRB VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=2  ; feeds the winning node to VDD
+XMPA   A    B    HDR  VDD sg13_lv_pmos w=4u   l=0.13u ng=2  ; enabled late, 2.6 ns EVA to BIT at ss_cold with 2u, 2.1 ns with 4u
+XMPB   B    A    HDR  VDD sg13_lv_pmos w=4u   l=0.13u ng=2  ; mirror of XMPA
+XMHDR  HDR  HDRB VDD  VDD sg13_lv_pmos w=8u   l=0.13u ng=2  ; feeds the winning node, the same overdrive as the pair
 
 * ---- pre-charge and equaliser ----
 * VPC is VDD in the baseline. In the sub-VDD setting it floats and these

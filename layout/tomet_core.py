@@ -22,9 +22,9 @@ DEVICES = {
     "XMNB1":  ("nmos", "10u",  "0.18u",  1),
     "XMNB2":  ("nmos", "10u",  "0.18u",  1),
     "XMFOOT": ("nmos", "24u",  "0.13u",  4),
-    "XMPA":   ("pmos", "2u",   "0.13u",  1),
-    "XMPB":   ("pmos", "2u",   "0.13u",  1),
-    "XMHDR":  ("pmos", "6u",   "0.13u",  2),
+    "XMPA":   ("pmos", "4u",   "0.13u",  2),
+    "XMPB":   ("pmos", "4u",   "0.13u",  2),
+    "XMHDR":  ("pmos", "8u",   "0.13u",  2),
     "XMPCA":  ("pmos", "3u",   "0.13u",  1),
     "XMPCB":  ("pmos", "3u",   "0.13u",  1),
     "XMEQ":   ("pmos", "10u",  "0.13u",  1),
@@ -395,8 +395,14 @@ def draw_half(core, plan, side, centre):
     x_pa = side * (hdr.active.width() / 2 + ROW_GAP + core.width(DEVICES[name_pa]) / 2)
     pa = core.device(DEVICES[name_pa], x_pa, plan.y_pa, mirror)
     core.stub(pa.gates[0].center().x, pa.gate_contact("bottom"), other)
-    core.stub(pa.x(outer), plan.y_pa_drain, own)
-    core.via1(pa.x(inner), plan.y_hdr_line)
+    if DEVICES[name_pa][3] == 1:
+        core.stub(pa.x(outer), plan.y_pa_drain, own)
+        core.via1(pa.x(inner), plan.y_hdr_line)
+    else:
+        # Two fingers: the node on the middle strip, HDR on both outer ones
+        core.stub(pa.x(1), plan.y_pa_drain, own)
+        core.via1(pa.x(0), plan.y_hdr_line)
+        core.via1(pa.x(2), plan.y_hdr_line)
     devices["pa"] = pa
     return devices
 
@@ -426,7 +432,7 @@ def draw_rows(core, plan, centre, sides):
 
     # ---- VPC and HDR ----
     core.port_line("VPC", plan.y_vpc)
-    x_hdr = right["pa"].x(0)
+    x_hdr = max(abs(strip.center().x) for strip in right["pa"].strips)
     core.hwire("Metal2", -x_hdr, x_hdr, plan.y_hdr_line)
 
     # ---- implant ----

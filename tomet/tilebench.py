@@ -29,29 +29,16 @@ DECK = """* offset bench, tile with injection capacitors
 .include {header}
 .include {netlist}
 .include {root}/cells/tomet_tile.spice
-
-* ---- supply and static pins ----
-VDD    vdd    0      {vdd}
-VSUB   subvdd 0      {subvdd}
-{pins}
+.param vdd={vdd}
 
 * ---- clock through a kit buffer ----
 VCLK   clkin  0      PWL(0 0 {clock_rise} 0 {clock_top} {vdd})
-XCLKB  clk    clkin  vdd 0 sg13g2_buf_4
 
 * ---- differential injection ----
-* Kit resistors give the source its impedance, kit MIM capacitors couple
-* the step onto the floating nodes inside the non-overlap gap.
 VINA   ina    0      PWL(0 {common} 0.5n {common} 0.54n {common})
 VINB   inb    0      PWL(0 {common} 0.5n {common} 0.54n {common})
-XRA    ina    ina2   0 rppd w=1u l=3.8u b=0
-XRB    inb    inb2   0 rppd w=1u l=3.8u b=0
-XCA    ina2   a      cap_cmim w=3u l=3u
-XCB    inb2   b      cap_cmim w=3u l=3u
 
-* ---- tile and its load ----
-XTILE  clk subvdd t0 t1 t2 t3 t4 t5 t6 bit a b vdd 0 tomet_tile
-XFLOP  q qn clk bit vdd vdd 0 sg13g2_dfrbp_1
+.include {root}/benches/tile_bench.inc
 
 .save v(a) v(b) v(bit) v(xtile.pch) v(xtile.eva)
 .option method=gear reltol=1e-4
@@ -75,9 +62,7 @@ class InjectionBench:
         self.cpu = 0.0
         self.timings = {}
 
-        pins = "\n".join(f"V{pin.upper():<5} {pin:<6} 0      0" for pin in PINS)
-        deck = DECK.format(header=header, netlist=netlist, root=ROOT, pins=pins,
-                           vdd=self.vdd, subvdd=self.vdd if subvdd else 0,
+        deck = DECK.format(header=header, netlist=netlist, root=ROOT, vdd=self.vdd,
                            clock_rise=CLOCK_RISE, clock_top=CLOCK_RISE + EDGE,
                            common=COMMON_MODE)
         path = os.path.join(folder, "offset_bench.sp")
@@ -97,6 +82,7 @@ class InjectionBench:
         self.temp, self.vdd = temp, vdd
         run = self.session.command
         run(f"alter vdd dc = {vdd}")
+        run(f"alter vddb dc = {vdd}")
         run(f"alter vsub dc = {vdd if self.subvdd else 0}")
         run(f"alter @vclk[pwl] = [ 0 0 {CLOCK_RISE} 0 {CLOCK_RISE + EDGE} {vdd} ]")
         run(f"option temp={temp}")
