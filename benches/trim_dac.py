@@ -41,6 +41,9 @@ def main():
     try:
         if corner != TRIM_POINT:
             reference = transfer(bench, [-63, 63])
+            # The coupling ratio is read on the way into the corner, and the
+            # legs' gates load one node more than the other at a nonzero code.
+            bench.set_code(0)
             bench.set_conditions(*corner)
         offsets = transfer(bench, CODES)
         if corner == TRIM_POINT:

@@ -30,6 +30,7 @@ def test_known_logarithmic_transfer():
     assert figures["step_mv"] == pytest.approx(Q0 * math.log(1 + U) / U * 1e3, rel=1e-9)
     assert figures["kappa"] == pytest.approx(0.0, abs=1e-12)
     assert figures["offset_code0_mv"] == pytest.approx(1.0)
+    assert figures["code0_shift_mv"] == pytest.approx(0.0, abs=1e-12)
 
 
 def test_kappa_follows_the_trim_gain():
@@ -81,3 +82,25 @@ def test_reference_that_does_not_span_fails():
     flat = {code: 0.0 for code in CODES}
     with pytest.raises(ValueError):
         trim_figures(transfer(), flat)
+
+
+def test_code0_shift_is_the_corner_less_the_trim_point():
+    reference = transfer(offset=0.2e-3)
+    corner = transfer(offset=-0.4e-3)
+    assert trim_figures(corner, reference)["code0_shift_mv"] == pytest.approx(-0.6, rel=1e-9)
+    assert trim_figures(reference, corner)["code0_shift_mv"] == pytest.approx(0.6, rel=1e-9)
+
+
+def test_code0_shift_ignores_the_gain():
+    reference = transfer(offset=0.1e-3)
+    corner = transfer(scale=2.0, offset=0.1e-3)
+    figures = trim_figures(corner, reference)
+    assert figures["code0_shift_mv"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["kappa"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_reference_without_code0_fails():
+    reference = transfer()
+    del reference[0]
+    with pytest.raises(KeyError):
+        trim_figures(transfer(), reference)

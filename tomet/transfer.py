@@ -6,6 +6,7 @@
 CARRIES = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (62, 63)]
 PAIRS = CARRIES + [(-high, -low) for low, high in CARRIES]
 CODES = sorted({code for pair in PAIRS for code in pair})
+REFERENCE_CODES = (-63, 0, 63)
 
 
 def steps(offsets):
@@ -14,10 +15,13 @@ def steps(offsets):
 
 
 def trim_figures(offsets, reference):
-    """offsets: offset at each code of CODES; reference: at -63 and 63 at the trim point."""
+    """offsets: offset at each code of CODES; reference: at -63, 0 and 63 at the trim point."""
     missing = [code for code in CODES if code not in offsets]
     if missing:
         raise KeyError(f"no offset measured at codes {missing}")
+    missing = [code for code in REFERENCE_CODES if code not in reference]
+    if missing:
+        raise KeyError(f"no trim-point offset measured at codes {missing}")
 
     fall = steps(offsets)
     span = offsets[-63] - offsets[63]
@@ -31,4 +35,5 @@ def trim_figures(offsets, reference):
         "range_down_mv": (offsets[-63] - offsets[0]) * 1e3,
         "kappa": span / reference_span - 1,
         "offset_code0_mv": offsets[0] * 1e3,
+        "code0_shift_mv": (offsets[0] - reference[0]) * 1e3,
     }
