@@ -5,10 +5,8 @@
 .subckt tomet_outlatch A B EVA BIT VDD VSS
 
 * ---- sense enable delay ----
-* Each slow stage falls through a long NMOS and, in parallel, a shorter NMOS
-* whose gate only reaches one threshold below its input (limit1, limit3).
-* The second device runs near threshold, so the delay grows at ss_cold and
-* shrinks at ff_hot as the core does.
+* A near-threshold NMOS beside each long one makes the delay follow the
+* core's corner.
 XP1    delay1   EVA      VDD      VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1   ; quick reset when EVA falls
 XN1    delay1   EVA      VSS      VSS  sg13_lv_nmos  w=0.15u  l=2.50u  ng=1   ; long channel, bulk of the delay
 XL1    limit1   VDD      EVA      VSS  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1   ; passes EVA less one threshold
@@ -36,10 +34,8 @@ XRDA   drain_a  sae      VDD      VDD  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1   ; 
 XRDB   drain_b  sae      VDD      VDD  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1   ; reset has the whole pre-charge phase
 
 * ---- low common-mode path ----
-* Below the NMOS threshold the PMOS pair steers a small current into the
-* drain of the lower input, and the legs discharge both drains. The current
-* is cut once either output has fallen, so a node resting at ground draws
-* nothing for the rest of the evaluate phase.
+* The PMOS pair senses inputs below the NMOS threshold, and its current is
+* cut once either output has fallen.
 XPTAIL ptail    decided  VDD      VDD  sg13_lv_pmos  w=0.15u  l=1.00u  ng=1   ; a few uA, below the leg current
 XPINA  drain_a  A        ptail    VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1   ; senses near ground, small gate load
 XPINB  drain_b  B        ptail    VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1   ; senses near ground, small gate load
@@ -53,9 +49,8 @@ XDN1   decided  setb     dstack   VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1   ; 
 XDN2   dstack   resetb   VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1   ; drives one small gate
 
 * ---- set-reset latch ----
-* setb and resetb drive the bottom of each NMOS stack. There the gate stays
-* inverted in either latch state, so the outputs see the same load whatever
-* bit was held, and the previous bit does not bias the next decision.
+* setb and resetb drive the bottom of each stack, so their load does not
+* depend on the bit held.
 XQP1   q        setb     VDD      VDD  sg13_lv_pmos  w=0.80u  l=0.13u  ng=1   ; fast set
 XQP2   q        qb       VDD      VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1   ; hold only
 XQN1   q        qb       qstack   VSS  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1   ; stack of two
@@ -66,15 +61,13 @@ XBN1   qb       q        qbstack  VSS  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1   ; 
 XBN2   qbstack  resetb   VSS      VSS  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1   ; stack of two
 
 * ---- output buffer ----
-* BIT is a second copy of the q gate, so a set reaches BIT one gate after setb.
+* BIT is a second copy of the q gate, one gate after setb.
 XOP1   BIT      setb     VDD      VDD  sg13_lv_pmos  w=0.60u  l=0.13u  ng=1   ; flip-flop D and 5 fF wire
 XOP2   BIT      qb       VDD      VDD  sg13_lv_pmos  w=0.60u  l=0.13u  ng=1   ; flip-flop D and 5 fF wire
 XON1   BIT      qb       ostack   VSS  sg13_lv_nmos  w=0.80u  l=0.13u  ng=1   ; stack of two, same fall as rise
 XON2   ostack   setb     VSS      VSS  sg13_lv_nmos  w=0.80u  l=0.13u  ng=1   ; stack of two, same fall as rise
 
 * ---- resetb load balance ----
-* The output gate hangs on setb alone. The same gate area on resetb keeps
-* the sense stage free of systematic offset.
 XDMN   VSS      resetb   VSS      VSS  sg13_lv_nmos  w=0.80u  l=0.13u  ng=1   ; matches XON2
 XDMP   VDD      resetb   VDD      VDD  sg13_lv_pmos  w=0.60u  l=0.13u  ng=1   ; matches XOP1
 
