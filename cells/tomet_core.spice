@@ -6,10 +6,10 @@
 * ---- pull-down pair ----
 * Two 10 um fingers a side, drawn and extracted as separate instances, so
 * that the length error of each finger is drawn on its own.
-XMNA1  A    B    TAIL VSS sg13_lv_nmos w=10u  l=0.18u ng=1  ; W L 1.8 um2, 2.9 mV threshold sigma a finger
-XMNA2  A    B    TAIL VSS sg13_lv_nmos w=10u  l=0.18u ng=1  ; second finger of side A
-XMNB1  B    A    TAIL VSS sg13_lv_nmos w=10u  l=0.18u ng=1  ; mirror of XMNA1
-XMNB2  B    A    TAIL VSS sg13_lv_nmos w=10u  l=0.18u ng=1  ; mirror of XMNA2
+XMNA1  A    B    TAIL VSS sg13_lv_nmos w=20u  l=0.18u ng=1  ; W L 3.6 um2, 2.1 mV threshold sigma a finger, sets the trim unit
+XMNA2  A    B    TAIL VSS sg13_lv_nmos w=20u  l=0.18u ng=1  ; second finger of side A
+XMNB1  B    A    TAIL VSS sg13_lv_nmos w=20u  l=0.18u ng=1  ; mirror of XMNA1
+XMNB2  B    A    TAIL VSS sg13_lv_nmos w=20u  l=0.18u ng=1  ; mirror of XMNA2
 
 * ---- footer ----
 XMFOOT TAIL EVA  VSS  VSS sg13_lv_nmos w=24u  l=0.13u ng=4  ; carries both pull-downs at release

@@ -55,49 +55,36 @@ XMRB     XB    PCH   VSS   VSS  sg13_lv_nmos w=0.6u   l=0.13u  ng=1   ; empties 
 XMRA     XA    PCH   VSS   VSS  sg13_lv_nmos w=0.6u   l=0.13u  ng=1   ; mirror of XMRB
 
 * ---- legs on side B ----
-* Each bit is 2^k units, each unit two 0.15 um by 0.3 um devices in series
-* with their gates on the far node. At 0.3 um the unit's threshold is below
-* the pull-down's, which offsets part of the rise of Id/gm with temperature.
-* The weight sits below the units, so the node meets the same junctions at
-* release whatever the code.
-XMLB0a   XB    A     SB0   VSS  sg13_lv_nmos w=0.15u  l=0.3u   ng=1
-XMLB0b   SB0   A     DB0   VSS  sg13_lv_nmos w=0.15u  l=0.3u   ng=1
-XMWB0    DB0   ENB0  VSS   VSS  sg13_lv_nmos w=0.3u   l=0.13u  ng=1
-XMLB1a   XB    A     SB1   VSS  sg13_lv_nmos w=0.3u   l=0.3u   ng=2
-XMLB1b   SB1   A     DB1   VSS  sg13_lv_nmos w=0.3u   l=0.3u   ng=2
-XMWB1    DB1   ENB1  VSS   VSS  sg13_lv_nmos w=0.6u   l=0.13u  ng=2
-XMLB2a   XB    A     SB2   VSS  sg13_lv_nmos w=0.6u   l=0.3u   ng=4
-XMLB2b   SB2   A     DB2   VSS  sg13_lv_nmos w=0.6u   l=0.3u   ng=4
-XMWB2    DB2   ENB2  VSS   VSS  sg13_lv_nmos w=1.2u   l=0.13u  ng=4
-XMLB3a   XB    A     SB3   VSS  sg13_lv_nmos w=1.2u   l=0.3u   ng=8
-XMLB3b   SB3   A     DB3   VSS  sg13_lv_nmos w=1.2u   l=0.3u   ng=8
-XMWB3    DB3   ENB3  VSS   VSS  sg13_lv_nmos w=2.4u   l=0.13u  ng=8
-XMLB4a   XB    A     SB4   VSS  sg13_lv_nmos w=2.4u   l=0.3u   ng=16
-XMLB4b   SB4   A     DB4   VSS  sg13_lv_nmos w=2.4u   l=0.3u   ng=16
-XMWB4    DB4   ENB4  VSS   VSS  sg13_lv_nmos w=4.8u   l=0.13u  ng=16
-XMLB5a   XB    A     SB5   VSS  sg13_lv_nmos w=4.8u   l=0.3u   ng=32
-XMLB5b   SB5   A     DB5   VSS  sg13_lv_nmos w=4.8u   l=0.3u   ng=32
-XMWB5    DB5   ENB5  VSS   VSS  sg13_lv_nmos w=9.6u   l=0.13u  ng=32
+* A unit is one 0.15 um by 0.27 um device, whose threshold sits below the
+* pull-down's by about n UT, so its share of current falls with temperature
+* as Id/gm rises. Junctions are given per unit, as if each unit were drawn
+* apart, because with shared diffusion a wide bit stepped too far at its carry.
+XMLB0    XB    A     DB0   VSS  sg13_lv_nmos w=0.15u  l=0.27u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMWB0    DB0   ENB0  VSS   VSS  sg13_lv_nmos w=0.3u   l=0.13u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLB1    XB    A     DB1   VSS  sg13_lv_nmos w=0.3u   l=0.27u  ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XMWB1    DB1   ENB1  VSS   VSS  sg13_lv_nmos w=0.6u   l=0.13u  ng=2 as=0.204p ad=0.204p ps=2.56u pd=2.56u
+XMLB2    XB    A     DB2   VSS  sg13_lv_nmos w=0.6u   l=0.27u  ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XMWB2    DB2   ENB2  VSS   VSS  sg13_lv_nmos w=1.2u   l=0.13u  ng=4 as=0.408p ad=0.408p ps=5.12u pd=5.12u
+XMLB3    XB    A     DB3   VSS  sg13_lv_nmos w=1.2u   l=0.27u  ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XMWB3    DB3   ENB3  VSS   VSS  sg13_lv_nmos w=2.4u   l=0.13u  ng=8 as=0.816p ad=0.816p ps=10.24u pd=10.24u
+XMLB4    XB    A     DB4   VSS  sg13_lv_nmos w=2.4u   l=0.27u  ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XMWB4    DB4   ENB4  VSS   VSS  sg13_lv_nmos w=4.8u   l=0.13u  ng=16 as=1.632p ad=1.632p ps=20.48u pd=20.48u
+XMLB5    XB    A     DB5   VSS  sg13_lv_nmos w=4.8u   l=0.27u  ng=32 as=1.632p ad=1.632p ps=31.36u pd=31.36u
+XMWB5    DB5   ENB5  VSS   VSS  sg13_lv_nmos w=9.6u   l=0.13u  ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
 
 * ---- legs on side A ----
-XMLA0a   XA    B     SA0   VSS  sg13_lv_nmos w=0.15u  l=0.3u   ng=1
-XMLA0b   SA0   B     DA0   VSS  sg13_lv_nmos w=0.15u  l=0.3u   ng=1
-XMWA0    DA0   ENA0  VSS   VSS  sg13_lv_nmos w=0.3u   l=0.13u  ng=1
-XMLA1a   XA    B     SA1   VSS  sg13_lv_nmos w=0.3u   l=0.3u   ng=2
-XMLA1b   SA1   B     DA1   VSS  sg13_lv_nmos w=0.3u   l=0.3u   ng=2
-XMWA1    DA1   ENA1  VSS   VSS  sg13_lv_nmos w=0.6u   l=0.13u  ng=2
-XMLA2a   XA    B     SA2   VSS  sg13_lv_nmos w=0.6u   l=0.3u   ng=4
-XMLA2b   SA2   B     DA2   VSS  sg13_lv_nmos w=0.6u   l=0.3u   ng=4
-XMWA2    DA2   ENA2  VSS   VSS  sg13_lv_nmos w=1.2u   l=0.13u  ng=4
-XMLA3a   XA    B     SA3   VSS  sg13_lv_nmos w=1.2u   l=0.3u   ng=8
-XMLA3b   SA3   B     DA3   VSS  sg13_lv_nmos w=1.2u   l=0.3u   ng=8
-XMWA3    DA3   ENA3  VSS   VSS  sg13_lv_nmos w=2.4u   l=0.13u  ng=8
-XMLA4a   XA    B     SA4   VSS  sg13_lv_nmos w=2.4u   l=0.3u   ng=16
-XMLA4b   SA4   B     DA4   VSS  sg13_lv_nmos w=2.4u   l=0.3u   ng=16
-XMWA4    DA4   ENA4  VSS   VSS  sg13_lv_nmos w=4.8u   l=0.13u  ng=16
-XMLA5a   XA    B     SA5   VSS  sg13_lv_nmos w=4.8u   l=0.3u   ng=32
-XMLA5b   SA5   B     DA5   VSS  sg13_lv_nmos w=4.8u   l=0.3u   ng=32
-XMWA5    DA5   ENA5  VSS   VSS  sg13_lv_nmos w=9.6u   l=0.13u  ng=32
+XMLA0    XA    B     DA0   VSS  sg13_lv_nmos w=0.15u  l=0.27u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMWA0    DA0   ENA0  VSS   VSS  sg13_lv_nmos w=0.3u   l=0.13u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLA1    XA    B     DA1   VSS  sg13_lv_nmos w=0.3u   l=0.27u  ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XMWA1    DA1   ENA1  VSS   VSS  sg13_lv_nmos w=0.6u   l=0.13u  ng=2 as=0.204p ad=0.204p ps=2.56u pd=2.56u
+XMLA2    XA    B     DA2   VSS  sg13_lv_nmos w=0.6u   l=0.27u  ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XMWA2    DA2   ENA2  VSS   VSS  sg13_lv_nmos w=1.2u   l=0.13u  ng=4 as=0.408p ad=0.408p ps=5.12u pd=5.12u
+XMLA3    XA    B     DA3   VSS  sg13_lv_nmos w=1.2u   l=0.27u  ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XMWA3    DA3   ENA3  VSS   VSS  sg13_lv_nmos w=2.4u   l=0.13u  ng=8 as=0.816p ad=0.816p ps=10.24u pd=10.24u
+XMLA4    XA    B     DA4   VSS  sg13_lv_nmos w=2.4u   l=0.27u  ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XMWA4    DA4   ENA4  VSS   VSS  sg13_lv_nmos w=4.8u   l=0.13u  ng=16 as=1.632p ad=1.632p ps=20.48u pd=20.48u
+XMLA5    XA    B     DA5   VSS  sg13_lv_nmos w=4.8u   l=0.27u  ng=32 as=1.632p ad=1.632p ps=31.36u pd=31.36u
+XMWA5    DA5   ENA5  VSS   VSS  sg13_lv_nmos w=9.6u   l=0.13u  ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
 
 * ---- wire estimate ----
 CWXA     XA    VSS   4f
