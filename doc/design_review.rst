@@ -13,8 +13,8 @@ requirements and the plan. They worked concrete cases through it by reading,
 and simulated nothing. Each finding below has its failing case, its severity,
 the change made or the reason for none, and the test or run that covers it.
 No limit of the specification was eased. The second table holds the cases of
-a second reading of the plan, and the third the faults found in the first
-transistor-level cut, which go through the same review.
+a second reading of the plan, the third the faults found in the first
+transistor-level cut, and the fourth the review of that cut over the corners.
 
 2 Findings of the plan review
 -----------------------------
@@ -227,3 +227,92 @@ too. The following table lists them.
        area. The trim's range, compression and drift over the corners are
        open with the bias cell.
      - rows residual_typ, trim_step, trim_range_up and trim_range_down.
+
+5 Review of the first cut over the corners
+------------------------------------------
+
+The first cut was read as netlists and waveforms, and its resolve and trim_dac
+benches were rerun at tt, ss_cold and ff_hot. The items are listed in the
+following table, each with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss_cold -21 mV of the last decision is left on A - B at the end of
+       pre-charge (time constant about 1.7 ns), so successive bits are
+       correlated.
+     - serious
+     - Equaliser of a 14 um NMOS and a 10 um PMOS, 0.45 ns at ss_cold with
+       the bias cell's pre-charge level.
+     - resolve prints imprint_mv at every corner (project row imprint, at
+       most 0.05 mV); rows resolve_time, clock_to_bit and tile.
+   * - C2
+     - The bit is decided at the latch's metastable point near threshold, so a
+       current leg's correction follows Id/gm there (kappa +0.80 at ss_cold,
+       -0.27 at ff_hot).
+     - serious
+     - Units of 0.27 um, whose threshold sits about n UT below the pull-down's,
+       so their share of current falls with temperature as Id/gm rises. Three
+       attempts are recorded in the design notes (6.6).
+     - trim_dac prints kappa at every corner (-0.037 at ss_cold, -0.031 at
+       ff_hot); make crossings; rows residual and residual_typ.
+   * - C3
+     - The plan's entropy budget was wrong, and the first transfer was uneven
+       (bit 0 0.03 mV, bit 5 10.4 mV).
+     - serious
+     - One unit a code, each bit 2^k units with per-unit junctions. The
+       noise budget of 0.35 mV is not met (0.18 to 0.24 mV).
+     - trim_dac step_mv and least_step_mv at every corner; q over sigma_n
+       in the design notes (6.8); noise bench.
+   * - C4
+     - The noise was integrated at the pre-charged balance point.
+     - moderate
+     - The noise bench holds the latch released and balanced; the pre-charge
+       figure is kept as noise_precharge_mv.
+     - noise bench at every corner.
+   * - C5
+     - The nominal code-0 offset is -8.08 mV at ss_cold, a shift that every
+       part shares.
+     - serious
+     - The leg enables are decoded per side, so both sides are in the same
+       state at code 0. -0.375 mV is left at ss_cold, which a symmetric node
+       load also shows, so its source lies outside the trim (design notes
+       6.7).
+     - trim_dac prints code0_shift_mv (project row code0_shift, pending).
+   * - C6
+     - Each part's own untrimmed offset moves between the trim point and the
+       corner (rms 1.9 mV at ff_hot).
+     - serious
+     - The offset bench prints each seed's signed residual, its correction
+       and its drift, and make fit fits the residuals against the
+       corrections at each corner.
+     - rows residual and residual_typ; make fit, recorded in the design
+       notes.
+   * - C7
+     - Same-length minimum units step at least 1.35 mV.
+     - serious
+     - The unit was chosen from trim_dac runs (design notes 6.6).
+     - rows trim_step, trim_range_up and trim_range_down.
+   * - C8
+     - EVA drives three times its bench load, 8 of 40 seeds find no operating
+       point at ss_cold, and CI takes 183 CPU minutes.
+     - moderate
+     - Clock generator resized and its bench loaded with the tile's own
+       blocks. No inner trim node sits between two off devices. The offset
+       bench reuses each condition's gap and ratio, bisects the second code
+       of the trim pair only where it can win, and reads the corner's
+       untrimmed offset near the moved residual.
+     - clkgen rows at every corner; offset_sigma at ss_cold over 40 seeds;
+       CPU time per bench in the design notes.
+   * - C9
+     - At ss, 1.08 V and 125 C EVA to BIT is 2.504 ns.
+     - moderate
+     - The 4 um PMOS pair (design notes 6.5).
+     - make crossings, recorded in the design notes.

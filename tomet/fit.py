@@ -60,10 +60,15 @@ def fit(parts):
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tomet/spec/offset"
-    corners = {}
+    corners, left_out = {}, []
     for path in sorted(glob.glob(os.path.join(folder, "*_sample_*", "command.log"))):
-        corner = os.path.basename(os.path.dirname(path)).rsplit("_sample_", 1)[0]
-        corners.setdefault(corner, []).append(read_figures(path))
+        run = os.path.basename(os.path.dirname(path))
+        try:
+            figures = read_figures(path)
+        except ValueError:
+            left_out.append(run)
+            continue
+        corners.setdefault(run.rsplit("_sample_", 1)[0], []).append(figures)
     if not corners:
         print(f"no offset runs under {folder}", file=sys.stderr)
         return 1
@@ -76,6 +81,8 @@ def main():
               f"{result['shift_mv']:+7.3f} {result['scatter_rms_mv']:8.3f} "
               f"{result['residual_rms_mv']:6.3f} {result['residual_worst_mv']:6.3f} "
               f"{result['drift_rms_mv']:6.3f}")
+    if left_out:
+        print(f"left out, no figures printed: {', '.join(left_out)}")
     return 0
 
 

@@ -2,7 +2,7 @@
 
 TOMET is a true random number entropy tile for IHP SG13G2 (sg13_lv devices, 1.2 V) that feeds key and nonce generation in a security processor. A cross-coupled latch is pre-charged, released once every 100 MHz clock cycle and left to resolve on its own thermal noise, and the bit is captured on BIT. In the sub-VDD setting (SUBVDD = 1) clocked diode-connected NMOS loads hold the pre-charged nodes one threshold plus a small overdrive above ground, so current-factor mismatch biases the bits less than in the VDD baseline (SUBVDD = 0). A 7-bit sign-magnitude trim word on static pins cancels the remaining offset. It is chosen once per part at 27 C and 1.2 V and then frozen.
 
-This is the first transistor-level cut. Every block is a hand-written SPICE subcircuit on the PDK, and the tile is simulated as a whole in ngspice. The core is not drawn yet, and the Python model and the SystemVerilog health test are not built yet.
+Every block is a hand-written SPICE subcircuit on the PDK, and the tile is simulated as a whole in ngspice. The core is drawn by a klayout.db script, checked by KLayout DRC and netgen LVS in its own configuration, and every tile bench simulates its extracted netlist. The Python model and the SystemVerilog health test are not built yet.
 
 ## 1 Blocks
 
@@ -10,7 +10,7 @@ The tile contains six leaf blocks, and the top level only wires them.
 
 ```
  CLK ──► tomet_clkgen ── PCH, PCHB, EVA, HDRB ─────────────────┐
-                                                               │
+ tomet_bias ── VBP ─┐                                          │
  SUBVDD ─► tomet_load ── VPC ──► tomet_core ◄──────────────────┤
            feeds, loads ═════════ A ═══ B ═══ tomet_trim ◄─ T[6:0]
                                   │     │                      │
@@ -21,10 +21,10 @@ The blocks are listed in the following table.
 
 | Block | File | Content |
 |---|---|---|
-| tomet_core | cells/tomet_core.spice | cross-coupled NMOS pull-downs (two 10 um / 0.18 um instances a side), footer on EVA, PMOS pair on a header enabled by HDRB, PMOS pre-charge from VPC, transmission-gate equaliser on PCH and PCHB |
+| tomet_core | cells/tomet_core.spice, layout/tomet_core.py | cross-coupled NMOS pull-downs (two 20 um / 0.18 um fingers a side on a common centroid), footer on EVA, 4 um PMOS pair on a header enabled by HDRB, PMOS pre-charge from VPC, transmission-gate equaliser (14 um NMOS, 10 um PMOS) on PCH and PCHB |
 | tomet_load | cells/tomet_load.spice | one diode-connected replica load a side, switched by PCH and SUBVDD; a PMOS source into each node, biased from VBP and switched at VDD in pre-charge when SUBVDD = 1; VPC tied to VDD when SUBVDD = 0 |
 | tomet_bias | cells/tomet_bias.spice | threshold-referenced current in an rhigh resistor with its start-up, setting VBP for the two feeds of tomet_load |
-| tomet_trim | cells/tomet_trim.spice | six binary-weighted legs a side, drawn as unit fingers, opened on EVA and emptied on PCH, selected by T5..T0 and the side bit T6 |
+| tomet_trim | cells/tomet_trim.spice | six binary-weighted legs a side of 2^k units (0.15 um / 0.27 um), opened on EVA, with the weights below the units enabled per side from T5..T0 and T6 |
 | tomet_outlatch | cells/tomet_outlatch.spice | delay from EVA to a sense enable, StrongARM sense stage on A and B, set-reset latch that holds BIT through pre-charge, output buffer |
 | tomet_clkgen | cells/tomet_clkgen.spice | input buffer and non-overlapping PCH, PCHB, EVA and the late header enable HDRB |
 | tomet_tile | cells/tomet_tile.spice | top level |
@@ -64,13 +64,13 @@ The noise figure is an estimate from .noise at the pre-charged balance point and
 
 ## 3 Use
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with its shared library, the IHP SG13G2 PDK under $PDK_ROOT, GNU make and Python 3.11 with numpy and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with its shared library, the IHP SG13G2 PDK under $PDK_ROOT, KLayout with the kit's PCells, Magic and netgen (used by signoff's LVS), GNU make and Python 3.11 with numpy and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
 The tile at the typical corner is run, and its results printed, by
 
     make tile
 
-The tests (pytest, then `signoff run signoff/tomet.toml` on every bench at every corner) are run by
+The tests (pytest, then `signoff run signoff/tomet.toml` on every bench at every corner and `signoff run signoff/tomet_core.toml` on the drawn core) are run by
 
     make test
 
@@ -83,8 +83,9 @@ The project is laid out as follows.
 | Folder | Content |
 |---|---|
 | cells/ | the blocks and the top level |
-| benches/ | ngspice testbenches, and the offset and trim benches in Python; benches/tile.sp is generated by benches/make_tile.py |
-| tomet/ | measurement code: ngspice session, bisection and trim search, injection bench |
+| layout/ | the klayout.db script that draws the core, and the picture doc/tomet_core.png that it makes (make png) |
+| benches/ | ngspice testbenches with their shared tile_bench.inc, the offset and trim benches in Python, and crossings.toml for make crossings; benches/tile.sp is generated by benches/make_tile.py |
+| tomet/ | measurement code: ngspice session, bisection and trim search, injection bench, residual fit (make fit) |
 | tests/ | pytest tests of the measurement code, and the planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations of the tile and of the drawn core, the locked limits and the pending list |
 | doc/ | plan review (design_review.rst) and design notes (design_notes.md) |

@@ -12,7 +12,7 @@ Each design failure met so far is kept here with its cause and its fix, in the o
 
 **1.4 Load mismatch behind the equaliser.** The first loads were 0.5 um by 0.18 um, with a threshold sigma of about 13 mV each. With the equaliser's finite resistance a few mV of that stayed on A - B at release, and the sub-VDD setting spread more than the VDD baseline (7.68 mV against 6.69 mV over 40 seeds at tt, first whole run, so a ratio of 1.15 against the 0.9 goal). Fix: loads of 1 um by 2 um, whose W/L keeps the pre-charge level near 0.5 V and whose area holds the mismatch down. The ratio then came out at 4.43 mV over 5.89 mV, 0.75 (offset and offset_vdd benches, 40 seeds, tt, schematic).
 
-**1.5 Memory of the last bit at ss_cold.** After the fixes above, 1.8 mV of the last decision is still on A - B at the end of pre-charge at ss_cold, and it decays with a time constant near 0.8 ns, much slower than the node's own RC (resolve deck). Part of it is that EVA falls 0.65 ns after CLK at ss_cold, which shortens pre-charge to about 4 ns. The tile deck returns all 128 bits at ss_cold with +-2.5 mV inputs. Not closed.
+**1.5 Memory of the last bit at ss_cold.** After the fixes above, 1.8 mV of the last decision is still on A - B at the end of pre-charge at ss_cold, and it decays with a time constant near 0.8 ns, much slower than the node's own RC (resolve deck). Part of it is that EVA falls 0.65 ns after CLK at ss_cold, which shortens pre-charge to about 4 ns. Not closed in the first cut, see 6.1.
 
 ## 2 Trim legs
 
@@ -60,7 +60,7 @@ Each design failure met so far is kept here with its cause and its fix, in the o
 
 **4.5 Wire estimates moved CLK to EVA to 0.500 ns at ss_cold.** Fix: a shorter gap inverter and two feedback inverters fewer. The margin is small: at ss and 125 C CLK to EVA is 0.493 ns (clkgen bench, run once outside CI).
 
-**4.6 EVA carries more than its bench load.** The clock generator was sized with a 24 um footer and one small inverter on EVA. In the tile EVA also drives the trim's two 32 um EVA switches and the output latch's delay, about three times that gate area. The clock generator bench does not include them; the tile benches (resolve, tile, power, offset) run with the whole load. Not resized yet.
+**4.6 EVA carries more than its bench load.** The clock generator was sized with a 24 um footer and one small inverter on EVA. In the tile EVA also drives the trim's two 32 um EVA switches and the output latch's delay, about three times that gate area. Resized in 6.3.
 
 ## 5 Benches and measurement
 
@@ -78,6 +78,45 @@ Each design failure met so far is kept here with its cause and its fix, in the o
 
 **5.7 Command output read as figures.** Every `meas` result is printed as `name = value` and read as a figure. The clock generator and output latch benches send their measurements to /dev/null.
 
-## 6 CPU time
+## 6 Corners and mismatch, second cut
+
+The notes below were met while the corners were closed. Unless a note says otherwise, the figures come from `signoff sim signoff/tomet.toml BENCH --corner C` on the tile with the extracted core, or from scratch copies of those decks under /tmp, on one nominal part.
+
+**6.1 Memory of the last bit at ss_cold (closes 1.5).** The resolve deck at ss_cold still held -21 mV of the previous decision at the end of pre-charge, decaying with a time constant of about 1.5 ns. The NMOS equaliser's gate drive there is below threshold once body effect is counted, and the bias cell (6.4) lifted the pre-charge level from about 0.50 V to 0.55 V, which doubled the memory to -40 mV. A 10 um NMOS alone gave 0.73 ns with the bias cell. Fix: a 14 um NMOS and a 10 um PMOS in the equaliser, 0.45 ns at ss_cold (scratch copy of the resolve deck, schematic). The resolve deck now prints the imprint of a 0 and of a 1 on A - B when PCH falls, 0.004 mV at every corner.
+
+**6.2 A large equaliser turned the trim transfer around.** With the 14 um NMOS equaliser on the first-cut legs, code +1 moved the offset by +0.54 mV the wrong way, and the first codes did so up to code 16 (trim_dac, tt). The equaliser's channel charge drops the common mode by about 50 mV when PCH falls, and the legs that a code enables give one node more gate capacitance than the other, so the drop splits into a differential of up to 3 mV before EVA (scratch copy of the offset deck at codes 0 and +8). The PMOS half of the equaliser injects charge of the other sign and halved the drop. The reworked legs (6.6) keep both nodes' loads alike at every code.
+
+**6.3 The clock generator drove three times its bench load.** With the tile's own blocks as its load, CLK to EVA was 0.558 ns and EVA to HDRB 0.315 ns at ss_cold (clkgen bench). Fix: EVA driver of 10 um PMOS and 3 um NMOS, a 3 um NAND, a 3 um PCH driver for the 14 um equaliser and a wider gap inverter PMOS. CLK to EVA is now 0.485 ns at ss_cold, the gap 0.154 ns at ff and -40 C with 1.32 V, and EVA to HDRB 0.108 ns there, against limits of 0.5, 0.15 and 0.1 ns. The clkgen bench now loads the phases with the core, load, bias, trim and output latch cells themselves.
+
+**6.4 Bias cell.** The feeds mirrored a resistor from VBP, so their current followed VDD (143 %/V) and the corner (-44 % at ss_cold, +88 % at ff_hot). tomet_bias forces the current of an rhigh resistor to the gate-source voltage of a moderate-inversion NMOS over its resistance, whose drifts cancel to first order. The feed current is 9.20 uA at tt and stays within -13.3 % and +14.2 % over the three corners and six crossings, with 5.3 %/V at tt and 4.81 uW in the cell (startup bench and scratch decks, schematic). A start-up that pulled VBP to ground held the cell off at tt. The start-up device now draws current from the diode into the resistor node. With the start-up device removed the cell still started from leakage within 2 us at tt and ss_cold, so the startup bench alone cannot show that the device is needed. It stays, because a leakage start is not assured for every part.
+
+**6.5 EVA to BIT at ss_cold.** With the memory gone the resolve deck gave 2.63 ns at ss_cold (limit 2.5 ns). The core regenerated with a time constant of 0.37 ns around a common mode of 0.42 V, and the output latch took 0.8 ns after SAE because the winning node rose slowly through the 2 um PMOS pair. Fix: a 4 um PMOS pair in two fingers and an 8 um header. EVA to BIT is 2.0 ns at ss_cold and CLK to BIT 2.49 ns. The 4 um pair also divides the legs' current by a larger gm, so the first reworked legs lost half their range with it (14.3 mV at tt, trim_dac), which set the next trim attempt.
+
+**6.6 Trim legs, three attempts.** The legs of the first cut gave 16.7 mV of range at tt, kappa +0.80 at ss_cold and -0.27 at ff_hot, and a code-0 shift of -8.08 mV at ss_cold. Each attempt was run with trim_dac at tt, ss_cold and ff_hot.
+- Attempt 1, units of two 0.15 um by 0.3 um devices in series, the weight below the units and the side bit decoded into each weight, so that no inner node sits between two off devices and both sides are in the same state at code 0. On the first-cut core the step was 0.92, 0.63 and 1.02 mV and the range 28.8, 14.8 and 33.6 mV, with kappa -0.26 at ss_cold and -0.10 at ff_hot. A weight above the units made the step charge rather than current (three stacked units 2.58 mV, six 2.55 mV). With the repaired core of 6.1 and 6.5 the range fell to 14.3, 12.6 and 11.1 mV and kappa became +0.16 and -0.39.
+- Attempt 2, one device a unit. A DC sweep of a 0.15 um device against the pull-down showed that units longer than 0.18 um have a lower threshold (reverse short-channel effect), so their share of current falls with temperature while Id/gm rises. Single units of 0.25, 0.32 and 0.4 um gave kappa of -0.09, +0.04 and +0.07 at ss_cold and 0.00, -0.11 and -0.23 at ff_hot (scratch probe at codes 0, +-8 and +-16), but about 1.1 mV a code at tt, too strong for the 1 mV step.
+- Attempt 3, single units of 0.27 um against pull-down fingers of 20 um, which halves the unit's share, with each unit's junctions given as if drawn apart. With the kit's shared-diffusion junctions each larger bit stepped further a unit (0.58 to 0.88 mV at ff_hot from bit 0 to bit 5), and the 31 to 32 carry reached 1.37 mV. With per-unit junctions the largest step is 0.93 mV at tt, 0.70 mV at ss_cold and 1.18 mV at ff_hot, the range 41.9, 30.9 and 52.0 mV, and kappa -0.037 at ss_cold and -0.031 at ff_hot. The spread of the step between ss and ff is the process's own, about 1.7 to 1, and the per-unit step still grows by 40 % from bit 0 to bit 5 at ff_hot, so a step of at most 1 mV at ff_hot and 30 mV of range at ss_cold do not fit together. A wider evaluate switch (48 um) removed the top-code compression but raised the ss_cold step to 1.62 mV. Row trim_step stays pending at ff_hot with 1.18 mV.
+
+**6.7 Code-0 shift at ss_cold.** With no trim legs, the nominal code-0 offset moves from -0.016 mV at the trim point to -0.203 mV at ss, -40 C and 1.08 V, and a plain symmetric 40 fF on each node moves it to -1.17 mV (scratch copies of the offset deck, first-cut core). A symmetric load cannot make an offset, so it exposes an asymmetry that the slower decision at ss_cold lets through, most likely the output latch's, whose sense enable fires before the core has split far at that corner. With the repaired core and attempt 3 the shift is -0.375 mV at ss_cold and 0.000 mV at ff_hot (trim_dac), down from -8.08 mV, against the row's 0.05 mV. Not closed.
+
+**6.8 Noise at the metastable point.** The noise bench now holds CLK high, so its operating point is the released latch's balanced point with footer and header on (common mode 0.39 V at tt). The differential mode has a negative conductance there, and .noise integrates the node noise through it to a kT/C-like figure. The estimate leaves out the noise added while the common mode falls from the pre-charge level, and it is taken at code 0 only, because a trimmed latch has no balanced point. With the 20 um fingers and the 24 um equaliser the node is about 240 fF (coupling ratio 0.057 at tt), and the estimate is 0.20, 0.18 and 0.24 mV at tt, ss_cold and ff_hot, below the 0.35 mV that the entropy budget asks for. The pre-charge figure, kept as noise_precharge_mv, is 0.21 to 0.24 mV. With the mean step of trim_dac (range over 63 codes) q over sigma_n is 3.3 at tt, 2.7 at ss_cold and 3.4 at ff_hot, against 1.7 in the entropy budget. Not closed.
+
+**6.9 Layout.** The core is drawn by layout/tomet_core.py as a cross-quad of the four pull-down fingers with dummies, mirrored about its axis. The first clean GDS coupled A to B by 14.5 fF because the trunks of a half ran 0.26 um apart, and PCH coupled 0.18 fF to A against 0.69 fF to B, which is an offset because the nodes float when PCH falls. The outer trunks were moved out to 3.3 um and PCH is taken out at the top of the equaliser, giving 4.7 fF between the nodes and PCH within 0.01 fF of balance (signoff extract). Minimum Metal1 area under lone vias, pSD spacing inside the PMOS rows, a lone Metal2 in the TAIL stack and off-grid rows were DRC faults of the first GDS. A 4 um PMOS pair of one finger shorted A to HDRB in the floor plan, so the pair is two fingers with the node on the middle strip.
+
+**6.10 Residual against correction (make fit).** The fit of the 40 residuals after a frozen trim against each seed's trim correction, from the whole sign-off run of 2026-12-23 (extracted core), is listed below. Kappa is the fitted slope, and the scatter is what remains about the line, the part's own drift that no trim at the trim point can follow.
+
+| Corner | Parts | Kappa | Shift (mV) | Scatter rms (mV) | Residual rms (mV) | Worst residual (mV) | Drift of the untrimmed offset, rms (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 40 | 0.000 | 0.000 | 0.000 | 0.205 | 0.459 | 0.000 |
+| ss_cold | 32 | +0.053 | -0.255 | 0.757 | 0.835 | 1.581 | 0.781 |
+| ff_hot | 40 | -0.101 | +0.148 | 0.697 | 0.791 | 1.930 | 0.695 |
+
+The scatter meets the 0.8 mV rms budget of the 2.5 mV row at both corners, against the first cut's 1.9 mV at ff_hot, and is three times the 0.25 mV that the worst-corner entropy budget asks for. Its source was not split further into the current-factor terms and the PMOS pair's share.
+
+**6.11 Operating points that still do not converge.** Seeds 8, 12, 28, 29, 30, 32, 33 and 37 at ss_cold fail their first operating point in every stepping (whole run of 2026-12-23), nearly the seeds of 5.6, although the trim now has no node between two off devices. The first transient of these runs is at the trim point, so the failure comes with the ss process and the seed rather than with -40 C. A node whose level in pre-charge is set only by leakage is the suspect: HDR, between the header that is off and the PMOS pair, is one. It was not tried, because a device that defines HDR changes the drawn core. Not fixed, and the rows offset_sigma and residual stand pending at ss_cold.
+
+**6.12 The sub-VDD setting lost its advantage.** Over the same 40 seeds at tt the untrimmed sigma is 2.98 mV in the sub-VDD setting and 2.87 mV in the VDD baseline (whole run of 2026-12-23, extracted core), a ratio of 1.04 against the 0.9 goal, where the first cut gave 0.68. Both sigmas fell from 4.8 and 7.1 mV, because the 20 um fingers halve the pair's threshold term and the 4 um PMOS pair divides every current term by a larger gm, so the pair's current-factor term that the sub-VDD pre-charge suppresses no longer dominates the baseline. The remaining contributors (the 126 trim units at code 0, the loads, the feeds and the equaliser) were not split by seed runs with parts of the mismatch turned off. Not fixed, and the goal stands pending.
+
+## 7 CPU time
 
 One decision transient of the whole tile takes 0.86 to 1.64 s of CPU, with a median of 1.15 s, over the 112 offset runs that finished in the last whole sign-off run (8 cores, 2026-12-23). About a quarter of it is the operating point, which needs gmin or source stepping. An untrimmed bisection over +-64 mV to 0.1 mV takes 13 transients, the trim search 7, and a narrow bisection 6 to 9, so a part takes 66 transients on average. The whole sign-off run took 34 minutes of wall time and 199 minutes of CPU, and .ci/run on a clean clone took 30 minutes and 183 minutes of CPU, against the 30 minutes that CI aims at. The spec benches take 27 of those minutes, most of it the offset bench at the three corners.
