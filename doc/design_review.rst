@@ -262,7 +262,8 @@ following table, each with the run that covers it.
        so their share of current falls with temperature as Id/gm rises. Three
        attempts are recorded in the design notes (6.6).
      - trim_dac prints kappa at every corner (-0.037 at ss_cold, -0.031 at
-       ff_hot); make crossings; rows residual and residual_typ.
+       ff_hot); make crossings (-0.40 to +0.39, missed, design notes 6.13);
+       rows residual and residual_typ.
    * - C3
      - The plan's entropy budget was wrong, and the first transfer was uneven
        (bit 0 0.03 mV, bit 5 10.4 mV).

@@ -41,26 +41,30 @@ The tile ports are listed in the following table. A and B are brought out only f
 
 ## 2 Results
 
-The results below come from one whole sign-off run on the schematic (`signoff run signoff/tomet.toml`, 2026-12-23), with the kit's junction areas and estimated wire loads. No figure is from an extracted layout or from the model yet, because neither exists. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C).
+The results below come from one whole sign-off run (`signoff run signoff/tomet.toml`, 2026-12-23, 8 cores). Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads. No figure is from the model, which is not built yet. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Untrimmed offset sigma, sub-VDD (mV) | at most 8 | 4.81 | 6.59 (32 seeds) | 4.79 | met at tt; 8 ss_cold seeds fail their operating point |
-| Untrimmed offset sigma, VDD baseline (mV) | | 7.08 | | | measured |
-| Sub-VDD over baseline sigma | at most 0.9 | 0.68 | | | met |
-| Residual after trim at 27 C, 1.2 V, worst of 40 (mV) | at most 0.6 | 0.586 | | | met |
-| Residual at the corner, code frozen, worst of 40 (mV) | at most 2.5 | 0.586 | 12.2 | 7.36 | missed at ss_cold and ff_hot |
-| Largest adjacent trim step (mV) | at most 1.0 | 1.25 | 1.64 | 1.70 | missed |
-| Trim range, code 0 to +63 (mV) | at least 30 | 16.7 | 29.2 | 12.6 | missed |
-| Trim range, code 0 to -63 (mV) | at least 30 | 17.1 | 25.3 | 13.2 | missed |
-| EVA to BIT, 1 mV input (ns) | at most 2.5 | 1.40 | no BIT edge | 1.04 | missed at ss_cold |
-| CLK to BIT, 1 mV input (ns) | at most 2.5 | 1.76 | no BIT edge | 1.32 | missed at ss_cold |
-| Tile, bits right of 128 at +-2.5 mV | 128 | 128 | 64 | 128 | met at tt (tile_typ); missed at ss_cold |
-| Whole-tile power (uW) | at most 120 | 98.3 | | | met |
-| Decision noise estimate (mV rms) | stretch, at least 1.2 | 0.26 | 0.25 | 0.32 | stretch, missed |
+| Untrimmed offset sigma, sub-VDD (mV) | at most 8 | 2.98 | 2.81 (32 seeds) | 3.11 | met where measured; 8 ss_cold seeds find no operating point |
+| Untrimmed offset sigma, VDD baseline (mV) | | 2.87 | | | measured |
+| Sub-VDD over baseline sigma | at most 0.9 | 1.04 | | | missed |
+| Residual after trim at 27 C, 1.2 V, worst of 40 (mV) | at most 0.6 | 0.459 | | | met |
+| Residual at the corner, code frozen, worst of 40 (mV) | at most 2.5 | 0.459 | 1.58 (32 seeds) | 1.93 | met where measured |
+| Largest adjacent trim step (mV) | at most 1.0 | 0.93 | 0.70 | 1.18 | missed at ff_hot |
+| Trim range, code 0 to +63 (mV) | at least 30 | 41.9 | 30.9 | 52.0 | met |
+| Trim range, code 0 to -63 (mV) | at least 30 | 41.9 | 30.8 | 52.0 | met |
+| Trim kappa (project budget 0.05) | | 0 | -0.037 | -0.031 | met at the corners, missed at the crossings |
+| Nominal code-0 shift from the trim point (mV) | within 0.05 | 0 | -0.375 | 0.000 | missed at ss_cold |
+| EVA to BIT, 1 mV input (ns) | at most 2.5 | 1.16 | 2.00 | 0.88 | met |
+| CLK to BIT, 1 mV input (ns) | at most 2.5 | 1.49 | 2.49 | 1.14 | met |
+| Last decision left on A - B at the end of pre-charge (mV) | at most 0.05 | 0.0036 | 0.0043 | 0.0032 | met |
+| Tile, bits right of 128 at +-2.5 mV | 128 | 128 | 128 | 128 | met |
+| Whole-tile power (uW) | at most 120 | 103.1 | | | met |
+| Bias start-up error (%) | at most 5 | 0.0007 | 0.0003 | 0.0001 | met |
+| Decision noise estimate at the metastable point (mV rms) | stretch, at least 1.2 | 0.20 | 0.18 | 0.24 | stretch, missed |
 | Median entropy, health test, flow | | | | | not built |
 
-The noise figure is an estimate from .noise at the pre-charged balance point and does not include the noise added during regeneration. Every row not met, and every part not built yet, stands in signoff/pending with its reason. The design notes in doc/design_notes.md record each failure met in this cut and what was done about it.
+The drawn core is signed off on its own by `signoff run signoff/tomet_core.toml` (SIGNOFF PASS): zero KLayout DRC errors, an LVS match, 56 fF of extracted wiring, 921 um2, and EVA to a 100 mV split from 1 mV in 0.95 ns at ss_cold (extracted). Its picture is doc/tomet_core.png. The noise figure is an estimate from .noise at the released latch's balanced point and leaves out the noise added while the common mode falls. Every row not met, and every part not built yet, stands in signoff/pending with its reason. The design notes in doc/design_notes.md record each failure met and what was done about it, including the three attempts at the trim and the crossings.
 
 ## 3 Use
 
@@ -74,7 +78,7 @@ The tests (pytest, then `signoff run signoff/tomet.toml` on every bench at every
 
     make test
 
-which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 30 minutes on 8 cores and ended with SIGNOFF OPEN.
+which is also what CI runs, through .ci/run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
 
 ## 4 Files
 

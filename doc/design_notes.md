@@ -117,6 +117,46 @@ The scatter meets the 0.8 mV rms budget of the 2.5 mV row at both corners, again
 
 **6.12 The sub-VDD setting lost its advantage.** Over the same 40 seeds at tt the untrimmed sigma is 2.98 mV in the sub-VDD setting and 2.87 mV in the VDD baseline (whole run of 2026-12-23, extracted core), a ratio of 1.04 against the 0.9 goal, where the first cut gave 0.68. Both sigmas fell from 4.8 and 7.1 mV, because the 20 um fingers halve the pair's threshold term and the 4 um PMOS pair divides every current term by a larger gm, so the pair's current-factor term that the sub-VDD pre-charge suppresses no longer dominates the baseline. The remaining contributors (the 126 trim units at code 0, the loads, the feeds and the equaliser) were not split by seed runs with parts of the mismatch turned off. Not fixed, and the goal stands pending.
 
+**6.13 Crossings.** `make crossings` ran the trim_dac bench once at each crossing (scratch output folder, extracted core). The step, ranges and kappa are listed below. The three corners are the ones where temperature and supply pull kappa in opposite directions: a higher supply weakens the legs (larger gm of the 4 um PMOS pair at a higher common mode) and a higher temperature strengthens them, so at ss with -40 C and 1.32 V the range falls to 19.1 mV, and at ss with 125 C and 1.08 V kappa is +0.39. The kappa budget of 0.05 is missed at the crossings.
+
+| Crossing | Largest step (mV) | Range up, down (mV) | Kappa | Code-0 shift (mV) |
+|---|---|---|---|---|
+| sf, 27 C, 1.2 V | 0.93 | 38.3, 38.3 | 0 | 0 |
+| fs, 27 C, 1.2 V | 1.03 | 45.5, 45.5 | 0 | 0 |
+| ss, 125 C, 1.08 V | 0.99 | 44.4, 44.4 | +0.385 | -0.094 |
+| ff, 125 C, 1.08 V | 1.33 | 59.1, 59.1 | +0.102 | 0 |
+| ss, -40 C, 1.32 V | 0.51 | 19.1, 19.1 | -0.403 | 0 |
+| ff, -40 C, 1.32 V | 1.06 | 44.4, 44.4 | -0.173 | 0 |
+
+| ss, -40 C, 1.08 V, fast passives | 1.39 | 45.9, 45.9 | -0.159 | -0.281 |
+| ff, 125 C, 1.32 V, slow passives | 0.86 | 34.1, 34.1 | -0.091 | 0 |
+
+The other benches of `make crossings` gave the figures below. The feed current follows the resistor corner against the MOS corner: 4.64 uA (-50 % from tt) with ff MOS and slow passives and 11.8 uA (+28 %) with ss MOS and fast passives, out of the +-15 % that the bias cell holds at the corners. At ss, 125 C and 1.08 V, CLK to EVA is 0.515 ns (project row 0.5 ns), CLK to BIT 2.545 ns (project row 2.5 ns) and the output latch's own bench 2.015 ns (project row 2.0 ns), while EVA to BIT, the locked row, is 2.04 ns. The imprint of the last bit is at most 0.0055 mV at every crossing and the start-up error at most 0.0006 %.
+
+| Crossing | CLK to EVA (ns) | Gap (ns) | EVA to HDRB (ns) | EVA to BIT (ns) | CLK to BIT (ns) | Feed (uA) |
+|---|---|---|---|---|---|---|
+| sf, 27 C, 1.2 V | 0.329 | 0.220 | 0.166 | 1.186 | 1.511 | 9.88 |
+| fs, 27 C, 1.2 V | 0.338 | 0.233 | 0.165 | 1.156 | 1.491 | 8.50 |
+| ss, 125 C, 1.08 V | 0.515 | 0.348 | 0.263 | 2.036 | 2.545 | 8.49 |
+| ff, 125 C, 1.08 V | 0.355 | 0.244 | 0.166 | 1.201 | 1.553 | 10.35 |
+| ss, -40 C, 1.32 V | 0.302 | 0.199 | 0.159 | 1.120 | 1.418 | 8.09 |
+| ff, -40 C, 1.32 V | 0.228 | 0.155 | 0.109 | 0.707 | 0.933 | 10.43 |
+| ss, -40 C, 1.08 V, fast passives | 0.489 | 0.323 | 0.269 | 1.953 | 2.437 | 11.81 |
+| ff, 125 C, 1.32 V, slow passives | 0.260 | 0.178 | 0.119 | 0.882 | 1.139 | 4.64 |
+
+These misses are not yet rows of their own, and are listed in signoff/pending under crossings.
 ## 7 CPU time
 
-One decision transient of the whole tile takes 0.86 to 1.64 s of CPU, with a median of 1.15 s, over the 112 offset runs that finished in the last whole sign-off run (8 cores, 2026-12-23). About a quarter of it is the operating point, which needs gmin or source stepping. An untrimmed bisection over +-64 mV to 0.1 mV takes 13 transients, the trim search 7, and a narrow bisection 6 to 9, so a part takes 66 transients on average. The whole sign-off run took 34 minutes of wall time and 199 minutes of CPU, and .ci/run on a clean clone took 30 minutes and 183 minutes of CPU, against the 30 minutes that CI aims at. The spec benches take 27 of those minutes, most of it the offset bench at the three corners.
+The CPU time of each bench in the whole sign-off run of 2026-12-23 (8 cores, extracted core) is listed below, from the benches' own transient counts and CPU figures and from the runs' logs. A decision transient of the whole tile takes 1.02 to 1.10 s of CPU (median per corner), about a tenth more than in the first cut because of the extracted core and the larger devices.
+
+| Bench | Runs | CPU |
+|---|---|---|
+| offset | 120 (40 seeds, three corners) | 36 transients a part at tt and 54 to 57 at the corners, about 97 min |
+| offset_vdd | 40 | 15 transients a part, about 11 min |
+| trim_dac | 3 | 4, 6.5 and 4.5 min at tt, ss_cold and ff_hot |
+| tile | 3 | about 2 min each |
+| resolve, noise, power, clkgen, outlatch, startup | 3 each (power 1) | under 20 s each |
+| tomet_core.toml (DRC, LVS, extraction, core deck, fault) | 1 | about 0.5 min |
+
+The offset bench took 66 transients a part in the first cut. Reusing each condition's gap and coupling ratio, bisecting the second code of the trim pair only where one decision shows it can win, reading the corner's untrimmed offset near the moved residual and a 0.3 mV window for the repeat at the trim point cut that to the figures above, about 150 CPU minutes for the whole sign-off with the extracted core. It is still over the 100 minutes that the offset bench was budgeted, and the whole run is within the 180 minutes.
+
