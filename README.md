@@ -78,7 +78,7 @@ The tests (pytest, then `signoff run signoff/tomet.toml` on every bench at every
 
     make test
 
-which is also what CI runs, through .ci/run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
+which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 26.5 minutes and 148 CPU minutes on 8 cores, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the drawn core. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
 
 ## 4 Files
 

@@ -158,5 +158,5 @@ The CPU time of each bench in the whole sign-off run of 2026-12-23 (8 cores, ext
 | resolve, noise, power, clkgen, outlatch, startup | 3 each (power 1) | under 20 s each |
 | tomet_core.toml (DRC, LVS, extraction, core deck, fault) | 1 | about 0.5 min |
 
-The offset bench took 66 transients a part in the first cut. Reusing each condition's gap and coupling ratio, bisecting the second code of the trim pair only where one decision shows it can win, reading the corner's untrimmed offset near the moved residual and a 0.3 mV window for the repeat at the trim point cut that to the figures above, about 150 CPU minutes for the whole sign-off with the extracted core. It is still over the 100 minutes that the offset bench was budgeted, and the whole run is within the 180 minutes.
+The offset bench took 66 transients a part in the first cut. Reusing each condition's gap and coupling ratio, bisecting the second code of the trim pair only where one decision shows it can win, reading the corner's untrimmed offset near the moved residual and a 0.3 mV window for the repeat at the trim point cut that to the figures above, about 150 CPU minutes for the whole sign-off with the extracted core. It is still over the 100 minutes that the offset bench was budgeted. .ci/run on a clean clone with an empty HOME took 26.5 minutes of wall time and 148 minutes of CPU (8 cores, 2026-12-23), within the 180 minutes, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the drawn core.
 
