@@ -54,7 +54,7 @@ def fit(parts):
         "scatter_rms_mv": float(numpy.sqrt(numpy.mean(scatter ** 2))),
         "residual_rms_mv": float(numpy.sqrt(numpy.mean(residual ** 2))),
         "residual_worst_mv": float(numpy.max(numpy.abs(residual))),
-        "drift_rms_mv": float(numpy.std(drift)),
+        "drift_sigma_mv": float(numpy.std(drift)),
     }
 
 
@@ -80,7 +80,7 @@ def main():
         print(f"{corner:10s} {result['parts']:5d} {result['kappa']:+7.3f} "
               f"{result['shift_mv']:+7.3f} {result['scatter_rms_mv']:8.3f} "
               f"{result['residual_rms_mv']:6.3f} {result['residual_worst_mv']:6.3f} "
-              f"{result['drift_rms_mv']:6.3f}")
+              f"{result['drift_sigma_mv']:6.3f}")
     if left_out:
         print(f"left out, no figures printed: {', '.join(left_out)}")
     return 0

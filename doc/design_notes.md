@@ -105,7 +105,7 @@ The notes below were met while the corners were closed. Unless a note says other
 
 **6.10 Residual against correction (make fit).** The fit of the 40 residuals after a frozen trim against each seed's trim correction, from the whole sign-off run of 2026-12-23 (extracted core), is listed below. Kappa is the fitted slope, and the scatter is what remains about the line, the part's own drift that no trim at the trim point can follow.
 
-| Corner | Parts | Kappa | Shift (mV) | Scatter rms (mV) | Residual rms (mV) | Worst residual (mV) | Drift of the untrimmed offset, rms (mV) |
+| Corner | Parts | Kappa | Shift (mV) | Scatter rms (mV) | Residual rms (mV) | Worst residual (mV) | Drift of the untrimmed offset, sigma (mV) |
 |---|---|---|---|---|---|---|---|
 | tt | 40 | 0.000 | 0.000 | 0.000 | 0.205 | 0.459 | 0.000 |
 | ss_cold | 32 | +0.053 | -0.255 | 0.757 | 0.835 | 1.581 | 0.781 |
@@ -117,7 +117,7 @@ The scatter meets the 0.8 mV rms budget of the 2.5 mV row at both corners, again
 
 **6.12 The sub-VDD setting lost its advantage.** Over the same 40 seeds at tt the untrimmed sigma is 2.98 mV in the sub-VDD setting and 2.87 mV in the VDD baseline (whole run of 2026-12-23, extracted core), a ratio of 1.04 against the 0.9 goal, where the first cut gave 0.68. Both sigmas fell from 4.8 and 7.1 mV, because the 20 um fingers halve the pair's threshold term and the 4 um PMOS pair divides every current term by a larger gm, so the pair's current-factor term that the sub-VDD pre-charge suppresses no longer dominates the baseline. The remaining contributors (the 126 trim units at code 0, the loads, the feeds and the equaliser) were not split by seed runs with parts of the mismatch turned off. Not fixed, and the goal stands pending.
 
-**6.13 Crossings.** `make crossings` ran the trim_dac bench once at each crossing (scratch output folder, extracted core). The step, ranges and kappa are listed below. The three corners are the ones where temperature and supply pull kappa in opposite directions: a higher supply weakens the legs (larger gm of the 4 um PMOS pair at a higher common mode) and a higher temperature strengthens them, so at ss with -40 C and 1.32 V the range falls to 19.1 mV, and at ss with 125 C and 1.08 V kappa is +0.39. The kappa budget of 0.05 is missed at the crossings.
+**6.13 Crossings.** The command of `make crossings`, run once with two cores and a scratch output folder, ran its five benches at each crossing (extracted core). The step, ranges and kappa are listed below. The three corners are the ones where temperature and supply pull kappa in opposite directions: a higher supply weakens the legs (larger gm of the 4 um PMOS pair at a higher common mode) and a higher temperature strengthens them, so at ss with -40 C and 1.32 V the range falls to 19.1 mV, and at ss with 125 C and 1.08 V kappa is +0.39. The kappa budget of 0.05 is missed at the crossings.
 
 | Crossing | Largest step (mV) | Range up, down (mV) | Kappa | Code-0 shift (mV) |
 |---|---|---|---|---|
