@@ -38,6 +38,7 @@ XMGAPP  gap_done  PCH       VDD       VDD  sg13_lv_pmos w=0.6u l=0.32u  ng=1  ; 
 * ---- evaluate phase ----
 XMEVNA  evab      clk_buf   eva_mid   VSS  sg13_lv_nmos w=3u   l=0.13u  ng=2  ; EVA rise path, drives the 10u driver
 XMEVNB  eva_mid   gap_done  VSS       VSS  sg13_lv_nmos w=3u   l=0.13u  ng=2  ; EVA rise path, drives the 10u driver
+XMEVDF  eva_mid   PCH       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u  ng=1  ; holds eva_mid low while both stack devices are off
 XMEVPA  evab      clk_buf   VDD       VDD  sg13_lv_pmos w=2u   l=0.13u  ng=2  ; EVA fall path
 XMEVPB  evab      gap_done  VDD       VDD  sg13_lv_pmos w=0.5u l=0.13u  ng=1  ; holds only
 XMEVAN  EVA       evab      VSS       VSS  sg13_lv_nmos w=3u   l=0.13u  ng=2  ; EVA fall, 160 ps at ss_cold
@@ -53,6 +54,7 @@ XMHENA  hdr_en    clkb      VSS       VSS  sg13_lv_nmos w=0.5u l=0.13u  ng=1  ; 
 XMHENB  hdr_en    evab_fb   VSS       VSS  sg13_lv_nmos w=0.3u l=0.13u  ng=1  ; untimed
 XMHEPA  hdr_mid   clkb      VDD       VDD  sg13_lv_pmos w=1.8u l=0.13u  ng=2  ; sets EVA to HDRB delay, 0.26 ns at ss_cold
 XMHEPB  hdr_en    evab_fb   hdr_mid   VDD  sg13_lv_pmos w=1.8u l=0.13u  ng=2  ; sets EVA to HDRB delay, 0.26 ns at ss_cold
+XMHEDF  hdr_mid   PCHB      VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u  ng=1  ; holds hdr_mid high while both stack devices are off
 XMHDRN  HDRB      hdr_en    VSS       VSS  sg13_lv_nmos w=1.5u l=0.13u  ng=2  ; HDRB fall under 80 ps into the 10u header
 XMHDRP  HDRB      hdr_en    VDD       VDD  sg13_lv_pmos w=2.2u l=0.13u  ng=2  ; HDRB rise under 80 ps
 

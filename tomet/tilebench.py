@@ -41,7 +41,7 @@ VINB   inb    0      PWL(0 {common} 0.5n {common} 0.54n {common})
 .include {root}/benches/tile_bench.inc
 
 .save v(a) v(b) v(bit) v(xtile.pch) v(xtile.eva)
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 noopiter
 .end
 """
 

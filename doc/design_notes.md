@@ -97,7 +97,7 @@ The notes below were met while the corners were closed. Unless a note says other
 - Attempt 2, one device a unit. A DC sweep of a 0.15 um device against the pull-down showed that units longer than 0.18 um have a lower threshold (reverse short-channel effect), so their share of current falls with temperature while Id/gm rises. Single units of 0.25, 0.32 and 0.4 um gave kappa of -0.09, +0.04 and +0.07 at ss_cold and 0.00, -0.11 and -0.23 at ff_hot (scratch probe at codes 0, +-8 and +-16), but about 1.1 mV a code at tt, too strong for the 1 mV step.
 - Attempt 3, single units of 0.27 um against pull-down fingers of 20 um, which halves the unit's share, with each unit's junctions given as if drawn apart. With the kit's shared-diffusion junctions each larger bit stepped further a unit (0.58 to 0.88 mV at ff_hot from bit 0 to bit 5), and the 31 to 32 carry reached 1.37 mV. With per-unit junctions the largest step is 0.93 mV at tt, 0.70 mV at ss_cold and 1.18 mV at ff_hot, the range 41.9, 30.9 and 52.0 mV, and kappa -0.037 at ss_cold and -0.031 at ff_hot. The spread of the step between ss and ff is the process's own, about 1.7 to 1, and the per-unit step still grows by 40 % from bit 0 to bit 5 at ff_hot, so a step of at most 1 mV at ff_hot and 30 mV of range at ss_cold do not fit together. A wider evaluate switch (48 um) removed the top-code compression but raised the ss_cold step to 1.62 mV. Row trim_step stays pending at ff_hot with 1.18 mV.
 
-**6.7 Code-0 shift at ss_cold.** With no trim legs, the nominal code-0 offset moves from -0.016 mV at the trim point to -0.203 mV at ss, -40 C and 1.08 V, and a plain symmetric 40 fF on each node moves it to -1.17 mV (scratch copies of the offset deck, first-cut core). A symmetric load cannot make an offset, so it exposes an asymmetry that the slower decision at ss_cold lets through, most likely the output latch's, whose sense enable fires before the core has split far at that corner. With the repaired core and attempt 3 the shift is -0.375 mV at ss_cold and 0.000 mV at ff_hot (trim_dac), down from -8.08 mV, against the row's 0.05 mV. Not closed.
+**6.7 Code-0 shift at ss_cold.** With no trim legs, the nominal code-0 offset moves from -0.016 mV at the trim point to -0.203 mV at ss, -40 C and 1.08 V, and a plain symmetric 40 fF on each node moves it to -1.17 mV (scratch copies of the offset deck, first-cut core). A symmetric load cannot make an offset, so it exposes an asymmetry that the slower decision at ss_cold lets through, most likely the output latch's, whose sense enable fires before the core has split far at that corner. With the repaired core and attempt 3 the shift is -0.375 mV at ss_cold and 0.000 mV at ff_hot (trim_dac), down from -8.08 mV, against the row's 0.05 mV. The source was then located on a nominal ss part with the offset bench's own code, bisected to 0.01 mV at code 0 (scratch script on the injection bench, extracted core). Swapping A and B at the output latch's inputs turned the shift from -0.369 mV to +0.363 mV, and the schematic core gave -0.387 mV, so the shift is the output latch's and not the drawn core's. Every bench decision starts from an operating point in which the set-reset latch holds 1. With the latch forced to hold 0 by an initial condition, the ss_cold offset is +0.220 mV instead of -0.337 mV, while at the trim point both give +0.032 mV. The latch and output PMOS on setb and resetb present a gate charge that depends on the level of their drains, that is on the bit held, and at ss_cold the sense stage fires while the core has split little, so that load difference reaches the decision. This is also a dependence of each bit on the previous one at ss_cold, about 0.56 mV against a noise estimate of 0.18 mV. Isolating setb and resetb from the latch with a matched pair of inverters would remove it, at the cost of two gate delays on BIT, and CLK to BIT is already 2.49 ns at ss_cold against the project row's 2.5 ns. Not fixed, and the held-bit dependence stands in signoff/pending.
 
 **6.8 Noise at the metastable point.** The noise bench now holds CLK high, so its operating point is the released latch's balanced point with footer and header on (common mode 0.39 V at tt). The differential mode has a negative conductance there, and .noise integrates the node noise through it to a kT/C-like figure. The estimate leaves out the noise added while the common mode falls from the pre-charge level, and it is taken at code 0 only, because a trimmed latch has no balanced point. With the 20 um fingers and the 24 um equaliser the node is about 240 fF (coupling ratio 0.057 at tt), and the estimate is 0.20, 0.18 and 0.24 mV at tt, ss_cold and ff_hot, below the 0.35 mV that the entropy budget asks for. The pre-charge figure, kept as noise_precharge_mv, is 0.21 to 0.24 mV. With the mean step of trim_dac (range over 63 codes) q over sigma_n is 3.3 at tt, 2.7 at ss_cold and 3.4 at ff_hot, against 1.7 in the entropy budget. Not closed.
 
@@ -113,7 +113,7 @@ The notes below were met while the corners were closed. Unless a note says other
 
 The scatter meets the 0.8 mV rms budget of the 2.5 mV row at both corners, against the first cut's 1.9 mV at ff_hot, and is three times the 0.25 mV that the worst-corner entropy budget asks for. Its source was not split further into the current-factor terms and the PMOS pair's share.
 
-**6.11 Operating points that still do not converge.** Seeds 8, 12, 28, 29, 30, 32, 33 and 37 at ss_cold fail their first operating point in every stepping (whole run of 2026-12-23), nearly the seeds of 5.6, although the trim now has no node between two off devices. The first transient of these runs is at the trim point, so the failure comes with the ss process and the seed rather than with -40 C. A node whose level in pre-charge is set only by leakage is the suspect: HDR, between the header that is off and the PMOS pair, is one. It was not tried, because a device that defines HDR changes the drawn core. Not fixed, and the rows offset_sigma and residual stand pending at ss_cold.
+**6.11 Operating points that still did not converge.** Seeds 8, 12, 28, 29, 30, 32, 33 and 37 at ss_cold failed their first operating point at -40 C and 1.08 V in every stepping (whole run of 2026-12-23), while the trim point of the same process had converged. A shunt of 1 Tohm on every node let all of them converge, so scratch operating points at ss_cold were compared with shunts of 10 Gohm to 10 Tohm to find the nodes that only leakage defines. Two were in the clock generator, each between two off devices of a stack in pre-charge: hdr_mid (the header-enable NOR) and eva_mid (the evaluate NAND). A 1 Tohm shunt on hdr_mid alone let seven of the eight seeds converge. Fix: a 0.15 um PMOS holds hdr_mid at VDD while PCHB is low, and a 0.15 um NMOS holds eva_mid at VSS while PCH is high, both at the level that the node already has when its stack next conducts. Seed 12 still failed, and a 1 Tohm shunt on any one of nine clock-generator nodes that a gate drives hard let it converge, which is a Newton path rather than a missing DC state. ngspice starts gmin stepping from the point where its first plain Newton attempt ended, and the option noopiter, which skips that attempt, let every one of the eight seeds converge with the old and the new clock generator alike (scratch copies of the offset bench). The offset bench now sets noopiter as well. With both changes all 40 seeds at ss_cold simulate, with an untrimmed sigma of 3.23 mV and a worst residual of 1.74 mV (`signoff sim ... offset --corner ss_cold`, 45 CPU minutes on 6 cores, extracted core).
 
 **6.12 The sub-VDD setting lost its advantage.** Over the same 40 seeds at tt the untrimmed sigma is 2.98 mV in the sub-VDD setting and 2.87 mV in the VDD baseline (whole run of 2026-12-23, extracted core), a ratio of 1.04 against the 0.9 goal, where the first cut gave 0.68. Both sigmas fell from 4.8 and 7.1 mV, because the 20 um fingers halve the pair's threshold term and the 4 um PMOS pair divides every current term by a larger gm, so the pair's current-factor term that the sub-VDD pre-charge suppresses no longer dominates the baseline. The remaining contributors (the 126 trim units at code 0, the loads, the feeds and the equaliser) were not split by seed runs with parts of the mismatch turned off. Not fixed, and the goal stands pending.
 
