@@ -157,6 +157,27 @@ The CPU time of each bench in the whole sign-off run of 2026-12-23 (8 cores, ext
 | tile | 3 | about 2 min each |
 | resolve, noise, power, clkgen, outlatch, startup | 3 each (power 1) | under 20 s each |
 | tomet_core.toml (DRC, LVS, extraction, core deck, fault) | 1 | about 0.5 min |
+| logic (Icarus Verilog, both testbenches) | 1 | 26 to 37 s |
+| flow (Yosys and the stock OpenROAD flow, two threads) | 1 | about 1.6 min, 80 s of wall time |
 
 The offset bench took 66 transients a part in the first cut. Reusing each condition's gap and coupling ratio, bisecting the second code of the trim pair only where one decision shows it can win, reading the corner's untrimmed offset near the moved residual and a 0.3 mV window for the repeat at the trim point cut that to the figures above, about 150 CPU minutes for the whole sign-off with the extracted core. It is still over the 100 minutes that the offset bench was budgeted. .ci/run on a clean clone with an empty HOME took 26.5 minutes of wall time and 148 minutes of CPU (8 cores, 2026-12-23), within the 180 minutes, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the drawn core.
 
+## 8 Health test and its flow
+
+The health test is checked by a self-checking Icarus Verilog testbench against a behavioural model of the repetition count and adaptive proportion tests (NIST SP 800-90B, sections 4.4.1 and 4.4.2) and by a reset test, both run by the command bench logic. The cutoffs recomputed from the binomial tail for p = 2^-0.25 and alpha = 2^-40 are 161 and 938 in a window of 1024, as the RTL holds. The planted fault late_repetition_alarm, which compares the run length with the cutoff itself, gave 19 failures on a patched copy (logic bench through `signoff sim`), so row logic_bench catches it.
+
+**8.1 A reserved word.** A task argument named matches stopped Icarus with a syntax error, because matches is reserved in SystemVerilog. It was renamed.
+
+**8.2 A sticky mismatch was counted in the next case.** The last cycle of a case is compared on the next falling edge, and a mismatched sticky alarm stays so until reset. Each case now waits for that compare and asserts reset before it counts.
+
+**8.3 FAIL lines printed the expected result.** They now print only the counts of failed expectations and mismatched cycles.
+
+**8.4 Times in picoseconds under an ns label.** `%0t` prints in the simulation precision unless a time format is set. Both testbenches set `$timeformat` to ns first.
+
+**8.5 Wire margin of the flow.** The flow's extraction rules for ihp-sg13g2 are nominal, so the same parasitics serve the slow and fast corners, and the 5 % early and late derate is the only wire margin.
+
+**8.6 Port budgets before the clock tree.** Port delays count from the clock's mean arrival, which before the tree exists is the ideal clock. Timing repair is therefore skipped in the flow's clock-tree step and run in its post-tree hook after the constraints are read again, with the constraint file passed under its own variable because the flow unsets SDC_FILE by then.
+
+**8.7 Deprecated antenna report flag.** check_antennas warned that -report_violating_nets is deprecated, so the report reads the command's return value, the count of violating nets. The figure violations is the router's DRC count, the antenna nets and the slew, capacitance and fanout violations at both corners.
+
+The flow gave 0 violations, a worst setup slack of 5.38 ns at the slow corner, a worst hold slack of 0.125 ns at the fast corner and 3099 um2 in 182 cells with 32 flip-flops (`signoff sim signoff/tomet.toml flow`, two runs with the same figures).
