@@ -115,7 +115,20 @@ The scatter meets the 0.8 mV rms budget of the 2.5 mV row at both corners, again
 
 **6.11 Operating points that still did not converge.** Seeds 8, 12, 28, 29, 30, 32, 33 and 37 at ss_cold failed their first operating point at -40 C and 1.08 V in every stepping (whole run of 2026-12-23), while the trim point of the same process had converged. A shunt of 1 Tohm on every node let all of them converge, so scratch operating points at ss_cold were compared with shunts of 10 Gohm to 10 Tohm to find the nodes that only leakage defines. Two were in the clock generator, each between two off devices of a stack in pre-charge: hdr_mid (the header-enable NOR) and eva_mid (the evaluate NAND). A 1 Tohm shunt on hdr_mid alone let seven of the eight seeds converge. Fix: a 0.15 um PMOS holds hdr_mid at VDD while PCHB is low, and a 0.15 um NMOS holds eva_mid at VSS while PCH is high, both at the level that the node already has when its stack next conducts. Seed 12 still failed, and a 1 Tohm shunt on any one of nine clock-generator nodes that a gate drives hard let it converge, which is a Newton path rather than a missing DC state. ngspice starts gmin stepping from the point where its first plain Newton attempt ended, and the option noopiter, which skips that attempt, let every one of the eight seeds converge with the old and the new clock generator alike (scratch copies of the offset bench). The offset bench now sets noopiter as well. With both changes all 40 seeds at ss_cold simulate, with an untrimmed sigma of 3.23 mV and a worst residual of 1.74 mV (`signoff sim ... offset --corner ss_cold`, 45 CPU minutes on 6 cores, extracted core).
 
-**6.12 The sub-VDD setting lost its advantage.** Over the same 40 seeds at tt the untrimmed sigma is 2.98 mV in the sub-VDD setting and 2.87 mV in the VDD baseline (whole run of 2026-12-23, extracted core), a ratio of 1.04 against the 0.9 goal, where the first cut gave 0.68. Both sigmas fell from 4.8 and 7.1 mV, because the 20 um fingers halve the pair's threshold term and the 4 um PMOS pair divides every current term by a larger gm, so the pair's current-factor term that the sub-VDD pre-charge suppresses no longer dominates the baseline. The remaining contributors (the 126 trim units at code 0, the loads, the feeds and the equaliser) were not split by seed runs with parts of the mismatch turned off. Not fixed, and the goal stands pending.
+**6.12 The sub-VDD setting lost its advantage.** Over the same 40 seeds at tt the untrimmed sigma is 2.98 mV in the sub-VDD setting and 2.87 mV in the VDD baseline (whole run of 2026-12-23, extracted core), a ratio of 1.04 against the 0.9 goal, where the first cut gave 0.68. Both sigmas fell from 4.8 and 7.1 mV, because the 20 um fingers halve the pair's threshold term and the 4 um PMOS pair divides every current term by a larger gm, so the pair's current-factor term that the sub-VDD pre-charge suppresses no longer dominates the baseline. The contributors were then split by runs in which only one group of devices kept its mismatch (mm_ok=0 on every other instance), 12 seeds a group and setting, the untrimmed offset bisected to 0.05 mV at the trim point (scratch script on the offset bench's own code, tt, extracted core, clock generator of 6.11). The rms offsets are listed below.
+
+| Devices with mismatch | Sub-VDD (mV) | VDD baseline (mV) |
+|---|---|---|
+| every device | 2.91 | 2.79 |
+| pull-down fingers | 2.08 | 2.23 |
+| trim (units, weights, enables, EVA switches) | 1.08 | 1.30 |
+| PMOS pair | 0.41 | 0.15 |
+| rest of the core (footer, header, pre-charge, equaliser) | 0.04 | 0.15 |
+| loads and feeds | 0.23 | 0.10 |
+| output latch | 0.04 | 0.06 |
+| clock generator | 0.04 | 0.06 |
+
+The pull-down fingers give 2.08 mV in the sub-VDD setting, their threshold term alone (3.9 mV um over the root of 20 um by 0.18 um is 2.06 mV), and only 2.23 mV in the baseline, so the current-factor term that the sub-VDD pre-charge suppresses is about 0.8 mV where the plan expected 4.8 mV. Both settings decide at the same metastable common mode once the header is on (review item C2), and the baseline's descent from VDD to that point lasts too short a time to build much of a current-factor differential. The sub-VDD setting also carries the loads and a larger share of the PMOS pair. Even with no trim mismatch at all the ratio would be about 0.94, so no sizing of the trim or the loads reaches 0.9. The goal needs the decision to be taken at the pre-charge level, for example a longer NMOS-only phase before the header, which costs resolve time that ss at 125 C and 1.08 V does not have (CLK to BIT 2.545 ns). No such change was tried. The goal stands pending.
 
 **6.13 Crossings.** The command of `make crossings`, run once with two cores and a scratch output folder, ran its five benches at each crossing (extracted core). The step, ranges and kappa are listed below. The three corners are the ones where temperature and supply pull kappa in opposite directions: a higher supply weakens the legs (larger gm of the 4 um PMOS pair at a higher common mode) and a higher temperature strengthens them, so at ss with -40 C and 1.32 V the range falls to 19.1 mV, and at ss with 125 C and 1.08 V kappa is +0.39. The kappa budget of 0.05 is missed at the crossings.
 
