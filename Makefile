@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/tomet.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all decks layout png test pytest signoff tile fit crossings clean
+.PHONY: all decks layout png plots test pytest signoff tile fit crossings clean
 
 all: decks
 
@@ -45,6 +45,10 @@ signoff: decks
 # ---- residual fit of the last offset run ----
 fit:
 	$(PYTHON) -m tomet.fit build/signoff/tomet/spec/offset
+
+# ---- datasheet plots of the last sign-off run ----
+plots:
+	$(PYTHON) -m tomet.plots build/signoff/tomet/spec --out doc
 
 # ---- crossings of the specified ranges, outside CI ----
 CROSSINGS := sf,fs,ss_hot_low,ff_hot_low,ss_cold_high,ff_cold_high,ss_passives_fast,ff_passives_slow

@@ -62,6 +62,9 @@ meas tran t_clk2 when v(clk)=$&half rise=1 from=24.5n
 meas tran t_down when v(bit)=$&half fall=1 from=25n
 meas tran vpre find v(a) at=14.9n
 
+* The datasheet's decision plot reads this file from the run folder.
+wrdata decision_wave.txt v(clk) v(xtile.eva) v(a) v(b) v(bit)
+
 * ---- imprint of the last bit at the end of pre-charge ----
 meas tran t_end0 when v(xtile.pch)=$&half fall=1 from=14.5n
 meas tran t_end1 when v(xtile.pch)=$&half fall=1 from=24.5n
