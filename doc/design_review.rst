@@ -309,7 +309,10 @@ following table, each with the run that covers it.
        blocks. No inner trim node sits between two off devices. The offset
        bench reuses each condition's gap and ratio, bisects the second code
        of the trim pair only where it can win, and reads the corner's
-       untrimmed offset near the moved residual.
+       untrimmed offset near the moved residual. The two clock-generator
+       stack nodes that only leakage defined in pre-charge are held, and the
+       bench skips ngspice's first plain Newton attempt (design notes 6.11),
+       so all 40 seeds simulate at ss_cold.
      - clkgen rows at every corner; offset_sigma at ss_cold over 40 seeds;
        CPU time per bench in the design notes.
    * - C9
@@ -317,3 +320,14 @@ following table, each with the run that covers it.
      - moderate
      - The 4 um PMOS pair (design notes 6.5).
      - make crossings, recorded in the design notes.
+   * - C10
+     - At ss_cold the output latch's held bit moves the decision point by
+       0.56 mV on a nominal part (-0.337 mV with 1 held, +0.220 mV with 0
+       held), because the latch and output PMOS on setb and resetb load them
+       according to the levels of their drains. Each bit there depends on
+       the previous one, and the code-0 shift row sees it.
+     - serious
+     - None yet. Isolating setb and resetb with a matched pair of inverters
+       costs two gate delays, and CLK to BIT is 2.49 ns at ss_cold against
+       2.5 ns (design notes 6.7).
+     - pending item held-bit and row code0_shift.
