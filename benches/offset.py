@@ -9,9 +9,11 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from tomet.model import Transfer, change_between
 from tomet.ngspice import SimulationError
 from tomet.search import (MeasurementError, TrimRangeError, bisect_near, bisect_offset,
                           find_trim_code, nearer_residual, smaller_residual)
+from tomet.sensitivity import LinearRead
 from tomet.tilebench import TRIM_POINT, InjectionBench
 
 RESIDUAL_WINDOW  = 1.5e-3
@@ -38,6 +40,26 @@ def trimmed(bench):
                            RESIDUAL_RESOLUTION)
 
 
+def model_residual(bench, untrimmed, code, residual):
+    """The model's residual at the chosen code, from the part's own transfer.
+
+    The model interpolates the change at a code from the changes at the
+    single-bit or full codes that bracket it, so only those are read, on this
+    part, each by a linear read about the code-0 offset plus the change that
+    the chosen code's own per-unit step predicts. This tests the model's transfer law and residual sum on every
+    part, not its offset spread or its choice of code.
+    """
+    bench.set_code(0)
+    reader = LinearRead(bench, untrimmed)
+    per_unit = (residual - untrimmed) / code if code else 0.0
+    changes = {}
+    for known in Transfer.bracket(code):
+        bench.set_code(known)
+        changes[known] = reader.read(reader.offset + per_unit * known) - reader.offset
+    bench.set_code(code)
+    return reader.offset + change_between(code, changes)
+
+
 def measure(bench, corner, baseline):
     figures = {}
 
@@ -52,6 +74,11 @@ def measure(bench, corner, baseline):
     code, residual = trimmed(bench)
     figures["trim_code"] = code
     figures["residual_trim_point_mv"] = residual * 1e3
+
+    # ---- model at the trim point ----
+    if corner == TRIM_POINT:
+        figures["model_residual_mv"] = model_residual(bench, untrimmed, code, residual) * 1e3
+        figures["model_error_mv"] = abs(figures["model_residual_mv"] - residual * 1e3)
 
     # ---- corner, code frozen ----
     # The corner's untrimmed offset is looked for where the residual moved.

@@ -9,29 +9,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from tomet.ngspice import SimulationError
-from tomet.search import MeasurementError, bisect_near, bisect_offset
+from tomet.search import MeasurementError
 from tomet.tilebench import TRIM_POINT, InjectionBench
-from tomet.transfer import CODES, steps, trim_figures
-
-RESOLUTION = 0.05e-3
-WINDOW     = 2e-3
-
-
-def transfer(bench, codes):
-    """Offset at each code, in rising code order, each bracket from its neighbour."""
-    offsets = {}
-    bench.set_code(0)
-    offsets[0] = bisect_offset(bench.decide, resolution=RESOLUTION)
-    for direction in (1, -1):
-        previous, guess_step = 0, None
-        for code in sorted((c for c in codes if c * direction > 0), key=abs):
-            bench.set_code(code)
-            slope = guess_step if guess_step is not None else -0.6e-3 * direction
-            guess = offsets[previous] + slope * (code - previous)
-            offsets[code] = bisect_near(bench.decide, guess, WINDOW, RESOLUTION)
-            guess_step = (offsets[code] - offsets[previous]) / (code - previous)
-            previous = code
-    return offsets
+from tomet.transfer import CODES, measure_offsets, steps, trim_figures
 
 
 def main():
@@ -40,12 +20,12 @@ def main():
                            os.environ["SIGNOFF_NETLIST"])
     try:
         if corner != TRIM_POINT:
-            reference = transfer(bench, [-63, 63])
+            reference = measure_offsets(bench, [-63, 63])
             # The coupling ratio is read on the way into the corner, and the
             # legs' gates load one node more than the other at a nonzero code.
             bench.set_code(0)
             bench.set_conditions(*corner)
-        offsets = transfer(bench, CODES)
+        offsets = measure_offsets(bench, CODES)
         if corner == TRIM_POINT:
             reference = offsets
     except (SimulationError, MeasurementError) as error:

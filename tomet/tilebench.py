@@ -177,6 +177,12 @@ class InjectionBench:
         self._transient(node_volts / self.ratio)
         return read_bit(self.session.value_at("v(bit)", self.stop - 50e-12), self.vdd)
 
+    def differential(self, node_volts):
+        """Times and V(A) - V(B) of one release with node_volts injected."""
+        self._transient(node_volts / self.ratio)
+        times = self.session.vector("time")
+        return times, self.session.vector("v(a)") - self.session.vector("v(b)")
+
     def decide_at_code(self, code):
         self.set_code(code)
         return self.decide(0.0)

@@ -2,6 +2,11 @@
 # transfer.py    trim transfer figures from measured offsets
 # ============================================================================
 
+from tomet.search import bisect_near, bisect_offset
+
+RESOLUTION = 0.05e-3
+WINDOW     = 2e-3
+
 # Adjacent pairs that change the most bits, on both sides of zero
 CARRIES = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (62, 63)]
 PAIRS = CARRIES + [(-high, -low) for low, high in CARRIES]
@@ -37,3 +42,20 @@ def trim_figures(offsets, reference):
         "offset_code0_mv": offsets[0] * 1e3,
         "code0_shift_mv": (offsets[0] - reference[0]) * 1e3,
     }
+
+
+def measure_offsets(bench, codes, resolution=RESOLUTION, window=WINDOW):
+    """Offset at each code, in rising code order, each bracket from its neighbour."""
+    offsets = {}
+    bench.set_code(0)
+    offsets[0] = bisect_offset(bench.decide, resolution=resolution)
+    for direction in (1, -1):
+        previous, guess_step = 0, None
+        for code in sorted((c for c in codes if c * direction > 0), key=abs):
+            bench.set_code(code)
+            slope = guess_step if guess_step is not None else -0.6e-3 * direction
+            guess = offsets[previous] + slope * (code - previous)
+            offsets[code] = bisect_near(bench.decide, guess, window, resolution)
+            guess_step = (offsets[code] - offsets[previous]) / (code - previous)
+            previous = code
+    return offsets

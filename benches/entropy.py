@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+# ============================================================================
+# entropy.py    model parameters at the corner, median entropy
+# ============================================================================
+
+import os
+import sys
+import time
+
+import numpy
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from tomet.model import BITS, CODE_MAX, TRANSFER_CODES, ModelError, Parameters, Transfer, median_entropy
+from tomet.ngspice import SimulationError
+from tomet.search import MeasurementError, bisect_near
+from tomet.sensitivity import LinearRead, decision_noise, latch_devices, sensitivities
+from tomet.tilebench import TRIM_POINT, InjectionBench
+
+RESOLUTION      = 0.05e-3
+WINDOW          = 0.1e-3
+FALLBACK_WINDOW = 4e-3
+
+CODES = TRANSFER_CODES + tuple(-code for code in TRANSFER_CODES)
+
+
+def offsets_at(bench, reader, codes, expected=None):
+    """Offset at each code, bisected in a narrow bracket about a linear read.
+
+    expected holds offsets of the same codes at the trim point, which guess
+    the reads at the corner. A read that does not settle, or a bracket that
+    does not flip, falls back to a wider bisection.
+    """
+    offsets = {0: reader.offset}
+    for side in (1, -1):
+        previous = 0
+        for code in sorted((code for code in codes if code * side > 0), key=abs):
+            bench.set_code(code)
+            if expected is not None:
+                start = offsets[0] + expected[code] - expected[0]
+            else:
+                slope = (offsets[previous] - offsets[0]) / previous if previous else -0.6e-3 * side
+                start = offsets[0] + slope * code
+            try:
+                guess, window = reader.read(start), WINDOW
+            except MeasurementError as error:
+                print(f"note: code {code:+d}: {error}", file=sys.stderr)
+                guess, window = start, FALLBACK_WINDOW
+            offsets[code] = bisect_near(bench.decide, guess, window, RESOLUTION)
+            previous = code
+    bench.set_code(0)
+    offsets[0] = bisect_near(bench.decide, reader.offset, WINDOW, RESOLUTION)
+    return offsets
+
+
+def characterise(bench, devices, codes, expected=None):
+    """Mismatch moves and trim offsets of the part at the present conditions."""
+    bench.set_code(0)
+    reader = LinearRead(bench)
+    moves = sensitivities(bench, reader, devices)
+    return moves, offsets_at(bench, reader, codes, expected)
+
+
+def measure(folder, header, netlist, corner):
+    figures = {}
+    noise = decision_noise(folder, header, netlist)
+
+    bench = InjectionBench(folder, header, netlist)
+    try:
+        devices = latch_devices(bench.session)
+
+        # ---- trim point ----
+        moves, offsets = characterise(bench, devices, CODES)
+
+        # ---- corner, same part ----
+        corner_offsets, corner_moves = offsets, moves
+        if corner != TRIM_POINT:
+            bench.set_code(0)
+            bench.set_conditions(*corner)
+            corner_moves, corner_offsets = characterise(bench, devices, [-CODE_MAX, CODE_MAX],
+                                                         offsets)
+    finally:
+        bench.close()
+        figures["transients"] = bench.transients
+        figures["transient_cpu_ms"] = 1e3 * bench.cpu / max(bench.transients, 1)
+
+    span = offsets[-CODE_MAX] - offsets[CODE_MAX]
+    corner_span = corner_offsets[-CODE_MAX] - corner_offsets[CODE_MAX]
+    drift = corner_moves - moves
+    variance = float(numpy.sum(moves ** 2))
+    covariance = float(numpy.sum(moves * drift))
+    drift_variance = float(numpy.sum(drift ** 2))
+
+    parameters = Parameters(
+        transfer=Transfer(offsets),
+        sigma_offset=variance ** 0.5,
+        noise=noise,
+        kappa=corner_span / span - 1.0,
+        shift=corner_offsets[0] - offsets[0],
+        drift_gain=covariance / variance,
+        drift_scatter=max(drift_variance - covariance ** 2 / variance, 0.0) ** 0.5,
+    )
+    entropy, residual_sigma = median_entropy(parameters)
+
+    figures.update({
+        "median_entropy": entropy,
+        "residual_sigma_mv": residual_sigma * 1e3,
+        "sigma_offset_mv": parameters.sigma_offset * 1e3,
+        "noise_mv": noise * 1e3,
+        "kappa": parameters.kappa,
+        "shift_mv": parameters.shift * 1e3,
+        "drift_gain": parameters.drift_gain,
+        "drift_scatter_mv": parameters.drift_scatter * 1e3,
+        "drift_sigma_mv": drift_variance ** 0.5 * 1e3,
+        "offset_code0_mv": offsets[0] * 1e3,
+        "model_step_mv": float(numpy.max(numpy.abs(numpy.diff(parameters.transfer.changes())))) * 1e3,
+        "devices": len(devices),
+    })
+    for side, name in ((1, "b"), (-1, "a")):
+        for bit in range(BITS):
+            figures[f"weight_{name}{bit}_mv"] = parameters.transfer.weight(side, bit) * 1e3
+        figures[f"full_{name}_mv"] = (offsets[side * CODE_MAX] - offsets[0]) * 1e3
+        figures[f"compression_{name}"] = parameters.transfer.compression(side)
+    return figures
+
+
+def main():
+    began = time.process_time()
+    corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    try:
+        figures = measure(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                          os.environ["SIGNOFF_NETLIST"], corner)
+    except (SimulationError, MeasurementError, ModelError) as error:
+        print(f"entropy bench failed: {error}", file=sys.stderr)
+        return 1
+
+    figures["cpu_s"] = time.process_time() - began
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
