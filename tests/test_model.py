@@ -195,3 +195,8 @@ def test_a_part_bracket_gives_the_whole_transfer_change():
     assert Transfer.bracket(8) == (8,)
     with pytest.raises(ModelError):
         change_between(24, {16: -1e-2})
+
+
+def test_code_zero_changes_nothing():
+    assert Transfer.bracket(0) == ()
+    assert change_between(0, {}) == 0.0

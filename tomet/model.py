@@ -111,6 +111,8 @@ class Transfer:
 
 def change_between(code, changes):
     """Change at code from the changes measured at its bracket, as Transfer.change."""
+    if code == 0:
+        return 0.0
     bracket = Transfer.bracket(code)
     missing = [known for known in bracket if known not in changes]
     if missing:
