@@ -158,6 +158,8 @@ The other benches of `make crossings` gave the figures below. The feed current f
 | ff, 125 C, 1.32 V, slow passives | 0.260 | 0.178 | 0.119 | 0.882 | 1.139 | 4.64 |
 
 These misses are not yet rows of their own, and are listed in signoff/pending under crossings.
+**6.14 Uneven carries from the trim units' own mismatch.** The clock-generator change of 6.11 added two devices ahead of the core in the netlist, so every seed draws another part. In the new draws seed 19 at tt keeps 0.727 mV after trim against the 0.6 mV row, while the other 39 keep at most 0.47 mV (`signoff sim ... offset --corner tt`, 2026-12-23, extracted core). Its offset of 4.66 mV falls between codes 7 and 8, and code 8 reads beyond -0.73 mV, so the 7 to 8 carry steps by more than 1.45 mV where the nominal part steps by 0.78 mV. A 0.15 um by 0.27 um unit has a threshold sigma of about 19 mV, so the eight units of bit 3 and the seven of bits 0 to 2 differ by a large share of a step on some parts. The model check of section 9 interpolates between the codes +-2^k and misses such parts by up to 0.72 mV (6 of 40 beyond 0.4 mV), and the spread of the tt residuals is 1.38 times the even spread that the entropy bench predicts. Larger units lower this scatter but raise the step, which trim_step already misses at ff_hot (6.6). Not fixed, and rows residual_typ and model_agreement and the tt spread goal stand pending.
+
 ## 7 CPU time
 
 The CPU time of each bench in the whole sign-off run of 2026-12-23 (8 cores, extracted core) is listed below, from the benches' own transient counts and CPU figures and from the runs' logs. A decision transient of the whole tile takes 1.02 to 1.10 s of CPU (median per corner), about a tenth more than in the first cut because of the extracted core and the larger devices.
@@ -173,7 +175,7 @@ The CPU time of each bench in the whole sign-off run of 2026-12-23 (8 cores, ext
 | logic (Icarus Verilog, both testbenches) | 1 | 26 to 37 s |
 | flow (Yosys and the stock OpenROAD flow, two threads) | 1 | about 1.6 min, 80 s of wall time |
 
-The offset bench took 66 transients a part in the first cut. Reusing each condition's gap and coupling ratio, bisecting the second code of the trim pair only where one decision shows it can win, reading the corner's untrimmed offset near the moved residual and a 0.3 mV window for the repeat at the trim point cut that to the figures above, about 150 CPU minutes for the whole sign-off with the extracted core. It is still over the 100 minutes that the offset bench was budgeted. .ci/run on a clean clone with an empty HOME took 26.5 minutes of wall time and 148 minutes of CPU (8 cores, 2026-12-23), within the 180 minutes, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the drawn core.
+The offset bench took 66 transients a part in the first cut. Reusing each condition's gap and coupling ratio, bisecting the second code of the trim pair only where one decision shows it can win, reading the corner's untrimmed offset near the moved residual and a 0.3 mV window for the repeat at the trim point cut that to the figures above, about 150 CPU minutes for the whole sign-off with the extracted core. It is still over the 100 minutes that the offset bench was budgeted. The whole sign-off of 2026-12-23 with the entropy bench, the model check, the logic and the flow took 222 CPU minutes and 36.7 minutes of wall time on 8 cores. The offset bench took 131 of them at 1.29 to 1.38 s a transient, the baseline 15, the entropy bench 19 (886 transients over three corners), so CI is over its 180 minutes and the item stands pending. .ci/run on a clean clone with an empty HOME took 26.5 minutes of wall time and 148 minutes of CPU (8 cores, 2026-12-23), within the 180 minutes, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the drawn core.
 
 ## 8 Health test and its flow
 
