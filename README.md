@@ -2,11 +2,11 @@
 
 TOMET is a true random number entropy tile for IHP SG13G2 (sg13_lv devices, 1.2 V) that feeds key and nonce generation in a security processor. A cross-coupled latch is pre-charged, released once every 100 MHz clock cycle and left to resolve on its own thermal noise, and the bit is captured on BIT. In the sub-VDD setting (SUBVDD = 1) clocked diode-connected NMOS loads hold the pre-charged nodes one threshold plus a small overdrive above ground, so current-factor mismatch biases the bits less than in the VDD baseline (SUBVDD = 0). A 7-bit sign-magnitude trim word on static pins cancels the remaining offset. It is chosen once per part at 27 C and 1.2 V and then frozen.
 
-Every block is a hand-written SPICE subcircuit on the PDK, and the tile is simulated as a whole in ngspice. The core is drawn by a klayout.db script, checked by KLayout DRC and netgen LVS in its own configuration, and every tile bench simulates its extracted netlist. The Python model and the SystemVerilog health test are not built yet.
+Every block is a hand-written SPICE subcircuit on the PDK, and the tile is simulated as a whole in ngspice. The core is drawn by a klayout.db script, checked by KLayout DRC and netgen LVS in its own configuration, and every tile bench simulates its extracted netlist. A Python model takes its parameters from block simulations at each corner and predicts the entropy of trimmed parts, and a SystemVerilog health test watches the bits. doc/datasheet.md is the datasheet.
 
 ## 1 Blocks
 
-The tile contains six leaf blocks, and the top level only wires them.
+The tile contains six analog leaf blocks, which the top level only wires, and the health test watches BIT in logic.
 
 ```
  CLK ──► tomet_clkgen ── PCH, PCHB, EVA, HDRB ─────────────────┐
@@ -14,7 +14,7 @@ The tile contains six leaf blocks, and the top level only wires them.
  SUBVDD ─► tomet_load ── VPC ──► tomet_core ◄──────────────────┤
            feeds, loads ═════════ A ═══ B ═══ tomet_trim ◄─ T[6:0]
                                   │     │                      │
-                                  └─► tomet_outlatch ◄─ EVA ───┘ ──► BIT
+                                  └─► tomet_outlatch ◄─ EVA ───┘ ──► BIT ──► tomet_health ──► alarm
 ```
 
 The blocks are listed in the following table.
@@ -28,6 +28,7 @@ The blocks are listed in the following table.
 | tomet_outlatch | cells/tomet_outlatch.spice | delay from EVA to a sense enable, StrongARM sense stage on A and B, set-reset latch that holds BIT through pre-charge, output buffer |
 | tomet_clkgen | cells/tomet_clkgen.spice | input buffer and non-overlapping PCH, PCHB, EVA and the late header enable HDRB |
 | tomet_tile | cells/tomet_tile.spice | top level |
+| tomet_health | rtl/tomet_health.sv | repetition count and adaptive proportion tests on BIT, sticky alarm, in standard cells |
 
 The tile ports are listed in the following table. A and B are brought out only for the injection capacitors of the testbenches and are left open in a product instance.
 
@@ -41,30 +42,37 @@ The tile ports are listed in the following table. A and B are brought out only f
 
 ## 2 Results
 
-The results below come from one whole sign-off run (`signoff run signoff/tomet.toml`, 2026-12-23, 8 cores). Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads. No figure is from the model, which is not built yet. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table.
+The results below come from the sign-off run that .ci/run made on a clean clone on 2026-12-23 (`signoff run signoff/tomet.toml`, 8 cores). Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads, and the entropy rows come from the Python model. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Untrimmed offset sigma, sub-VDD (mV) | at most 8 | 2.98 | 2.81 (32 seeds) | 3.11 | met where measured; 8 ss_cold seeds find no operating point |
-| Untrimmed offset sigma, VDD baseline (mV) | | 2.87 | | | measured |
-| Sub-VDD over baseline sigma | at most 0.9 | 1.04 | | | missed |
-| Residual after trim at 27 C, 1.2 V, worst of 40 (mV) | at most 0.6 | 0.459 | | | met |
-| Residual at the corner, code frozen, worst of 40 (mV) | at most 2.5 | 0.459 | 1.58 (32 seeds) | 1.93 | met where measured |
-| Largest adjacent trim step (mV) | at most 1.0 | 0.93 | 0.70 | 1.18 | missed at ff_hot |
-| Trim range, code 0 to +63 (mV) | at least 30 | 41.9 | 30.9 | 52.0 | met |
-| Trim range, code 0 to -63 (mV) | at least 30 | 41.9 | 30.8 | 52.0 | met |
-| Trim kappa (project budget 0.05) | | 0 | -0.037 | -0.031 | met at the corners, missed at the crossings |
-| Nominal code-0 shift from the trim point (mV) | within 0.05 | 0 | -0.375 | 0.000 | missed at ss_cold |
-| EVA to BIT, 1 mV input (ns) | at most 2.5 | 1.16 | 2.00 | 0.88 | met |
-| CLK to BIT, 1 mV input (ns) | at most 2.5 | 1.49 | 2.49 | 1.14 | met |
-| Last decision left on A - B at the end of pre-charge (mV) | at most 0.05 | 0.0036 | 0.0043 | 0.0032 | met |
-| Tile, bits right of 128 at +-2.5 mV | 128 | 128 | 128 | 128 | met |
-| Whole-tile power (uW) | at most 120 | 103.1 | | | met |
-| Bias start-up error (%) | at most 5 | 0.0007 | 0.0003 | 0.0001 | met |
-| Decision noise estimate at the metastable point (mV rms) | stretch, at least 1.2 | 0.20 | 0.18 | 0.24 | stretch, missed |
-| Median entropy, health test, flow | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Untrimmed offset sigma, sub-VDD (mV) | at most 8 | 3.48 | 3.23 | 3.7 | extracted | met |
+| Untrimmed offset sigma, VDD baseline (mV) |  | 3.34 |  |  | extracted | measured |
+| Sub-VDD over baseline sigma | at most 0.9 | 1.04 |  |  | extracted | missed |
+| Residual at 27 C and 1.2 V, worst of 40 (mV) | at most 0.6 | 0.727 |  |  | extracted | missed |
+| Residual at the corner, code frozen, worst of 40 (mV) | at most 2.5 | 0.727 | 1.74 | 1.82 | extracted | met |
+| Largest adjacent trim step (mV) | at most 1.0 | 0.961 | 0.73 | 1.3 | extracted | missed |
+| Trim range, code 0 to +63 (mV) | at least 30 | 41.8 | 30.2 | 51.9 | extracted | met |
+| Trim range, code 0 to -63 (mV) | at least 30 | 41.8 | 30.8 | 51.9 | extracted | met |
+| Nominal code-0 shift from the trim point (mV) | within 0.05 | 0 | -0.375 | 0 | extracted | missed |
+| EVA to BIT, 1 mV input (ns) | at most 2.5 | 1.16 | 2 | 0.881 | extracted | met |
+| CLK to BIT, 1 mV input (ns) | at most 2.5 | 1.49 | 2.49 | 1.14 | extracted | met |
+| Last decision left on A - B after pre-charge (mV) | at most 0.05 | 0.0036 | 0.0042 | 0.0032 | extracted | met |
+| Tile, bits right of 128 at +-2.5 mV | 128 | 128 | 128 | 128 | extracted | met |
+| Whole-tile power (uW) | at most 120 | 103.2 |  |  | extracted | met |
+| Bias start-up error (%) | at most 5 | 0.00065 | 0.00025 | 0.00014 | extracted | met |
+| Noise estimate at the metastable point (mV rms) | stretch, at least 1.2 | 0.202 | 0.178 | 0.243 | extracted | stretch, missed |
+| Median entropy of 500 trimmed parts | 0.9 at tt, 0.7 at every corner | 0.755 | 0.00626 | 0.0857 | model | missed |
+| Largest step of the model's transfer (mV) | at most 1.0 | 0.77 |  |  | model | met |
+| Model against transistor residual, worst of 40 (mV) | at most 0.4 | 0.723 |  |  | model and extracted | missed |
+| Transistor over model residual spread | 0.78 to 1.22 | 1.38 | 0.944 | 0.976 | model and extracted | missed |
+| Health-test bench failures | 0 | 0 |  |  | RTL | met |
+| Unknown outputs after reset | 0 | 0 |  |  | RTL | met |
+| Flow violations | 0 | 0 |  |  | routed netlist | met |
+| Setup slack, slow and fast, 5 % derate (ns) | at least 0 | 5.383 |  |  | routed netlist | met |
+| Hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.125 |  |  | routed netlist | met |
 
-The drawn core is signed off on its own by `signoff run signoff/tomet_core.toml` (SIGNOFF PASS): zero KLayout DRC errors, an LVS match, 56 fF of extracted wiring, 921 um2, and EVA to a 100 mV split from 1 mV in 0.95 ns at ss_cold (extracted). Its picture is doc/tomet_core.png. The noise figure is an estimate from .noise at the released latch's balanced point and leaves out the noise added while the common mode falls. Every row not met, and every part not built yet, stands in signoff/pending with its reason. The design notes in doc/design_notes.md record each failure met and what was done about it, including the three attempts at the trim and the crossings.
+The drawn core is signed off on its own by `signoff run signoff/tomet_core.toml` (SIGNOFF PASS in the whole run of 2026-12-23 in the work tree): zero KLayout DRC errors, an LVS match, 921 um2. Every row not met stands in signoff/pending with its reason, and doc/design_notes.md records each failure met and the attempts made.
 
 ## 3 Use
 
@@ -78,7 +86,7 @@ The tests (pytest, then `signoff run signoff/tomet.toml` on every bench at every
 
     make test
 
-which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 26.5 minutes and 148 CPU minutes on 8 cores, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the drawn core. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
+which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 36.8 minutes and 224 CPU minutes on 8 cores (2026-12-23), over the 180 CPU minutes budgeted, and ended with SIGNOFF FAIL for the tile on one pending key written without its item, corrected since and not run again. The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
 
 ## 4 Files
 

@@ -175,7 +175,7 @@ The CPU time of each bench in the whole sign-off run of 2026-12-23 (8 cores, ext
 | logic (Icarus Verilog, both testbenches) | 1 | 26 to 37 s |
 | flow (Yosys and the stock OpenROAD flow, two threads) | 1 | about 1.6 min, 80 s of wall time |
 
-The offset bench took 66 transients a part in the first cut. Reusing each condition's gap and coupling ratio, bisecting the second code of the trim pair only where one decision shows it can win, reading the corner's untrimmed offset near the moved residual and a 0.3 mV window for the repeat at the trim point cut that to the figures above, about 150 CPU minutes for the whole sign-off with the extracted core. It is still over the 100 minutes that the offset bench was budgeted. The whole sign-off of 2026-12-23 with the entropy bench, the model check, the logic and the flow took 222 CPU minutes and 36.7 minutes of wall time on 8 cores. The offset bench took 131 of them at 1.29 to 1.38 s a transient, the baseline 15, the entropy bench 19 (886 transients over three corners), so CI is over its 180 minutes and the item stands pending. .ci/run on a clean clone with an empty HOME took 26.5 minutes of wall time and 148 minutes of CPU (8 cores, 2026-12-23), within the 180 minutes, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the drawn core.
+The offset bench took 66 transients a part in the first cut. Reusing each condition's gap and coupling ratio, bisecting the second code of the trim pair only where one decision shows it can win, reading the corner's untrimmed offset near the moved residual and a 0.3 mV window for the repeat at the trim point cut that to the figures above, about 150 CPU minutes for the whole sign-off with the extracted core. It is still over the 100 minutes that the offset bench was budgeted. The whole sign-off of 2026-12-23 with the entropy bench, the model check, the logic and the flow took 222 CPU minutes and 36.7 minutes of wall time on 8 cores. The offset bench took 131 of them at 1.29 to 1.38 s a transient, the baseline 15, the entropy bench 19 (886 transients over three corners), so CI is over its 180 minutes and the item stands pending. An earlier .ci/run of the same day, before the model, the health test and the flow, took 26.5 minutes and 148 CPU minutes. The last .ci/run on a clean clone with an empty HOME took 36.8 minutes and 224 CPU minutes (8 cores, 2026-12-23) and ended with SIGNOFF FAIL for the tile, because the pending key of the spread goal at tt lacked its /max item. The key has been corrected and not run again.
 
 ## 8 Health test and its flow
 

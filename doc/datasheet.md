@@ -1,0 +1,123 @@
+# TOMET metastability entropy tile datasheet
+
+## 1 Design
+
+TOMET is a true random number entropy source for IHP SG13G2 (sg13_lv devices, 1.2 V). A cross-coupled NMOS latch is pre-charged while CLK is low, released when CLK rises and left to resolve on its own thermal noise, and a StrongARM output latch captures the result on BIT. The PMOS pair on a delayed header restores full levels once the NMOS pair has begun to split. In the sub-VDD setting (SUBVDD = 1) clocked diode-connected NMOS loads fed from a threshold-referenced bias hold the pre-charged nodes near 0.55 V instead of VDD. A 7-bit sign-magnitude trim word adds binary-weighted NMOS legs to one side of the latch to cancel its offset. The code is chosen once per part at 27 C and 1.2 V and then frozen. The health test in SystemVerilog watches the bit stream and raises a sticky alarm.
+
+Every analog block is a transistor-level SPICE subcircuit on the PDK. The latch core is drawn, checked by KLayout DRC and netgen LVS and extracted, and every tile testbench simulates its extracted netlist. The other blocks are simulated as schematics with junction areas and estimated wire loads.
+
+## 2 Ports
+
+The tile ports are listed in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | 100 MHz clock, high is evaluate |
+| SUBVDD | input, static | 1 selects sub-VDD pre-charge, 0 the VDD baseline |
+| T6..T0 | input, static | trim code c, sign-magnitude |
+| BIT | output | 1 when A resolves high, held until the next decision and sampled on the next rising CLK edge |
+| A, B | analog | latch nodes, for characterisation only, left open in a product instance |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+The health test's ports are listed in the following table. All outputs are registered.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | bit clock, the tile's CLK |
+| rst_n | input | asynchronous reset, active low, the only way to clear an alarm |
+| sample_valid | input | sample is taken on the rising clk edge while high |
+| sample | input | the tile's BIT |
+| rct_alarm | output | repetition count test failed, sticky |
+| apt_alarm | output | adaptive proportion test failed, sticky |
+| alarm | output | rct_alarm or apt_alarm |
+
+## 3 Operation
+
+### 3.1 Cycle
+
+While CLK is low the clock generator asserts PCH, the equaliser shorts A to B and both nodes are pre-charged from VPC. PCH falls first, and EVA rises 0.15 to 0.4 ns later, inside which window A and B float and the testbenches couple their input onto them. EVA turns on the footer and the trim legs, and HDRB falls 0.1 to 0.3 ns after EVA to enable the PMOS pair. The output latch fires a tracking delay after EVA and holds BIT through the next pre-charge.
+
+### 3.2 Pre-charge setting
+
+SUBVDD = 1 is the product setting. The nodes start about one NMOS threshold above ground, where current-factor mismatch of the pull-downs acts less on the decision than from VDD. SUBVDD = 0 removes the loads and the feeds and pre-charges to VDD. That setting serves only as the baseline against which the sub-VDD pre-charge is measured.
+
+### 3.3 Trim word
+
+T6 selects the side and T5..T0 the magnitude. A positive code adds legs on side B and lowers the offset by about 0.66 mV a code at tt, and a negative code does the same on side A. Code 0 enables no leg on either side. The code is found on each part by a sign search at 27 C and 1.2 V and is not changed over supply or temperature.
+
+| T6 | T5..T0 | Code | Legs enabled |
+|---|---|---|---|
+| 0 | m | +m | m units on side B |
+| 1 | m | -m | m units on side A |
+
+### 3.4 Health test
+
+The health test implements the repetition count test and the adaptive proportion test of NIST SP 800-90B, section 4.4, for binary samples. Its cutoffs follow from a claimed min-entropy H of 0.25 bit per sample and a false-alarm probability alpha of 2^-40. The repetition cutoff is 1 + ceil(-log2(alpha) / H) = 161 equal samples in a run. The proportion cutoff is the smallest count C for which a binomial count of 1024 draws with probability 2^-H = 0.841 reaches C with probability at most alpha, which is 938 in a window of 1024. The parameters are listed in the following table.
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| RCT_CUTOFF | 161 | repetition alarm when a run of equal samples reaches this length |
+| APT_WINDOW | 1024 | samples in an adaptive proportion window, the first being the reference |
+| APT_CUTOFF | 938 | proportion alarm when the reference value reaches this count in a window |
+
+Both counters saturate at their cutoff. An alarm stays asserted until rst_n is asserted.
+
+## 4 Results
+
+The results below come from the sign-off run that .ci/run made on a clean clone on 2026-12-23 (`signoff run signoff/tomet.toml`, 8 cores, 36.8 minutes and 224 CPU minutes). That run ended with SIGNOFF FAIL only because one pending key named the spread goal at tt without its /max item, which has since been corrected but not run again. Every tile testbench simulates the extracted core (capacitance only) with the other blocks as schematics carrying junction areas and estimated wire loads, and the entropy rows come from the Python model with parameters simulated in the same run at the same corner. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Untrimmed offset sigma, sub-VDD (mV) | at most 8 | 3.48 | 3.23 | 3.7 | extracted | met |
+| Untrimmed offset sigma, VDD baseline (mV) |  | 3.34 |  |  | extracted | measured |
+| Sub-VDD over baseline sigma | at most 0.9 | 1.04 |  |  | extracted | missed |
+| Residual at 27 C and 1.2 V, worst of 40 (mV) | at most 0.6 | 0.727 |  |  | extracted | missed |
+| Residual at the corner, code frozen, worst of 40 (mV) | at most 2.5 | 0.727 | 1.74 | 1.82 | extracted | met |
+| Largest adjacent trim step (mV) | at most 1.0 | 0.961 | 0.73 | 1.3 | extracted | missed |
+| Trim range, code 0 to +63 (mV) | at least 30 | 41.8 | 30.2 | 51.9 | extracted | met |
+| Trim range, code 0 to -63 (mV) | at least 30 | 41.8 | 30.8 | 51.9 | extracted | met |
+| Nominal code-0 shift from the trim point (mV) | within 0.05 | 0 | -0.375 | 0 | extracted | missed |
+| EVA to BIT, 1 mV input (ns) | at most 2.5 | 1.16 | 2 | 0.881 | extracted | met |
+| CLK to BIT, 1 mV input (ns) | at most 2.5 | 1.49 | 2.49 | 1.14 | extracted | met |
+| Last decision left on A - B after pre-charge (mV) | at most 0.05 | 0.0036 | 0.0042 | 0.0032 | extracted | met |
+| Tile, bits right of 128 at +-2.5 mV | 128 | 128 | 128 | 128 | extracted | met |
+| Whole-tile power (uW) | at most 120 | 103.2 |  |  | extracted | met |
+| Bias start-up error (%) | at most 5 | 0.00065 | 0.00025 | 0.00014 | extracted | met |
+| Noise estimate at the metastable point (mV rms) | stretch, at least 1.2 | 0.202 | 0.178 | 0.243 | extracted | stretch, missed |
+| Median entropy of 500 trimmed parts | 0.9 at tt, 0.7 at every corner | 0.755 | 0.00626 | 0.0857 | model | missed |
+| Largest step of the model's transfer (mV) | at most 1.0 | 0.77 |  |  | model | met |
+| Model against transistor residual, worst of 40 (mV) | at most 0.4 | 0.723 |  |  | model and extracted | missed |
+| Transistor over model residual spread | 0.78 to 1.22 | 1.38 | 0.944 | 0.976 | model and extracted | missed |
+| Health-test bench failures | 0 | 0 |  |  | RTL | met |
+| Unknown outputs after reset | 0 | 0 |  |  | RTL | met |
+| Flow violations | 0 | 0 |  |  | routed netlist | met |
+| Setup slack, slow and fast, 5 % derate (ns) | at least 0 | 5.383 |  |  | routed netlist | met |
+| Hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.125 |  |  | routed netlist | met |
+
+The noise figure is an estimate from .noise at the released latch's balanced point and leaves out the noise added while the common mode falls. Every row that is not met stands in the project's pending list with its reason, and the design notes record each failure met and the attempts made. The crossings of the specified ranges are run outside CI by `make crossings`, and their misses are listed in the design notes.
+
+## 5 Plots
+
+The plots below are made by `make plots` (tomet/plots.py) from the run's values.csv, and from the run's own trim_dac logs and resolve waveform for the transfer and the decision.
+
+![Untrimmed offset of the 40 seeds in both pre-charge settings](offset_untrimmed.png)
+
+![Trim transfer of a nominal part at the three corners](trim_transfer.png)
+
+![Residual after a trim frozen at 27 C and 1.2 V](residual.png)
+
+![Median entropy at each corner](entropy.png)
+
+![Decision of a 1 mV input](decision.png)
+
+![Drawn core](tomet_core.png)
+
+## 6 Area
+
+The areas are listed in the following table. Only the core and the health test are laid out.
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| tomet_core | 921 | drawn by layout/tomet_core.py, DRC clean, LVS match |
+| tomet_health | 3099 (182 cells, 32 flip-flops) | stock OpenROAD flow on sg13g2_stdcell, routed |
+| other blocks | not drawn | schematic only |
