@@ -13,23 +13,23 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from tomet.model import BITS, CODE_MAX, TRANSFER_CODES, ModelError, Parameters, Transfer, median_entropy
 from tomet.ngspice import SimulationError
-from tomet.search import MeasurementError, bisect_near
+from tomet.search import MeasurementError, bisect_from
 from tomet.sensitivity import LinearRead, decision_noise, latch_devices, sensitivities
 from tomet.tilebench import TRIM_POINT, InjectionBench
 
 RESOLUTION      = 0.05e-3
-WINDOW          = 0.1e-3
-FALLBACK_WINDOW = 4e-3
+READ_STEP       = 0.05e-3   # first step out from a linear read
+FALLBACK_STEP   = 0.5e-3    # first step out from a guess that was not read
 
 CODES = TRANSFER_CODES + tuple(-code for code in TRANSFER_CODES)
 
 
 def offsets_at(bench, reader, codes, expected=None):
-    """Offset at each code, bisected in a narrow bracket about a linear read.
+    """Offset at each code, bisected out from a linear read.
 
     expected holds offsets of the same codes at the trim point, which guess
-    the reads at the corner. A read that does not settle, or a bracket that
-    does not flip, falls back to a wider bisection.
+    the reads at the corner. A read that does not settle leaves the guess,
+    with a wider first step.
     """
     offsets = {0: reader.offset}
     for side in (1, -1):
@@ -42,14 +42,14 @@ def offsets_at(bench, reader, codes, expected=None):
                 slope = (offsets[previous] - offsets[0]) / previous if previous else -0.6e-3 * side
                 start = offsets[0] + slope * code
             try:
-                guess, window = reader.read(start), WINDOW
+                guess, step = reader.read(start), READ_STEP
             except MeasurementError as error:
                 print(f"note: code {code:+d}: {error}", file=sys.stderr)
-                guess, window = start, FALLBACK_WINDOW
-            offsets[code] = bisect_near(bench.decide, guess, window, RESOLUTION)
+                guess, step = start, FALLBACK_STEP
+            offsets[code] = bisect_from(bench.decide, guess, step, RESOLUTION)
             previous = code
     bench.set_code(0)
-    offsets[0] = bisect_near(bench.decide, reader.offset, WINDOW, RESOLUTION)
+    offsets[0] = bisect_from(bench.decide, reader.offset, READ_STEP, RESOLUTION)
     return offsets
 
 

@@ -11,28 +11,38 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from tomet.model import Transfer, change_between
 from tomet.ngspice import SimulationError
-from tomet.search import (MeasurementError, TrimRangeError, bisect_near, bisect_offset,
+from tomet.search import (MeasurementError, TrimRangeError, bisect_from, bisect_near,
                           find_trim_code, nearer_residual, smaller_residual)
 from tomet.sensitivity import LinearRead
 from tomet.tilebench import TRIM_POINT, InjectionBench
 
 RESIDUAL_WINDOW  = 1.5e-3
-CORNER_WINDOW    = 4e-3
-DRIFT_WINDOW     = 1.5e-3
-REPEAT_WINDOW    = 0.3e-3
+
+# First steps out from each guess, about the scatter expected about it: the
+# untrimmed offset about zero (sigma about 3.5 mV), the corner's residual
+# about the trim point's (drift under 2 mV), the corner's untrimmed offset
+# about the moved residual (kappa times the correction), and the repeat.
+UNTRIMMED_STEP   = 1e-3
+CORNER_STEP      = 0.4e-3
+DRIFT_STEP       = 0.25e-3
+REPEAT_STEP      = 0.05e-3
+
+# Offset change per trim code at the trim point (trim_dac, about 42 mV over
+# 63 codes at tt), which only picks the code that the search starts from.
+UNIT_GUESS       = 0.66e-3
 
 # Residuals at the trim point are bisected finer than the 0.1 mV of an
 # untrimmed offset, because they are held to 0.6 mV.
 RESIDUAL_RESOLUTION = 0.05e-3
 
 
-def trimmed(bench):
+def trimmed(bench, untrimmed):
     def residual_at(code):
         bench.set_code(code)
         return bisect_near(bench.decide, 0.0, RESIDUAL_WINDOW, RESIDUAL_RESOLUTION)
 
     try:
-        pair = find_trim_code(bench.decide_at_code)
+        pair = find_trim_code(bench.decide_at_code, start=round(untrimmed / UNIT_GUESS))
     except TrimRangeError as error:
         print(f"note: {error}", file=sys.stderr)
         return smaller_residual((error.code, error.neighbour), residual_at)
@@ -46,9 +56,13 @@ def model_residual(bench, untrimmed, code, residual):
     The model interpolates the change at a code from the changes at the
     single-bit or full codes that bracket it, so only those are read, on this
     part, each by a linear read about the code-0 offset plus the change that
-    the chosen code's own per-unit step predicts. This tests the model's transfer law and residual sum on every
-    part, not its offset spread or its choice of code.
+    the chosen code's own per-unit step predicts. This tests the model's
+    transfer law and residual sum on every part, not its offset spread or its
+    choice of code. At code 0 the model's residual is the untrimmed offset
+    itself, so no read is made.
     """
+    if code == 0:
+        return untrimmed
     bench.set_code(0)
     reader = LinearRead(bench, untrimmed)
     per_unit = (residual - untrimmed) / code if code else 0.0
@@ -65,13 +79,13 @@ def measure(bench, corner, baseline):
 
     # ---- trim point ----
     bench.set_code(0)
-    untrimmed = bisect_offset(bench.decide)
+    untrimmed = bisect_from(bench.decide, 0.0, UNTRIMMED_STEP)
     figures["untrimmed_trim_point_mv"] = untrimmed * 1e3
     if baseline:
         figures["untrimmed_mv"] = untrimmed * 1e3
         return figures
 
-    code, residual = trimmed(bench)
+    code, residual = trimmed(bench, untrimmed)
     figures["trim_code"] = code
     figures["residual_trim_point_mv"] = residual * 1e3
 
@@ -86,10 +100,10 @@ def measure(bench, corner, baseline):
     if corner != TRIM_POINT:
         bench.set_conditions(*corner)
         bench.set_code(code)
-        corner_residual = bisect_near(bench.decide, residual, CORNER_WINDOW)
+        corner_residual = bisect_from(bench.decide, residual, CORNER_STEP)
         bench.set_code(0)
-        corner_untrimmed = bisect_near(bench.decide, untrimmed + corner_residual - residual,
-                                       DRIFT_WINDOW)
+        corner_untrimmed = bisect_from(bench.decide, untrimmed + corner_residual - residual,
+                                       DRIFT_STEP)
         bench.set_conditions(*TRIM_POINT)
     figures["untrimmed_mv"] = corner_untrimmed * 1e3
     figures["residual_mv"] = abs(corner_residual) * 1e3
@@ -100,7 +114,7 @@ def measure(bench, corner, baseline):
 
     # ---- same draw after the corner ----
     bench.set_code(0)
-    again = bisect_near(bench.decide, untrimmed, REPEAT_WINDOW)
+    again = bisect_from(bench.decide, untrimmed, REPEAT_STEP)
     figures["trim_point_repeat_mv"] = abs(again - untrimmed) * 1e3
     return figures
 

@@ -40,7 +40,10 @@ def main():
         if step <= 0:
             print(f"note: offset does not fall from code {low} to {high} ({step * 1e3:+.3f} mV)",
                   file=sys.stderr)
-    for name, value in trim_figures(offsets, reference).items():
+    figures = trim_figures(offsets, reference)
+    figures["transients"] = bench.transients
+    figures["transient_cpu_ms"] = 1e3 * bench.cpu / bench.transients
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -7,7 +7,7 @@ import math
 import pytest
 
 from tomet.search import (CountedDecision, MeasurementError, TrimRangeError,
-                          bisect_near, bisect_offset, bisect_signed, code_pins,
+                          bisect_from, bisect_near, bisect_offset, bisect_signed, code_pins,
                           find_trim_code, nearer_residual, pins_code, read_bit,
                           smaller_residual)
 
@@ -101,6 +101,28 @@ def test_narrow_bisection_raises_only_on_full_bracket():
     assert decide.count == 3
 
 
+@pytest.mark.parametrize("offset, guess", [(-5.0e-3, -4.8e-3), (-5.0e-3, 0.0), (7.31e-3, 0.0),
+                                           (30.2e-3, 0.0), (-0.02e-3, 0.0), (0.0, 0.0)])
+def test_stepping_bisection_finds_offset(offset, guess):
+    decide = CountedDecision(tile(offset))
+    found = bisect_from(decide, guess, 1e-3)
+    assert abs(found - offset) <= RESOLUTION / 2
+
+
+def test_stepping_bisection_is_short_near_its_guess():
+    decide = CountedDecision(tile(-5.03e-3))
+    found = bisect_from(decide, -5.0e-3, 0.05e-3)
+    assert abs(found + 5.03e-3) <= RESOLUTION / 2
+    assert decide.count == 2
+
+
+@pytest.mark.parametrize("decide, message", [(lambda volts: 1, "both"),
+                                             (lambda volts: int(volts < 3e-3), "swapped")])
+def test_stepping_bisection_raises_only_on_full_bracket(decide, message):
+    with pytest.raises(MeasurementError, match=message):
+        bisect_from(decide, 0.0, 1e-3)
+
+
 # ============================================================================
 # Trim code
 # ============================================================================
@@ -114,6 +136,37 @@ def test_trim_search_brackets_best_code(offset):
     assert transfer(offset, code) >= 0 > transfer(offset, neighbour)
     assert best_code(offset) in (code, neighbour)
     assert decide.count == 7
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.3e-3, 7.2e-3, -7.2e-3, 19.9e-3, -26.1e-3,
+                                    34.9e-3, -34.9e-3])
+@pytest.mark.parametrize("start", [None, -63, -9, 0, 5, 11, 30, 63])
+def test_trim_search_from_any_start_brackets_best_code(offset, start):
+    decide = CountedDecision(lambda code: int(0.0 > transfer(offset, code)))
+    code, neighbour = find_trim_code(decide, start)
+    assert neighbour == code + 1
+    assert transfer(offset, code) >= 0 > transfer(offset, neighbour)
+    assert best_code(offset) in (code, neighbour)
+    assert decide.count <= 2 * 7          # a start at the far end costs twice the plain search
+
+
+def test_trim_search_near_its_start_is_short():
+    offset = 7.2e-3
+    decide = CountedDecision(lambda code: int(0.0 > transfer(offset, code)))
+    code, _ = find_trim_code(decide, best_code(offset))
+    assert decide.count == 2
+    decide.count = 0
+    find_trim_code(decide, code + 3)
+    assert decide.count == 5            # steps of 1, 2 and 4 codes down, then one bisection
+
+
+@pytest.mark.parametrize("start", [None, 0, 40, 63])
+@pytest.mark.parametrize("offset, pair", [(40e-3, (63, 62)), (-40e-3, (-63, -62))])
+def test_offset_beyond_trim_range_raises_from_any_start(offset, pair, start):
+    decide = lambda code: int(0.0 > transfer(offset, code))
+    with pytest.raises(TrimRangeError, match="trim range") as raised:
+        find_trim_code(decide, start)
+    assert (raised.value.code, raised.value.neighbour) == pair
 
 
 @pytest.mark.parametrize("offset, pair", [(40e-3, (63, 62)), (-40e-3, (-63, -62))])

@@ -57,6 +57,7 @@ def bench_on(waveforms):
     bench.session = waveforms
     bench.vdd, bench.temp, bench.code = VDD, 27.0, 0
     bench.transients, bench.slow_decisions, bench.cpu = 0, 0, 0.0
+    bench.known, bench.timings, bench.subvdd = {}, {}, True
     bench._find_gap()
     return bench
 
@@ -112,3 +113,30 @@ def test_slow_bit_that_settles_is_read():
     bench.session.bit = lambda step: next(reads)
     assert bench.decide(1e-3) == 1
     assert bench.slow_decisions == 1
+
+
+def test_gap_run_is_the_decision_at_zero():
+    bench = bench_on(Waveforms(CLOCK_RISE + 0.2e-9, CLOCK_RISE + 0.45e-9))
+    runs = bench.transients
+    assert bench.decide(0.0) == 1
+    assert bench.transients == runs
+
+
+def test_a_decision_is_run_once_for_each_code_and_input():
+    bench = bench_on(Waveforms(CLOCK_RISE + 0.2e-9, CLOCK_RISE + 0.45e-9))
+    runs = bench.transients
+    bench.decide(1e-3)
+    bench.decide(1e-3)
+    assert bench.transients == runs + 1
+    bench.set_code(5)
+    bench.decide(1e-3)
+    assert bench.transients == runs + 2
+
+
+def test_new_conditions_decide_again():
+    bench = bench_on(Waveforms(CLOCK_RISE + 0.2e-9, CLOCK_RISE + 0.45e-9))
+    bench.decide(1e-3)
+    bench.set_conditions(27.0, VDD)
+    runs = bench.transients
+    bench.decide(1e-3)
+    assert bench.transients == runs + 1

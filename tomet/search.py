@@ -99,17 +99,55 @@ def bisect_near(decide, guess, half_width, resolution=RESOLUTION):
     return bisect_offset(decide, resolution=resolution)
 
 
+def bisect_from(decide, guess, step, resolution=RESOLUTION):
+    """Bisects an offset expected near guess, stepping out from it.
+
+    One decision at guess gives the side. Steps of 1, 2, 4 ... times step
+    away from guess find the first input that flips, and the last step is
+    bisected. An offset that close to its guess costs two or three decisions
+    where a fixed bracket costs seven or more. A search that leaves the full
+    bracket without a flip falls back to it, so only the full bracket raises.
+    """
+    bit = _decision(decide, guess)
+    sign = -1 if bit else 1          # BIT 1 at guess: the offset lies below it
+    near, distance = guess, step
+    while FULL_LOW <= guess + sign * distance <= FULL_HIGH:
+        far = guess + sign * distance
+        if _decision(decide, far) != bit:
+            low, high = sorted((near, far))
+            return _narrow(decide, low, high, resolution)
+        near, distance = far, 2 * distance
+    return bisect_offset(decide, resolution=resolution)
+
+
 # ============================================================================
 # Trim code
 # ============================================================================
 
-def find_trim_code(decide_at_code):
+def find_trim_code(decide_at_code, start=None):
     """Returns (code, code + 1): BIT is 0 at code and 1 at code + 1.
 
-    The search runs on the virtual ends -64 (BIT 0) and +64 (BIT 1), so the
-    128 possible boundaries of the 127 codes take exactly 7 decisions.
+    The search runs on the virtual ends -64 (BIT 0) and +64 (BIT 1). With no
+    start, the 128 possible boundaries of the 127 codes take exactly 7
+    decisions. A start code that the part's offset predicts is decided
+    first, and steps of 1, 2, 4 ... codes away from it find the boundary, so
+    a start within a code or two costs two to four decisions.
     """
     below, above = -CODE_MAX - 1, CODE_MAX + 1
+    if start is not None:
+        start = max(-CODE_MAX, min(CODE_MAX, int(start)))
+        rising = not _decision(decide_at_code, start)
+        below, above = (start, above) if rising else (below, start)
+        distance = 1
+        while above - below > distance:
+            probe = start + distance if rising else start - distance
+            if _decision(decide_at_code, probe):
+                above = probe
+            else:
+                below = probe
+            if (above == probe) == rising:
+                break
+            distance *= 2
     while above - below > 1:
         middle = (below + above) // 2
         if _decision(decide_at_code, middle):

@@ -87,6 +87,9 @@ class InjectionBench:
         run(f"alter @vclk[pwl] = [ 0 0 {CLOCK_RISE} 0 {CLOCK_RISE + EDGE} {vdd} ]")
         run(f"option temp={temp}")
         self.set_code(self.code)
+        # A decision belongs to the conditions, the code and the input, and
+        # one taken before a change of conditions is not reused after it.
+        self.known = {}
 
         # The gap and the coupling ratio belong to the part and the
         # conditions, so a return to earlier conditions reuses them.
@@ -134,6 +137,11 @@ class InjectionBench:
         self.step_at = CLOCK_RISE + 0.3e-9
         self.stop = CLOCK_RISE + 3e-9
         self._transient(0.0)
+        try:
+            self.known[(self.code, 0.0)] = read_bit(
+                self.session.value_at("v(bit)", self.stop - 50e-12), self.vdd)
+        except MeasurementError:
+            pass                      # still resolving: decided again when asked
         pch_fall = self._crossing("v(xtile.pch)", falling=True)
         eva_rise = self._crossing("v(xtile.eva)", falling=False)
         if eva_rise - pch_fall < 2 * STEP_EDGE:
@@ -161,8 +169,15 @@ class InjectionBench:
 
         Near the flip point the latch can still be resolving when BIT is first
         read, so a mid-rail BIT gets one longer run, still inside evaluate.
-        Only a BIT that is mid-rail after that is a failure.
+        Only a BIT that is mid-rail after that is a failure. A decision
+        already taken at the same conditions, code and input is not run again.
         """
+        key = (self.code, float(node_volts))
+        if key not in self.known:
+            self.known[key] = self._decide(node_volts)
+        return self.known[key]
+
+    def _decide(self, node_volts):
         try:
             return self._read_after(node_volts)
         except MeasurementError:

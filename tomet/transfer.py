@@ -2,10 +2,11 @@
 # transfer.py    trim transfer figures from measured offsets
 # ============================================================================
 
-from tomet.search import bisect_near, bisect_offset
+from tomet.search import bisect_from
 
 RESOLUTION = 0.05e-3
-WINDOW     = 2e-3
+ZERO_STEP  = 0.5e-3     # first step out from zero for the code-0 offset
+STEP       = 0.2e-3     # first step out from each code's guess
 
 # Adjacent pairs that change the most bits, on both sides of zero
 CARRIES = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (62, 63)]
@@ -44,18 +45,22 @@ def trim_figures(offsets, reference):
     }
 
 
-def measure_offsets(bench, codes, resolution=RESOLUTION, window=WINDOW):
-    """Offset at each code, in rising code order, each bracket from its neighbour."""
+def measure_offsets(bench, codes, resolution=RESOLUTION, step=STEP):
+    """Offset at each code, in rising code order, each guessed from the codes before it.
+
+    The guess takes the mean change per code so far, which a carry misses by
+    a fraction of a millivolt and full scale by a few; the search steps out
+    from it, so a close guess costs few decisions and a far one is still found.
+    """
     offsets = {}
     bench.set_code(0)
-    offsets[0] = bisect_offset(bench.decide, resolution=resolution)
+    offsets[0] = bisect_from(bench.decide, 0.0, ZERO_STEP, resolution)
     for direction in (1, -1):
-        previous, guess_step = 0, None
+        previous, slope = 0, -0.6e-3 * direction
         for code in sorted((c for c in codes if c * direction > 0), key=abs):
             bench.set_code(code)
-            slope = guess_step if guess_step is not None else -0.6e-3 * direction
             guess = offsets[previous] + slope * (code - previous)
-            offsets[code] = bisect_near(bench.decide, guess, window, resolution)
-            guess_step = (offsets[code] - offsets[previous]) / (code - previous)
+            offsets[code] = bisect_from(bench.decide, guess, step, resolution)
+            slope = (offsets[code] - offsets[0]) / code
             previous = code
     return offsets
