@@ -52,7 +52,7 @@ XFLOP    flop_q flop_qn clk bit vdd vdd 0  sg13g2_dfrbp_1
 CWIRE    bit  0  5f
 
 .control
-save v(vdd) v(eva) v(bit) v(a) v(b) v(xdut.sae) vlatch#branch vsensea#branch vsenseb#branch
+save v(vdd) v(eva) v(bit) v(a) v(b) v(xdut.sae) v(xdut.resetb) vlatch#branch vsensea#branch vsenseb#branch
 tran 5p 72n
 
 meas tran vsupply find v(vdd) at=1n
@@ -63,12 +63,15 @@ meas tran t_sae trig v(eva) val=$&half rise=1 td=11n targ v(xdut.sae) val=$&half
 let t_eva_sae_ns = t_sae*1e9
 
 * ---- decision time ----
+* BIT is cleared to 0 after each EVA edge and only setb can raise it, so an
+* A win is read where BIT rises and a B win where resetb falls and commits
+* the latch, one gate ahead of where BIT would fall.
 meas tran t_bit_a  trig v(eva) val=$&half rise=1 td=11n targ v(bit) val=$&half rise=1 td=11n
-meas tran t_bit_b  trig v(eva) val=$&half rise=1 td=21n targ v(bit) val=$&half fall=1 td=21n
+meas tran t_bit_b  trig v(eva) val=$&half rise=1 td=21n targ v(xdut.resetb) val=$&half fall=1 td=21n
 meas tran t_slow_1 trig v(eva) val=$&half rise=1 td=31n targ v(bit) val=$&half rise=1 td=31n
-meas tran t_slow_2 trig v(eva) val=$&half rise=1 td=41n targ v(bit) val=$&half fall=1 td=41n
+meas tran t_slow_2 trig v(eva) val=$&half rise=1 td=41n targ v(xdut.resetb) val=$&half fall=1 td=41n
 meas tran t_slow_3 trig v(eva) val=$&half rise=1 td=51n targ v(bit) val=$&half rise=1 td=51n
-meas tran t_slow_4 trig v(eva) val=$&half rise=1 td=61n targ v(bit) val=$&half fall=1 td=61n
+meas tran t_slow_4 trig v(eva) val=$&half rise=1 td=61n targ v(xdut.resetb) val=$&half fall=1 td=61n
 let t_eva_bit_ns = max(t_bit_a, t_bit_b)*1e9
 let t_eva_bit_slow_ns = max(max(t_slow_1, t_slow_2), max(t_slow_3, t_slow_4))*1e9
 

@@ -19,7 +19,8 @@ VINB   inb    0      PWL(0 {vcm} {5n+tgap} {vcm} {5n+tgap+40p} {vcm+amp/2} 11n {
 .include benches/tile_bench.inc
 
 .option method=gear reltol=1e-4
-.save v(a) v(b) v(bit) v(clk) v(xtile.pch) v(xtile.eva)
+.save v(a) v(b) v(bit) v(clk) v(xtile.pch) v(xtile.eva) v(xtile.xout.resetb)
+.save v(xtile.xout.sae) v(xtile.xout.q) v(xtile.xout.qb)
 
 .control
 let half = supply/2
@@ -53,17 +54,30 @@ alterparam amp = $amp_value
 reset
 
 * ---- three decisions at -1, +1, -1 mV ----
+* BIT is cleared to 0 after each EVA edge and only setb can raise it, so a 1
+* is read where BIT rises and a 0 where resetb falls and
+* commits the latch, one gate ahead of where BIT would fall.
 tran 20p 33n 0 50p
 meas tran t_eva1 when v(xtile.eva)=$&half rise=1 from=15n
 meas tran t_clk1 when v(clk)=$&half rise=1 from=14.5n
 meas tran t_up when v(bit)=$&half rise=1 from=15n
 meas tran t_eva2 when v(xtile.eva)=$&half rise=1 from=25n
 meas tran t_clk2 when v(clk)=$&half rise=1 from=24.5n
-meas tran t_down when v(bit)=$&half fall=1 from=25n
+meas tran t_down when v(xtile.xout.resetb)=$&half fall=1 from=25n
 meas tran vpre find v(a) at=14.9n
 
 * The datasheet's decision plot reads this file from the run folder.
 wrdata decision_wave.txt v(clk) v(xtile.eva) v(a) v(b) v(bit)
+
+* ---- latch state when SAE fires, after a 0 and after a 1 ----
+meas tran t_sae1 when v(xtile.xout.sae)=$&half rise=1 from=15n
+meas tran t_sae2 when v(xtile.xout.sae)=$&half rise=1 from=25n
+set sae1_at = "$&t_sae1"
+set sae2_at = "$&t_sae2"
+meas tran q_sae1 find v(xtile.xout.q) at=$sae1_at
+meas tran q_sae2 find v(xtile.xout.q) at=$sae2_at
+meas tran qb_sae1 find v(xtile.xout.qb) at=$sae1_at
+meas tran qb_sae2 find v(xtile.xout.qb) at=$sae2_at
 
 * ---- imprint of the last bit at the end of pre-charge ----
 meas tran t_end0 when v(xtile.pch)=$&half fall=1 from=14.5n
@@ -77,6 +91,7 @@ meas tran b_end1 find v(b) at=$end1_at
 let imprint_zero_mv = (a_end0 - b_end0)*1e3
 let imprint_one_mv = (a_end1 - b_end1)*1e3
 let imprint_mv = max(abs(imprint_zero_mv), abs(imprint_one_mv))
+let held_state_mv = max(abs(q_sae1 - q_sae2), abs(qb_sae1 - qb_sae2))*1e3
 let t_resolve_ns = max(t_up - t_eva1, t_down - t_eva2)*1e9
 let t_clk_bit_ns = max(t_up - t_clk1, t_down - t_clk2)*1e9
 let cm_drift_mv = $drift_value*1e3
@@ -88,6 +103,7 @@ echo "v_precharge_v = $&vpre"
 echo "imprint_zero_mv = $&imprint_zero_mv"
 echo "imprint_one_mv = $&imprint_one_mv"
 echo "imprint_mv = $&imprint_mv"
+echo "held_state_mv = $&held_state_mv"
 echo "coupling_ratio = $&coupling"
 .endc
 .end

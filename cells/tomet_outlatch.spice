@@ -60,6 +60,26 @@ XBP2   qb       q        VDD      VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1   ; 
 XBN1   qb       q        qbstack  VSS  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1   ; stack of two
 XBN2   qbstack  resetb   VSS      VSS  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1   ; stack of two
 
+* ---- clear of the held bit ----
+* For a pulse after EVA rises, once the flip-flop has sampled BIT and well
+* before SAE fires, q is pulled low and qb high, so every decision meets
+* the same latch state and no bit depends on the one before.
+XCI1   clr1     EVA      VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1   ; minimum, small load on EVA
+XCP1   clr1     EVA      VDD      VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1   ; minimum, small load on EVA
+XCI2   clr2     clr1     VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1   ; quick reset when EVA falls
+XCP2   clr2     clr1     VDD      VDD  sg13_lv_pmos  w=0.15u  l=0.60u  ng=1   ; long channel sets the pulse width
+XCI3   clrb     clr2     VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1   ; ends the pulse
+XCP3   clrb     clr2     VDD      VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1   ; minimum
+XWP1   clrwb    EVA      VDD      VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1   ; NAND of EVA and clrb, active-low pulse
+XWP2   clrwb    clrb     VDD      VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1   ; NAND of EVA and clrb, active-low pulse
+XWN1   clrwb    EVA      clrwmid  VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1   ; NAND of EVA and clrb, active-low pulse
+XWN2   clrwmid  clrb     VSS      VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1   ; on in pre-charge, so clrwmid is held
+XCL1   q        EVA      clrmid   VSS  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1   ; pulls q low, outruns the 0.3u hold PMOS
+XCL2   clrmid   clrb     VSS      VSS  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1   ; on in pre-charge, so clrmid is held
+XCU    qb       clrwb    VDD      VDD  sg13_lv_pmos  w=0.80u  l=0.13u  ng=1   ; pulls qb high against its NMOS stack
+XCLD   qb       VSS      VSS      VSS  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1   ; off, matches XCL1's junction on q
+XCUD   q        VDD      VDD      VDD  sg13_lv_pmos  w=0.80u  l=0.13u  ng=1   ; off, matches XCU's junction on qb
+
 * ---- output buffer ----
 * BIT is a second copy of the q gate, one gate after setb.
 XOP1   BIT      setb     VDD      VDD  sg13_lv_pmos  w=0.60u  l=0.13u  ng=1   ; flip-flop D and 5 fF wire
@@ -87,5 +107,9 @@ CW12   ptail    VSS  1f
 CW13   decided  VSS  1f
 CW14   q        VSS  1f
 CW15   qb       VSS  1f
+CW16   clr1     VSS  1f
+CW17   clr2     VSS  1f
+CW18   clrb     VSS  1f
+CW19   clrwb    VSS  1f
 
 .ends tomet_outlatch
