@@ -312,7 +312,10 @@ following table, each with the run that covers it.
        untrimmed offset near the moved residual. The two clock-generator
        stack nodes that only leakage defined in pre-charge are held, and the
        bench skips ngspice's first plain Newton attempt (design notes 6.11),
-       so all 40 seeds simulate at ss_cold.
+       so all 40 seeds simulate at ss_cold. Every search steps out from the
+       part's own best guess and bisects the last step, and a decision taken
+       once at the same conditions, code and input is not run again, so the
+       offset bench takes 90 CPU minutes and .ci/run 163 (design notes 7).
      - clkgen rows at every corner; offset_sigma at ss_cold over 40 seeds;
        CPU time per bench in the design notes.
    * - C9
@@ -327,7 +330,11 @@ following table, each with the run that covers it.
        according to the levels of their drains. Each bit there depends on
        the previous one, and the code-0 shift row sees it.
      - serious
-     - None yet. Isolating setb and resetb with a matched pair of inverters
-       costs two gate delays, and CLK to BIT is 2.49 ns at ss_cold against
-       2.5 ns (design notes 6.7).
-     - pending item held-bit and row code0_shift.
+     - The output latch clears q to 0 and qb to 1 for a pulse after each EVA
+       edge, after the flip-flop has sampled BIT and before SAE fires, so
+       every decision starts from the same latch state (design notes 6.15).
+       The q and qb levels at SAE differ by at most 0.016 mV after a 1 and
+       after a 0 at the corners and 0.029 mV at the crossings. The latch's
+       remaining asymmetry in the cleared state still shifts the nominal
+       code-0 offset by +0.19 mV at ss_cold.
+     - row held_state at every corner; row code0_shift, still pending.

@@ -97,7 +97,7 @@ The notes below were met while the corners were closed. Unless a note says other
 - Attempt 2, one device a unit. A DC sweep of a 0.15 um device against the pull-down showed that units longer than 0.18 um have a lower threshold (reverse short-channel effect), so their share of current falls with temperature while Id/gm rises. Single units of 0.25, 0.32 and 0.4 um gave kappa of -0.09, +0.04 and +0.07 at ss_cold and 0.00, -0.11 and -0.23 at ff_hot (scratch probe at codes 0, +-8 and +-16), but about 1.1 mV a code at tt, too strong for the 1 mV step.
 - Attempt 3, single units of 0.27 um against pull-down fingers of 20 um, which halves the unit's share, with each unit's junctions given as if drawn apart. With the kit's shared-diffusion junctions each larger bit stepped further a unit (0.58 to 0.88 mV at ff_hot from bit 0 to bit 5), and the 31 to 32 carry reached 1.37 mV. With per-unit junctions the largest step is 0.93 mV at tt, 0.70 mV at ss_cold and 1.18 mV at ff_hot, the range 41.9, 30.9 and 52.0 mV, and kappa -0.037 at ss_cold and -0.031 at ff_hot. The spread of the step between ss and ff is the process's own, about 1.7 to 1, and the per-unit step still grows by 40 % from bit 0 to bit 5 at ff_hot, so a step of at most 1 mV at ff_hot and 30 mV of range at ss_cold do not fit together. A wider evaluate switch (48 um) removed the top-code compression but raised the ss_cold step to 1.62 mV. Row trim_step stays pending at ff_hot with 1.18 mV.
 
-**6.7 Code-0 shift at ss_cold.** With no trim legs, the nominal code-0 offset moves from -0.016 mV at the trim point to -0.203 mV at ss, -40 C and 1.08 V, and a plain symmetric 40 fF on each node moves it to -1.17 mV (scratch copies of the offset deck, first-cut core). A symmetric load cannot make an offset, so it exposes an asymmetry that the slower decision at ss_cold lets through, most likely the output latch's, whose sense enable fires before the core has split far at that corner. With the repaired core and attempt 3 the shift is -0.375 mV at ss_cold and 0.000 mV at ff_hot (trim_dac), down from -8.08 mV, against the row's 0.05 mV. The source was then located on a nominal ss part with the offset bench's own code, bisected to 0.01 mV at code 0 (scratch script on the injection bench, extracted core). Swapping A and B at the output latch's inputs turned the shift from -0.369 mV to +0.363 mV, and the schematic core gave -0.387 mV, so the shift is the output latch's and not the drawn core's. Every bench decision starts from an operating point in which the set-reset latch holds 1. With the latch forced to hold 0 by an initial condition, the ss_cold offset is +0.220 mV instead of -0.337 mV, while at the trim point both give +0.032 mV. The latch and output PMOS on setb and resetb present a gate charge that depends on the level of their drains, that is on the bit held, and at ss_cold the sense stage fires while the core has split little, so that load difference reaches the decision. This is also a dependence of each bit on the previous one at ss_cold, about 0.56 mV against a noise estimate of 0.18 mV. Isolating setb and resetb from the latch with a matched pair of inverters would remove it, at the cost of two gate delays on BIT, and CLK to BIT is already 2.49 ns at ss_cold against the project row's 2.5 ns. Not fixed, and the held-bit dependence stands in signoff/pending.
+**6.7 Code-0 shift at ss_cold.** With no trim legs, the nominal code-0 offset moves from -0.016 mV at the trim point to -0.203 mV at ss, -40 C and 1.08 V, and a plain symmetric 40 fF on each node moves it to -1.17 mV (scratch copies of the offset deck, first-cut core). A symmetric load cannot make an offset, so it exposes an asymmetry that the slower decision at ss_cold lets through, most likely the output latch's, whose sense enable fires before the core has split far at that corner. With the repaired core and attempt 3 the shift is -0.375 mV at ss_cold and 0.000 mV at ff_hot (trim_dac), down from -8.08 mV, against the row's 0.05 mV. The source was then located on a nominal ss part with the offset bench's own code, bisected to 0.01 mV at code 0 (scratch script on the injection bench, extracted core). Swapping A and B at the output latch's inputs turned the shift from -0.369 mV to +0.363 mV, and the schematic core gave -0.387 mV, so the shift is the output latch's and not the drawn core's. Every bench decision starts from an operating point in which the set-reset latch holds 1. With the latch forced to hold 0 by an initial condition, the ss_cold offset is +0.220 mV instead of -0.337 mV, while at the trim point both give +0.032 mV. The latch and output PMOS on setb and resetb present a gate charge that depends on the level of their drains, that is on the bit held, and at ss_cold the sense stage fires while the core has split little, so that load difference reaches the decision. This is also a dependence of each bit on the previous one at ss_cold, about 0.56 mV against a noise estimate of 0.18 mV. Isolating setb and resetb from the latch with a matched pair of inverters would remove it, at the cost of two gate delays on BIT, and CLK to BIT is already 2.49 ns at ss_cold against the project row's 2.5 ns. The held bit is now cleared at the start of every evaluate phase (6.15), which removes the dependence on the previous bit and leaves a shift of +0.19 mV at ss_cold.
 
 **6.8 Noise at the metastable point.** The noise bench now holds CLK high, so its operating point is the released latch's balanced point with footer and header on (common mode 0.39 V at tt). The differential mode has a negative conductance there, and .noise integrates the node noise through it to a kT/C-like figure. The estimate leaves out the noise added while the common mode falls from the pre-charge level, and it is taken at code 0 only, because a trimmed latch has no balanced point. With the 20 um fingers and the 24 um equaliser the node is about 240 fF (coupling ratio 0.057 at tt), and the estimate is 0.20, 0.18 and 0.24 mV at tt, ss_cold and ff_hot, below the 0.35 mV that the entropy budget asks for. The pre-charge figure, kept as noise_precharge_mv, is 0.21 to 0.24 mV. With the mean step of trim_dac (range over 63 codes) q over sigma_n is 3.3 at tt, 2.7 at ss_cold and 3.4 at ff_hot, against 1.7 in the entropy budget. Not closed.
 
@@ -158,24 +158,37 @@ The other benches of `make crossings` gave the figures below. The feed current f
 | ff, 125 C, 1.32 V, slow passives | 0.260 | 0.178 | 0.119 | 0.882 | 1.139 | 4.64 |
 
 These misses are not yet rows of their own, and are listed in signoff/pending under crossings.
-**6.14 Uneven carries from the trim units' own mismatch.** The clock-generator change of 6.11 added two devices ahead of the core in the netlist, so every seed draws another part. In the new draws seed 19 at tt keeps 0.727 mV after trim against the 0.6 mV row, while the other 39 keep at most 0.47 mV (`signoff sim ... offset --corner tt`, 2026-12-23, extracted core). Its offset of 4.66 mV falls between codes 7 and 8, and code 8 reads beyond -0.73 mV, so the 7 to 8 carry steps by more than 1.45 mV where the nominal part steps by 0.78 mV. A 0.15 um by 0.27 um unit has a threshold sigma of about 19 mV, so the eight units of bit 3 and the seven of bits 0 to 2 differ by a large share of a step on some parts. The model check of section 9 interpolates between the codes +-2^k and misses such parts by up to 0.72 mV (6 of 40 beyond 0.4 mV), and the spread of the tt residuals is 1.38 times the even spread that the entropy bench predicts. Larger units lower this scatter but raise the step, which trim_step already misses at ff_hot (6.6). Not fixed, and rows residual_typ and model_agreement and the tt spread goal stand pending.
+**6.14 Uneven carries from the trim units' own mismatch.** The clock-generator change of 6.11 added two devices ahead of the core in the netlist, so every seed draws another part. In the new draws seed 19 at tt keeps 0.727 mV after trim against the 0.6 mV row, while the other 39 keep at most 0.47 mV (`signoff sim ... offset --corner tt`, 2026-12-23, extracted core). Its offset of 4.66 mV falls between codes 7 and 8, and code 8 reads beyond -0.73 mV, so the 7 to 8 carry steps by more than 1.45 mV where the nominal part steps by 0.78 mV. A 0.15 um by 0.27 um unit has a threshold sigma of about 19 mV, so the eight units of bit 3 and the seven of bits 0 to 2 differ by a large share of a step on some parts. The model check of section 9 interpolates between the codes +-2^k and misses such parts by up to 0.72 mV (6 of 40 beyond 0.4 mV), and the spread of the tt residuals is 1.38 times the even spread that the entropy bench predicts. Larger units lower this scatter but raise the step, which trim_step already misses at ff_hot (6.6). The sizes trade as follows. If one unit's strength has a relative sigma r, a carry from 2^k - 1 to 2^k units steps by the nominal unit q plus an error of about r q times the root of 2^(k+1) - 1, and the residual after trim exceeds 0.6 mV where a carry's step exceeds 1.2 mV. On seed 19 the 7 to 8 carry is 1.5 mV against a unit of 0.66 mV (offsets bisected to 0.05 mV at codes 0, +-2^k, +-63, 7 and 8, scratch script on the injection bench). Halving r takes four times the unit's gate area, and the units' gates load A and B, so with 63 units of 0.15 um by 0.27 um on each node (about 13 fF per square micron of gate) that adds about 100 fF to nodes of about 240 fF and slows a decision that has 0.08 ns left at ss_cold. A smaller unit q with the same r needs more range per code at ss_cold, which has 31 mV against the 30 mV row, the trade that the three attempts of 6.6 met for trim_step. Not fixed, and rows residual_typ and model_agreement and the tt spread goal stand pending.
+
+**6.15 The held bit cleared each cycle (closes C10).** The flip-flop samples BIT on the rising CLK edge, and EVA rises 0.26 to 0.49 ns later at the corners (clkgen bench), so the bit latch need only hold its bit until then. The output latch now clears q to 0 and qb to 1 for a pulse that starts when EVA rises and ends three gate delays later, the middle one a 0.6 um PMOS: a NAND of EVA and the delayed inverse of EVA drives a 0.8 um PMOS that lifts qb, and a stack of two 0.6 um NMOS gated by EVA and the delayed inverse pulls q down. The pulse ends well before SAE fires (0.65 to 1.32 ns after EVA at the corners, outlatch bench). Every decision then meets the same latch state, and BIT returns to 0 after each EVA edge, so a 1 is a rising BIT and a 0 is read where resetb falls and commits the latch. The runs below are `signoff sim signoff/tomet.toml BENCH --corner C` in a work tree with the change (extracted core, 2026-12-23).
+- A first pulse of three minimum inverters with the NMOS stack alone lasted about 110 ps at tt and moved q only to 0.29 V against the 0.3 um hold PMOS, so the latch held its 1 (scratch copy of the outlatch deck). The long-channel middle stage and the PMOS on qb gave a pulse of about 275 ps at tt that takes q to 0 V and qb to 1.2 V.
+- BIT falls 0.16, 0.26 and 0.12 ns after EVA at tt, ss_cold and ff_hot when a 1 is cleared (outlatch bench, BIT's fall before the bench read a 0 at resetb).
+- The q and qb levels when SAE fires differ by at most 0.016 mV after a 1 and after a 0 at the corners and 0.029 mV at the eight crossings (new row held_state, resolve deck; `signoff sim benches/crossings.toml resolve outlatch`), where the old latch held them a full supply apart.
+- On the nominal ss part at -40 C and 1.08 V, whose operating point holds a 1, the code-0 offset is +0.223 mV with the clear (bisected to 0.01 mV, scratch script on the injection bench), the value that 6.7 found with 0 held, against -0.332 mV without it.
+- CLK to BIT is 1.455, 2.418 and 1.110 ns (resolve deck), and 2.483 ns at ss with 125 C and 1.08 V where it was 2.545 ns, because a 0 no longer has to flip the latch and is read one gate ahead of where BIT would fall. The output latch's own sense time there is 1.971 ns (was 2.015 ns). Power is 105.8 uW at tt (power deck, 103.2 uW before). The tile returns 128 of 128 bits at every corner, and the trim ranges and step are unchanged within 0.05 mV (tile and trim_dac benches).
+- Code-0 shift, attempt 1: the clear itself, which moved the ss_cold shift from -0.375 to +0.1875 mV (trim_dac). Attempt 2: in the cleared state setb's pull-ups (the 0.8 um set PMOS and BIT's 0.6 um PMOS) start each decision with their drains low, while resetb's reset PMOS and dummy have theirs high. Copies of both on resetb, onto a node held low in pre-charge, in place of the reset PMOS that the clear makes redundant, left the shift at +0.1875 mV and cost 2.9 uW more at tt, so they were removed. With the output latch's inputs swapped the shift is -0.195 mV, against +0.188 mV (scratch script, nominal ss part), so the rest is still the latch's own asymmetry in its cleared state. Attempt 3: setb's lower latch NMOS has its drain tied through the on upper device to q, while resetb's sits on an isolated node, so resetb's NMOS was given its drain on VSS and qb's pull-down became the q-gated NMOS alone; the ss_cold offset stayed at +0.2227 mV to 0.01 mV. A fourth probe made the decision-detect NAND symmetric with a second stack in the other order, and moved it by +0.008 mV. Neither was kept (scratch copies of the injection bench, nominal ss part). What distinguishes setb from resetb at the moment the sense stage decides is therefore not found, and the row stays pending.
 
 ## 7 CPU time
 
-The CPU time of each bench in the whole sign-off run of 2026-12-23 (8 cores, extracted core) is listed below, from the benches' own transient counts and CPU figures and from the runs' logs. A decision transient of the whole tile takes 1.02 to 1.10 s of CPU (median per corner), about a tenth more than in the first cut because of the extracted core and the larger devices.
+The CPU time of each bench in the .ci/run of 2026-12-23 on a clean clone with an empty HOME (8 cores, extracted core, commit "Searches step out from each guess") is listed below, from the benches' own transient counts and CPU figures. That run took 29.3 minutes of wall time and 162.8 CPU minutes (user and system time of the whole script), and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. A decision transient of the whole tile took 1.16 to 1.52 s of CPU (mean per bench and corner), of which the operating point is about 0.3 s.
 
-| Bench | Runs | CPU |
-|---|---|---|
-| offset | 120 (40 seeds, three corners) | 36 transients a part at tt and 54 to 57 at the corners, about 97 min |
-| offset_vdd | 40 | 15 transients a part, about 11 min |
-| trim_dac | 3 | 4, 6.5 and 4.5 min at tt, ss_cold and ff_hot |
-| tile | 3 | about 2 min each |
-| resolve, noise, power, clkgen, outlatch, startup | 3 each (power 1) | under 20 s each |
-| tomet_core.toml (DRC, LVS, extraction, core deck, fault) | 1 | about 0.5 min |
-| logic (Icarus Verilog, both testbenches) | 1 | 26 to 37 s |
-| flow (Yosys and the stock OpenROAD flow, two threads) | 1 | about 1.6 min, 80 s of wall time |
+| Bench | Runs | Transients | CPU (min) |
+|---|---|---|---|
+| offset | 40 seeds at tt, ss_cold, ff_hot | 25.4, 38.7 and 34.8 a part (20 to 50) | 21.9, 34.5 and 33.7, 90.1 in all |
+| offset_vdd | 40 seeds at tt | 9.2 a part (7 to 14) | 9.4 |
+| trim_dac | tt, ss_cold, ff_hot | 148, 252 and 206 | 3.4, 6.1 and 4.3 |
+| entropy | tt, ss_cold, ff_hot | 159, 240 and 266 | 3.7, 5.4 and 5.1 |
+| tile | tt, ss_cold, ff_hot | one 128-cycle run each | about 2 each |
+| resolve, noise, power, clkgen, outlatch, startup | 3 each (power 1) | | under 0.4 each |
+| tomet_core.toml (DRC, LVS, extraction, core deck, fault) | 1 | | about 0.5 |
+| logic (Icarus Verilog, both testbenches) | 1 | | about 0.5 |
+| flow (Yosys and the stock OpenROAD flow, two threads) | 1 | | about 1.6 |
 
-The offset bench took 66 transients a part in the first cut. Reusing each condition's gap and coupling ratio, bisecting the second code of the trim pair only where one decision shows it can win, reading the corner's untrimmed offset near the moved residual and a 0.3 mV window for the repeat at the trim point cut that to the figures above, about 150 CPU minutes for the whole sign-off with the extracted core. It is still over the 100 minutes that the offset bench was budgeted. The whole sign-off of 2026-12-23 with the entropy bench, the model check, the logic and the flow took 222 CPU minutes and 36.7 minutes of wall time on 8 cores. The offset bench took 131 of them at 1.29 to 1.38 s a transient, the baseline 15, the entropy bench 19 (886 transients over three corners), so CI is over its 180 minutes and the item stands pending. An earlier .ci/run of the same day, before the model, the health test and the flow, took 26.5 minutes and 148 CPU minutes. The last .ci/run on a clean clone with an empty HOME took 36.8 minutes and 224 CPU minutes (8 cores, 2026-12-23) and ended with SIGNOFF FAIL for the tile, because the pending key of the spread goal at tt lacked its /max item. The key has been corrected and not run again.
+The whole run before, with every search bisecting a fixed bracket, took 224 CPU minutes, 131 of them in the offset bench at 36 transients a part at tt and 54 to 57 at the corners. Each search now starts from the best guess that the part already gives and steps out by 1, 2, 4 ... times a first step until BIT flips, then bisects that last step. The untrimmed offset starts from zero with 1 mV steps, the trim code from the code that the untrimmed offset and a 0.66 mV unit predict, the corner's residual from the trim point's with 0.4 mV steps, the corner's untrimmed offset from the moved residual with 0.25 mV, and the repeat from the first reading with 0.05 mV. The bench also keeps each decision for its conditions, code and input, so the decision at zero that the gap run already made, or that the code search made, is not run again, and a change of conditions forgets them. On seeds 1 to 4 at ss_cold the new searches took 33 to 41 transients against 55 to 60, with the same trim codes and trim-point residuals and the corner figures within the 0.1 mV resolution (`signoff sim ... offset --corner ss_cold --samples 4`, before and after). The trim transfer and the entropy bench's bisections step out from their guesses the same way: trim_dac at ss_cold read every code within 0.05 mV of the old search in 5.1 against 7.2 minutes, and the entropy bench at ss_cold took 240 against 320 transients with the same median entropy to 1e-4.
+
+The whole sign-off in the work tree after the output latch's clear (6.15), `make signoff` with both configurations, took 23.9 minutes of wall time and 142 CPU minutes on 8 cores, with 25 to 39 offset transients a part on average as above.
+
+A lower ngspice tolerance was tried first. reltol = 1e-3 cut a transient from 1.03 to 0.73 s but moved the offset at codes +20 and -40 of the nominal part by 0.38 and 1.4 mV, and 5e-4 still by 0.19 and 0.37 mV, so reltol stays at 1e-4. KLU and the sparse solver gave the same time, and stopping 0.7 ns earlier saved 4 % (scratch scripts on the injection bench, nominal tt part).
 
 ## 8 Health test and its flow
 
@@ -271,3 +284,12 @@ The entropy rows miss at every corner. At tt the step is about 3.3 sigma_n, and 
 ### 9.8 Planted fault
 
 tests/faults/short_trim_bit.patch draws the latch-side device of trim bit 3 on side B with the width, fingers and junctions of bit 2. Row model_step (largest step between adjacent codes of the model's transfer at the trim point, at most 1.0 mV, tt only) catches it. On a patched scratch copy the entropy bench at tt gave a bit 3 weight of -2.30 mV on side B (-5.10 mV clean), a largest model step of 1.32 mV (0.770 mV clean), a median entropy of 0.590 (0.755 clean) and a nominal code-0 offset of +4.64 mV (+0.009 mV clean), from the unbalanced junctions at code 0. The fault reruns the entropy bench at tt only, 231 transients.
+
+### 9.9 Model against the transistors on each seed, three attempts
+
+Row model_agreement holds the model's residual at the chosen code within 0.4 mV of the transistor bisection on each of the 40 seeds at tt. Three transfer laws were tried.
+- Attempt 1, the sum of the single-bit changes of the code's bits (9.2.1). It misses the nominal part's code 31 by 1.9 mV, because each unit's share grows with the number of units switched on.
+- Attempt 2, the change per unit interpolated in log2 |c| between the codes +-2^k and +-63, the law in use. It reproduces the nominal part within 0.2 mV, but it takes a code's strength from the bracketing single-bit codes, whose units are other devices than the code's own. In the whole runs of 2026-12-23, 6 of 40 seeds at tt lay beyond 0.4 mV, worst 0.72 mV, all at carries such as 7 to 8 (6.14).
+- Attempt 3, the sum of the code's own single-bit changes, each scaled by a smooth per-unit growth from the bit's own unit count to the code's (a line or a parabola in log2 of the unit count, fitted to the six single-bit strengths weighted by their unit counts, and the growth to 63 above 32). It was judged offline on transistor offsets bisected to 0.05 mV at codes 0, +-2^k and +-63 and at both codes of each part's trim pair, for seeds 1, 2, 3, 5, 7, 11, 19 and 23 at tt (scratch script on the injection bench), and on the nominal part's codes 3, 7, 15, 31 and 62 on both sides (trim_dac at tt). With the line, seeds 19 and 7 fell from -0.60 and +0.61 mV to +0.03 and +0.20 mV, but the nominal part's code 31 missed by 0.42 and 0.51 mV, because the smooth line cannot follow the growth's own bend near 16 units. With the parabola the nominal part stayed within 0.32 mV and the worst seed missed by 0.40 mV. Neither was adopted: the per-bit mismatch of the units and the bend of the growth cannot both be taken from the six single-bit codes of one part.
+
+The row stays pending with its best figure from the whole run. Reading more codes of each part would test the model less, and smaller unit mismatch needs larger units, which raise the step that trim_step already misses (6.6).
