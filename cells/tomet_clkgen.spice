@@ -5,7 +5,7 @@
 .subckt tomet_clkgen CLK PCH PCHB EVA HDRB VDD VSS
 
 * ---- input buffer ----
-XMINN   clkb      CLK       VSS       VSS  sg13_lv_nmos w=1.8u l=0.13u  ng=2  ; falling clkb starts the turn-off, so the NMOS is the strong side
+XMINN   clkb      CLK       VSS       VSS  sg13_lv_nmos w=2.4u l=0.13u  ng=2  ; falling clkb starts the turn-off, so the NMOS is the strong side, CLK to EVA 0.48 ns at ss with 125 C and 1.08 V
 XMINP   clkb      CLK       VDD       VDD  sg13_lv_pmos w=0.9u l=0.13u  ng=2  ; untimed edge, small to hold CLK near 5 fF
 XMBUFN  clk_buf   clkb      VSS       VSS  sg13_lv_nmos w=0.5u l=0.13u  ng=1  ; drives the evaluate NAND only
 XMBUFP  clk_buf   clkb      VDD       VDD  sg13_lv_pmos w=1u   l=0.13u  ng=2  ; drives the evaluate NAND only
@@ -16,16 +16,16 @@ XMTGN   clkb      VDD       clkb_tg   VSS  sg13_lv_nmos w=1.3u l=0.13u  ng=2  ; 
 XMTGP   clkb      VSS       clkb_tg   VDD  sg13_lv_pmos w=1.3u l=0.13u  ng=2  ; sets PCH to PCHB skew
 
 * ---- pre-charge phase ----
-XMLDPA  pchb_lead clkb      VDD       VDD  sg13_lv_pmos w=2.4u l=0.13u  ng=2  ; turn-off edge, on the CLK to EVA path
+XMLDPA  pchb_lead clkb      VDD       VDD  sg13_lv_pmos w=3.2u l=0.13u  ng=2  ; turn-off edge, on the CLK to EVA path
 XMLDPB  pchb_lead evab_fb   VDD       VDD  sg13_lv_pmos w=0.3u l=0.13u  ng=1  ; holds only, rising edge comes from clkb
 XMLDNA  pchb_lead clkb      lead_mid  VSS  sg13_lv_nmos w=0.7u l=0.13u  ng=1  ; restore edge, untimed
 XMLDNB  lead_mid  evab_fb   VSS       VSS  sg13_lv_nmos w=0.7u l=0.13u  ng=1  ; restore edge, untimed
-XMPCHN  PCH       pchb_lead VSS       VSS  sg13_lv_nmos w=3u   l=0.13u  ng=2  ; PCH fall starts the gap, 10u equaliser on PCH
+XMPCHN  PCH       pchb_lead VSS       VSS  sg13_lv_nmos w=4u   l=0.13u  ng=2  ; PCH fall starts the gap, 10u equaliser on PCH
 XMPCHP  PCH       pchb_lead VDD       VDD  sg13_lv_pmos w=3u   l=0.13u  ng=2  ; PCH rise into the 10u equaliser
 
 * PCHB is the complement of PCH, except that its rising edge is pulled up
 * early from clkb_tg. The short fight with the NMOS lasts until PCH falls.
-XMPBPA  PCHB      clkb_tg   VDD       VDD  sg13_lv_pmos w=2.8u l=0.13u  ng=2  ; PCHB rise under 80 ps into three 3u gates
+XMPBPA  PCHB      clkb_tg   VDD       VDD  sg13_lv_pmos w=3.6u l=0.13u  ng=2  ; PCHB rise under 80 ps into three 3u gates
 XMPBPB  PCHB      PCH       VDD       VDD  sg13_lv_pmos w=0.5u l=0.13u  ng=1  ; holds PCHB high while CLK is low before restore
 XMPBN   PCHB      PCH       VSS       VSS  sg13_lv_nmos w=1.2u l=0.13u  ng=2  ; PCHB fall under 80 ps
 
