@@ -321,7 +321,10 @@ following table, each with the run that covers it.
    * - C9
      - At ss, 1.08 V and 125 C EVA to BIT is 2.504 ns.
      - moderate
-     - The 4 um PMOS pair (design notes 6.5).
+     - The 4 um PMOS pair (design notes 6.5). EVA to BIT there is 1.97 ns,
+       and CLK to BIT 2.450 ns and CLK to EVA 0.483 ns since the held bit is
+       cleared and the clock generator's turn-off path was widened (design
+       notes 6.15 and 6.16).
      - make crossings, recorded in the design notes.
    * - C10
      - At ss_cold the output latch's held bit moves the decision point by

@@ -42,31 +42,31 @@ The tile ports are listed in the following table. A and B are brought out only f
 
 ## 2 Results
 
-The results below come from the whole sign-off run of 2026-12-23 in the work tree after the output latch was given its clear (`make signoff`, 8 cores, 23.9 minutes and 142 CPU minutes). Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads, and the entropy rows come from the Python model. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
+The results below come from the whole sign-off run of 2026-12-23 in the work tree after the output latch's clear and the clock generator's wider turn-off path (`make signoff`, 8 cores, 23.4 minutes and 140 CPU minutes). Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads, and the entropy rows come from the Python model. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Untrimmed offset sigma, sub-VDD (mV) | at most 8 | 3.48 | 3.19 | 3.71 | extracted | met |
+| Untrimmed offset sigma, sub-VDD (mV) | at most 8 | 3.48 | 3.18 | 3.71 | extracted | met |
 | Untrimmed offset sigma, VDD baseline (mV) |  | 3.34 |  |  | extracted | measured |
 | Sub-VDD over baseline sigma | at most 0.9 | 1.04 |  |  | extracted | missed |
 | Residual at 27 C and 1.2 V, worst of 40 (mV) | at most 0.6 | 0.680 |  |  | extracted | missed |
-| Residual at the corner, code frozen, worst of 40 (mV) | at most 2.5 | 0.680 | 2.05 | 2.10 | extracted | met |
-| Largest adjacent trim step (mV) | at most 1.0 | 0.938 | 0.708 | 1.28 | extracted | missed |
-| Trim range, code 0 to +63 (mV) | at least 30 | 42.2 | 31.1 | 52.1 | extracted | met |
-| Trim range, code 0 to -63 (mV) | at least 30 | 42.2 | 31.0 | 52.0 | extracted | met |
+| Residual at the corner, code frozen, worst of 40 (mV) | at most 2.5 | 0.680 | 1.98 | 2.10 | extracted | met |
+| Largest adjacent trim step (mV) | at most 1.0 | 0.933 | 0.749 | 1.24 | extracted | missed |
+| Trim range, code 0 to +63 (mV) | at least 30 | 41.8 | 30.8 | 51.7 | extracted | met |
+| Trim range, code 0 to -63 (mV) | at least 30 | 41.7 | 30.8 | 51.7 | extracted | met |
 | Nominal code-0 shift from the trim point (mV) | within 0.05 | 0 | +0.188 | 0 | extracted | missed |
-| EVA to BIT, 1 mV input (ns) | at most 2.5 | 1.12 | 1.93 | 0.855 | extracted | met |
-| CLK to BIT, 1 mV input (ns) | at most 2.5 | 1.46 | 2.42 | 1.11 | extracted | met |
-| Last decision left on A - B after pre-charge (mV) | at most 0.05 | 0.0036 | 0.0043 | 0.0031 | extracted | met |
-| Latch state at SAE, after a 1 less after a 0 (mV) | at most 1.0 | 0.016 | 0.015 | 0.0062 | extracted | met |
+| EVA to BIT, 1 mV input (ns) | at most 2.5 | 1.12 | 1.93 | 0.854 | extracted | met |
+| CLK to BIT, 1 mV input (ns) | at most 2.5 | 1.43 | 2.39 | 1.09 | extracted | met |
+| Last decision left on A - B after pre-charge (mV) | at most 0.05 | 0.0036 | 0.0042 | 0.0033 | extracted | met |
+| Latch state at SAE, after a 1 less after a 0 (mV) | at most 1.0 | 0.010 | 0.014 | 0.016 | extracted | met |
 | Tile, bits right of 128 at +-2.5 mV | 128 | 128 | 128 | 128 | extracted | met |
-| Whole-tile power (uW) | at most 120 | 105.8 |  |  | extracted | met |
+| Whole-tile power (uW) | at most 120 | 106.4 |  |  | extracted | met |
 | Bias start-up error (%) | at most 5 | 0.00065 | 0.00025 | 0.00014 | extracted | met |
 | Noise estimate at the metastable point (mV rms) | stretch, at least 1.2 | 0.202 | 0.178 | 0.243 | extracted | stretch, missed |
-| Median entropy of 500 trimmed parts | 0.9 at tt, 0.7 at every corner | 0.762 | 0.027 | 0.088 | model | missed |
-| Largest step of the model's transfer (mV) | at most 1.0 | 0.775 |  |  | model | met |
-| Model against transistor residual, worst of 40 (mV) | at most 0.4 | 0.715 |  |  | model and extracted | missed |
-| Transistor over model residual spread | 0.78 to 1.22 | 1.39 | 0.996 | 1.02 | model and extracted | missed |
+| Median entropy of 500 trimmed parts | 0.9 at tt, 0.7 at every corner | 0.757 | 0.023 | 0.098 | model | missed |
+| Largest step of the model's transfer (mV) | at most 1.0 | 0.765 |  |  | model | met |
+| Model against transistor residual, worst of 40 (mV) | at most 0.4 | 0.732 |  |  | model and extracted | missed |
+| Transistor over model residual spread | 0.78 to 1.22 | 1.35 | 0.957 | 1.02 | model and extracted | missed |
 | Health-test bench failures | 0 | 0 |  |  | RTL | met |
 | Unknown outputs after reset | 0 | 0 |  |  | RTL | met |
 | Flow violations | 0 | 0 |  |  | routed netlist | met |

@@ -157,7 +157,7 @@ The other benches of `make crossings` gave the figures below. The feed current f
 | ss, -40 C, 1.08 V, fast passives | 0.489 | 0.323 | 0.269 | 1.953 | 2.437 | 11.81 |
 | ff, 125 C, 1.32 V, slow passives | 0.260 | 0.178 | 0.119 | 0.882 | 1.139 | 4.64 |
 
-These misses are not yet rows of their own, and are listed in signoff/pending under crossings.
+These misses are not yet rows of their own, and are listed in signoff/pending under crossings. The CLK to EVA, CLK to BIT and sense-time misses at ss, 125 C and 1.08 V were mended since (6.15 and 6.16), and the others stand.
 **6.14 Uneven carries from the trim units' own mismatch.** The clock-generator change of 6.11 added two devices ahead of the core in the netlist, so every seed draws another part. In the new draws seed 19 at tt keeps 0.727 mV after trim against the 0.6 mV row, while the other 39 keep at most 0.47 mV (`signoff sim ... offset --corner tt`, 2026-12-23, extracted core). Its offset of 4.66 mV falls between codes 7 and 8, and code 8 reads beyond -0.73 mV, so the 7 to 8 carry steps by more than 1.45 mV where the nominal part steps by 0.78 mV. A 0.15 um by 0.27 um unit has a threshold sigma of about 19 mV, so the eight units of bit 3 and the seven of bits 0 to 2 differ by a large share of a step on some parts. The model check of section 9 interpolates between the codes +-2^k and misses such parts by up to 0.72 mV (6 of 40 beyond 0.4 mV), and the spread of the tt residuals is 1.38 times the even spread that the entropy bench predicts. Larger units lower this scatter but raise the step, which trim_step already misses at ff_hot (6.6). The sizes trade as follows. If one unit's strength has a relative sigma r, a carry from 2^k - 1 to 2^k units steps by the nominal unit q plus an error of about r q times the root of 2^(k+1) - 1, and the residual after trim exceeds 0.6 mV where a carry's step exceeds 1.2 mV. On seed 19 the 7 to 8 carry is 1.5 mV against a unit of 0.66 mV (offsets bisected to 0.05 mV at codes 0, +-2^k, +-63, 7 and 8, scratch script on the injection bench). Halving r takes four times the unit's gate area, and the units' gates load A and B, so with 63 units of 0.15 um by 0.27 um on each node (about 13 fF per square micron of gate) that adds about 100 fF to nodes of about 240 fF and slows a decision that has 0.08 ns left at ss_cold. A smaller unit q with the same r needs more range per code at ss_cold, which has 31 mV against the 30 mV row, the trade that the three attempts of 6.6 met for trim_step. Not fixed, and rows residual_typ and model_agreement and the tt spread goal stand pending.
 
 **6.15 The held bit cleared each cycle (closes C10).** The flip-flop samples BIT on the rising CLK edge, and EVA rises 0.26 to 0.49 ns later at the corners (clkgen bench), so the bit latch need only hold its bit until then. The output latch now clears q to 0 and qb to 1 for a pulse that starts when EVA rises and ends three gate delays later, the middle one a 0.6 um PMOS: a NAND of EVA and the delayed inverse of EVA drives a 0.8 um PMOS that lifts qb, and a stack of two 0.6 um NMOS gated by EVA and the delayed inverse pulls q down. The pulse ends well before SAE fires (0.65 to 1.32 ns after EVA at the corners, outlatch bench). Every decision then meets the same latch state, and BIT returns to 0 after each EVA edge, so a 1 is a rising BIT and a 0 is read where resetb falls and commits the latch. The runs below are `signoff sim signoff/tomet.toml BENCH --corner C` in a work tree with the change (extracted core, 2026-12-23).
@@ -167,6 +167,8 @@ These misses are not yet rows of their own, and are listed in signoff/pending un
 - On the nominal ss part at -40 C and 1.08 V, whose operating point holds a 1, the code-0 offset is +0.223 mV with the clear (bisected to 0.01 mV, scratch script on the injection bench), the value that 6.7 found with 0 held, against -0.332 mV without it.
 - CLK to BIT is 1.455, 2.418 and 1.110 ns (resolve deck), and 2.483 ns at ss with 125 C and 1.08 V where it was 2.545 ns, because a 0 no longer has to flip the latch and is read one gate ahead of where BIT would fall. The output latch's own sense time there is 1.971 ns (was 2.015 ns). Power is 105.8 uW at tt (power deck, 103.2 uW before). The tile returns 128 of 128 bits at every corner, and the trim ranges and step are unchanged within 0.05 mV (tile and trim_dac benches).
 - Code-0 shift, attempt 1: the clear itself, which moved the ss_cold shift from -0.375 to +0.1875 mV (trim_dac). Attempt 2: in the cleared state setb's pull-ups (the 0.8 um set PMOS and BIT's 0.6 um PMOS) start each decision with their drains low, while resetb's reset PMOS and dummy have theirs high. Copies of both on resetb, onto a node held low in pre-charge, in place of the reset PMOS that the clear makes redundant, left the shift at +0.1875 mV and cost 2.9 uW more at tt, so they were removed. With the output latch's inputs swapped the shift is -0.195 mV, against +0.188 mV (scratch script, nominal ss part), so the rest is still the latch's own asymmetry in its cleared state. Attempt 3: setb's lower latch NMOS has its drain tied through the on upper device to q, while resetb's sits on an isolated node, so resetb's NMOS was given its drain on VSS and qb's pull-down became the q-gated NMOS alone; the ss_cold offset stayed at +0.2227 mV to 0.01 mV. A fourth probe made the decision-detect NAND symmetric with a second stack in the other order, and moved it by +0.008 mV. Neither was kept (scratch copies of the injection bench, nominal ss part). What distinguishes setb from resetb at the moment the sense stage decides is therefore not found, and the row stays pending.
+
+**6.16 CLK to EVA at ss with 125 C and 1.08 V.** After the clear of 6.15 added its gates to EVA, CLK to EVA there was 0.518 ns against the 0.5 ns row (clkgen bench, `signoff sim benches/crossings.toml clkgen --corner ss_hot_low`). The gap from PCH falling to EVA rising is 0.351 ns there and only 0.155 ns at ff with -40 C and 1.32 V, where the gap row needs 0.15 ns, so the gap itself had no room. The path ahead of it did: the clkb NMOS went from 1.8 to 2.4 um, the pchb_lead PMOS from 2.4 to 3.2 um and the PCH NMOS from 3 to 4 um. That moved PCHB 10 ps behind PCH at ss with 125 C, and PCHB's pull-up from clkb_tg went from 2.8 to 3.6 um to bring it back to 2.4 ps. CLK to EVA is now 0.483 ns at ss with 125 C and 1.08 V and 0.458 ns at ss_cold, the gap 0.152 ns at ff with -40 C and 1.32 V, and CLK to BIT 2.450 and 2.388 ns (clkgen and resolve at the eight crossings and the three corners, work tree). Power at tt rose by 0.6 uW to 106.4 uW, and the tile returns 128 of 128 bits at the three corners.
 
 ## 7 CPU time
 
@@ -186,7 +188,7 @@ The CPU time of each bench in the .ci/run of 2026-12-23 on a clean clone with an
 
 The whole run before, with every search bisecting a fixed bracket, took 224 CPU minutes, 131 of them in the offset bench at 36 transients a part at tt and 54 to 57 at the corners. Each search now starts from the best guess that the part already gives and steps out by 1, 2, 4 ... times a first step until BIT flips, then bisects that last step. The untrimmed offset starts from zero with 1 mV steps, the trim code from the code that the untrimmed offset and a 0.66 mV unit predict, the corner's residual from the trim point's with 0.4 mV steps, the corner's untrimmed offset from the moved residual with 0.25 mV, and the repeat from the first reading with 0.05 mV. The bench also keeps each decision for its conditions, code and input, so the decision at zero that the gap run already made, or that the code search made, is not run again, and a change of conditions forgets them. On seeds 1 to 4 at ss_cold the new searches took 33 to 41 transients against 55 to 60, with the same trim codes and trim-point residuals and the corner figures within the 0.1 mV resolution (`signoff sim ... offset --corner ss_cold --samples 4`, before and after). The trim transfer and the entropy bench's bisections step out from their guesses the same way: trim_dac at ss_cold read every code within 0.05 mV of the old search in 5.1 against 7.2 minutes, and the entropy bench at ss_cold took 240 against 320 transients with the same median entropy to 1e-4.
 
-The whole sign-off in the work tree after the output latch's clear (6.15), `make signoff` with both configurations, took 23.9 minutes of wall time and 142 CPU minutes on 8 cores, with 25 to 39 offset transients a part on average as above.
+The whole sign-off in the work tree after the output latch's clear (6.15), `make signoff` with both configurations, took 23.9 minutes of wall time and 142 CPU minutes on 8 cores, with 25 to 39 offset transients a part on average as above, and after the clock-generator change of 6.16 23.4 minutes and 140 CPU minutes.
 
 A lower ngspice tolerance was tried first. reltol = 1e-3 cut a transient from 1.03 to 0.73 s but moved the offset at codes +20 and -40 of the nominal part by 0.38 and 1.4 mV, and 5e-4 still by 0.19 and 0.37 mV, so reltol stays at 1e-4. KLU and the sparse solver gave the same time, and stopping 0.7 ns earlier saved 4 % (scratch scripts on the injection bench, nominal tt part).
 
