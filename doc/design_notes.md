@@ -171,7 +171,7 @@ These misses are not yet rows of their own, and are listed in signoff/pending un
 **6.16 CLK to EVA at ss with 125 C and 1.08 V.** After the clear of 6.15 added its gates to EVA, CLK to EVA there was 0.518 ns against the 0.5 ns row (clkgen bench, `signoff sim benches/crossings.toml clkgen --corner ss_hot_low`). The gap from PCH falling to EVA rising is 0.351 ns there and only 0.155 ns at ff with -40 C and 1.32 V, where the gap row needs 0.15 ns, so the gap itself had no room. The path ahead of it did: the clkb NMOS went from 1.8 to 2.4 um, the pchb_lead PMOS from 2.4 to 3.2 um and the PCH NMOS from 3 to 4 um. That moved PCHB 10 ps behind PCH at ss with 125 C, and PCHB's pull-up from clkb_tg went from 2.8 to 3.6 um to bring it back to 2.4 ps. CLK to EVA is now 0.483 ns at ss with 125 C and 1.08 V and 0.458 ns at ss_cold, the gap 0.152 ns at ff with -40 C and 1.32 V, and CLK to BIT 2.450 and 2.388 ns (clkgen and resolve at the eight crossings and the three corners, work tree). Power at tt rose by 0.6 uW to 106.4 uW, and the tile returns 128 of 128 bits at the three corners.
 
 **6.17 Larger trim units, three attempts for residual_typ.** Units of more gate area lower the mismatch that makes the carries uneven (6.14). Every unit of the twelve legs was redrawn at one size, with junctions per unit as before, and run with trim_dac and resolve (`signoff sim ... --corner tt,ss_cold,ff_hot` in scratch work trees, extracted core, 2026-12-23).
-- Attempt 1, 0.15, 0.18 or 0.21 um wide and 0.33 or 0.38 um long (1.2 to 2 times the area). The longer units are weaker at tt, 36.4 to 38.5 mV of range against 41.8 mV. At 0.18 um by 0.33 um the ranges are at least 33.3 mV, CLK to BIT 2.418 ns at ss_cold and kappa -0.131 at ff_hot and +0.043 at ss_cold, but the largest step is 1.008 mV at ff_hot.
+- Attempt 1, 0.15, 0.18 or 0.21 um wide and 0.33 or 0.38 um long (1.2 to 2 times the area). The longer units are weaker at tt, 36.4 to 38.6 mV of range against 41.8 mV. At 0.18 um by 0.33 um the ranges are at least 33.3 mV, CLK to BIT 2.418 ns at ss_cold and kappa -0.131 at ff_hot and +0.043 at ss_cold, but the largest step is 1.008 mV at ff_hot.
 - Attempt 2, 0.24 um by 0.38 um (2.25 times the area). The step is flat over the corners, at most 0.891 mV (0.861 at ss_cold, 0.879 at tt), with at least 33.4 mV of range, and over the 40 seeds at tt the worst residual after trim is 0.305 mV, so trim_step and residual_typ would both be met. But kappa is -0.213 at ff_hot and +0.105 at ss_cold, and the frozen trim leaves up to 4.13 mV at ss_cold and 3.37 mV at ff_hot against the 2.5 mV of the main row (offset bench, 40 seeds at each corner). CLK to BIT is 2.474 ns at ss_cold and the code-0 shift +0.31 mV. Not kept.
 - Attempt 3, 0.27 um by 0.43 um (2.9 times the area): 27.0 mV of range at ff_hot and CLK to BIT 2.515 ns at ss_cold, both missed.
 Longer units move kappa as in 6.6, where the step at ff_hot and the range at ss_cold need them short. A unit between attempts 1 and 2 with kappa held near zero by another means, for example a leg length that tracks the pull-down's, is the direction left open.
