@@ -65,7 +65,7 @@ def model_residual(bench, untrimmed, code, residual):
         return untrimmed
     bench.set_code(0)
     reader = LinearRead(bench, untrimmed)
-    per_unit = (residual - untrimmed) / code if code else 0.0
+    per_unit = (residual - untrimmed) / code
     changes = {}
     for known in Transfer.bracket(code):
         bench.set_code(known)

@@ -138,8 +138,7 @@ class InjectionBench:
         self.stop = CLOCK_RISE + 3e-9
         self._transient(0.0)
         try:
-            self.known[(self.code, 0.0)] = read_bit(
-                self.session.value_at("v(bit)", self.stop - 50e-12), self.vdd)
+            self.known[(self.code, 0.0)] = self._bit()
         except MeasurementError:
             pass                      # still resolving: decided again when asked
         pch_fall = self._crossing("v(xtile.pch)", falling=True)
@@ -190,6 +189,10 @@ class InjectionBench:
 
     def _read_after(self, node_volts):
         self._transient(node_volts / self.ratio)
+        return self._bit()
+
+    def _bit(self):
+        """BIT of the last transient, read just before its stop."""
         return read_bit(self.session.value_at("v(bit)", self.stop - 50e-12), self.vdd)
 
     def differential(self, node_volts):
