@@ -21,7 +21,7 @@ XDRV    clk_drv  clk_src  vdd_bench  0  sg13g2_buf_4
 VCIN    clk_drv  clk  0
 
 * ---- block ----
-XDUT    clk  pch  pchb  eva  hdrb  vdd_blk  0  tomet_clkgen
+XDUT    clk  pch  pchb  eva  hdrb  vbp  vdd_blk  0  tomet_clkgen
 
 * ---- phase loads ----
 * The clock generator drives the tile's own blocks, so that the phases see

@@ -18,11 +18,12 @@ VT6    t6     0      0
 
 * ---- phases through kit buffers ----
 * One decision from the pre-charged operating point: PCH falls at 2 ns,
-* EVA rises 0.3 ns later and HDRB falls 0.2 ns after EVA.
+* EVA rises 0.3 ns later and HDRB falls 0.8 ns after EVA, the latest that
+* the timing budget allows.
 VPCH   pch_in   0    PWL(0 {vdd} 2n {vdd} 2.05n 0)
 VPCHB  pchb_in  0    PWL(0 0 2n 0 2.05n {vdd})
 VEVA   eva_in   0    PWL(0 0 2.3n 0 2.35n {vdd})
-VHDRB  hdrb_in  0    PWL(0 {vdd} 2.5n {vdd} 2.55n 0)
+VHDRB  hdrb_in  0    PWL(0 {vdd} 3.1n {vdd} 3.15n 0)
 XBPCH  pch    pch_in   vdd 0 sg13g2_buf_4
 XBPCHB pchb   pchb_in  vdd 0 sg13g2_buf_4
 XBEVA  eva    eva_in   vdd 0 sg13g2_buf_8

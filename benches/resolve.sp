@@ -20,7 +20,7 @@ VINB   inb    0      PWL(0 {vcm} {5n+tgap} {vcm} {5n+tgap+40p} {vcm+amp/2} 11n {
 
 .option method=gear reltol=1e-4
 .save v(a) v(b) v(bit) v(clk) v(xtile.pch) v(xtile.eva) v(xtile.xout.resetb)
-.save v(xtile.xout.sae) v(xtile.xout.q) v(xtile.xout.qb)
+.save v(xtile.xout.sae) v(xtile.xout.q) v(xtile.xout.qb) v(xtile.hdrb) v(xtile.xcore.tail)
 
 .control
 let half = supply/2
@@ -66,6 +66,34 @@ meas tran t_clk2 when v(clk)=$&half rise=1 from=24.5n
 meas tran t_down when v(xtile.xout.resetb)=$&half fall=1 from=25n
 meas tran vpre find v(a) at=14.9n
 
+* ---- release and NMOS phase ----
+* TAIL is read where EVA crosses half the supply and 50 ps later. The gain
+* is the change of the split where HDRB falls over the change of the split
+* just before EVA rises, between the +1 and -1 mV decisions, so that the
+* part's own offset drops out.
+meas tran t_hdrb1 when v(xtile.hdrb)=$&half fall=1 from=15n
+meas tran t_hdrb2 when v(xtile.hdrb)=$&half fall=1 from=25n
+let in_at1 = t_eva1 - 40e-12
+let in_at2 = t_eva2 - 40e-12
+let late_at1 = t_eva1 + 50e-12
+set in1_at = "$&in_at1"
+set in2_at = "$&in_at2"
+set late1_at = "$&late_at1"
+set eva1_at = "$&t_eva1"
+set hdrb1_at = "$&t_hdrb1"
+set hdrb2_at = "$&t_hdrb2"
+let diff = v(a) - v(b)
+let cm = (v(a) + v(b))/2
+meas tran in_pos find diff at=$in1_at
+meas tran in_neg find diff at=$in2_at
+meas tran split_pos find diff at=$hdrb1_at
+meas tran split_neg find diff at=$hdrb2_at
+meas tran cm_hdrb find cm at=$hdrb1_at
+meas tran tail_eva find v(xtile.xcore.tail) at=$eva1_at
+meas tran tail_late find v(xtile.xcore.tail) at=$late1_at
+let nmos_gain = (split_pos - split_neg)/(in_pos - in_neg)
+let eva_hdrb_ns = (t_hdrb1 - t_eva1)*1e9
+
 * The datasheet's decision plot reads this file from the run folder.
 wrdata decision_wave.txt v(clk) v(xtile.eva) v(a) v(b) v(bit)
 
@@ -80,8 +108,11 @@ meas tran qb_sae1 find v(xtile.xout.qb) at=$sae1_at
 meas tran qb_sae2 find v(xtile.xout.qb) at=$sae2_at
 
 * ---- imprint of the last bit at the end of pre-charge ----
-meas tran t_end0 when v(xtile.pch)=$&half fall=1 from=14.5n
-meas tran t_end1 when v(xtile.pch)=$&half fall=1 from=24.5n
+* Read where PCH starts to fall, because the charge that its edge injects
+* is not left by the last decision.
+let pch_start = 0.9*supply
+meas tran t_end0 when v(xtile.pch)=$&pch_start fall=1 from=14.5n
+meas tran t_end1 when v(xtile.pch)=$&pch_start fall=1 from=24.5n
 set end0_at = "$&t_end0"
 set end1_at = "$&t_end1"
 meas tran a_end0 find v(a) at=$end0_at
@@ -96,6 +127,11 @@ let t_resolve_ns = max(t_up - t_eva1, t_down - t_eva2)*1e9
 let t_clk_bit_ns = max(t_up - t_clk1, t_down - t_clk2)*1e9
 let cm_drift_mv = $drift_value*1e3
 let coupling = $ratio_value
+echo "tail_at_eva_v = $&tail_eva"
+echo "tail_after_eva_v = $&tail_late"
+echo "nmos_gain = $&nmos_gain"
+echo "cm_at_hdrb_v = $&cm_hdrb"
+echo "eva_to_hdrb_ns = $&eva_hdrb_ns"
 echo "t_resolve_ns = $&t_resolve_ns"
 echo "t_clk_bit_ns = $&t_clk_bit_ns"
 echo "cm_drift_mv = $&cm_drift_mv"
@@ -105,5 +141,20 @@ echo "imprint_one_mv = $&imprint_one_mv"
 echo "imprint_mv = $&imprint_mv"
 echo "held_state_mv = $&held_state_mv"
 echo "coupling_ratio = $&coupling"
+
+* ---- VDD baseline, release ----
+* The pin is altered without a reset, which would restore it.
+alter vsub dc = 0
+tran 20p 16n 0 50p
+meas tran base_eva when v(xtile.eva)=$&half rise=1 from=15n
+let base_late_at = base_eva + 50e-12
+set base_eva_at = "$&base_eva"
+set base_late = "$&base_late_at"
+meas tran base_tail find v(xtile.xcore.tail) at=$base_eva_at
+meas tran base_tail_late find v(xtile.xcore.tail) at=$base_late
+meas tran base_pre find v(a) at=14.9n
+echo "tail_at_eva_vdd_v = $&base_tail"
+echo "tail_after_eva_vdd_v = $&base_tail_late"
+echo "v_precharge_vdd_v = $&base_pre"
 .endc
 .end

@@ -2,7 +2,7 @@
 * tomet_clkgen.spice    two-phase non-overlapping clock generator
 * ============================================================================
 
-.subckt tomet_clkgen CLK PCH PCHB EVA HDRB VDD VSS
+.subckt tomet_clkgen CLK PCH PCHB EVA HDRB VBP VDD VSS
 
 * ---- input buffer ----
 XMINN   clkb      CLK       VSS       VSS  sg13_lv_nmos w=2.4u l=0.13u  ng=2  ; falling clkb starts the turn-off, so the NMOS is the strong side, CLK to EVA 0.48 ns at ss with 125 C and 1.08 V
@@ -49,14 +49,24 @@ XMFBN   evab_fb   EVA       VSS       VSS  sg13_lv_nmos w=0.4u l=0.13u  ng=1  ; 
 XMFBP   evab_fb   EVA       VDD       VDD  sg13_lv_pmos w=0.8u l=0.13u  ng=1  ; small load on EVA
 
 * ---- header enable ----
-* HDRB rises from clkb, one stage ahead of EVA falling.
-XMHENA  hdr_en    clkb      VSS       VSS  sg13_lv_nmos w=0.5u l=0.13u  ng=1  ; HDRB rise ahead of EVA fall
-XMHENB  hdr_en    evab_fb   VSS       VSS  sg13_lv_nmos w=0.3u l=0.13u  ng=1  ; untimed
-XMHEPA  hdr_mid   clkb      VDD       VDD  sg13_lv_pmos w=1.8u l=0.13u  ng=2  ; sets EVA to HDRB delay, 0.26 ns at ss_cold
-XMHEPB  hdr_en    evab_fb   hdr_mid   VDD  sg13_lv_pmos w=1.8u l=0.13u  ng=2  ; sets EVA to HDRB delay, 0.26 ns at ss_cold
+* hdr_en rises on a ramp set by a copy of the feed current into a gate
+* capacitor, so the header comes on once the NMOS pair has gained about
+* 12, 0.53 to 0.78 ns after EVA over the corners. The current source sits at
+* VDD, so that no node under it swings onto VBP. HDRB still rises from
+* clkb, but two gates later than EVA falls.
+XMHENA  hdr_en    clkb      VSS       VSS  sg13_lv_nmos w=0.5u l=0.13u  ng=1  ; HDRB rise at the end of evaluate
+XMHENB  hdr_en    evab_fb   VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u  ng=1  ; minimum, its gate charge kicks the ramp below ground
+XMHEST  hdr_src   VBP       VDD       VDD  sg13_lv_pmos w=3.5u l=1u     ng=1  ; ramp current, sets EVA to HDRB
+XMHEPA  hdr_mid   clkb      hdr_src   VDD  sg13_lv_pmos w=0.5u l=0.13u  ng=1  ; switch only, small charge onto the ramp
+XMHEPB  hdr_en    evab_fb   hdr_mid   VDD  sg13_lv_pmos w=0.5u l=0.13u  ng=1  ; switch only, small charge onto the ramp
 XMHEDF  hdr_mid   PCHB      VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u  ng=1  ; holds hdr_mid high while both stack devices are off
-XMHDRN  HDRB      hdr_en    VSS       VSS  sg13_lv_nmos w=1.5u l=0.13u  ng=2  ; HDRB fall under 80 ps into the 10u header
-XMHDRP  HDRB      hdr_en    VDD       VDD  sg13_lv_pmos w=2.2u l=0.13u  ng=2  ; HDRB rise under 80 ps
+XMHCAP  VDD       hdr_en    VDD       VDD  sg13_lv_pmos w=1u   l=0.5u   ng=1  ; ramp capacitor, inverted over the whole ramp
+XMHSN1  hdr_s1    hdr_en    VSS       VSS  sg13_lv_nmos w=0.3u l=0.13u  ng=1
+XMHSP1  hdr_s1    hdr_en    VDD       VDD  sg13_lv_pmos w=0.6u l=0.13u  ng=1
+XMHSN2  hdr_s2    hdr_s1    VSS       VSS  sg13_lv_nmos w=0.5u l=0.13u  ng=1
+XMHSP2  hdr_s2    hdr_s1    VDD       VDD  sg13_lv_pmos w=1u   l=0.13u  ng=1
+XMHDRN  HDRB      hdr_s2    VSS       VSS  sg13_lv_nmos w=1.5u l=0.13u  ng=2  ; HDRB fall under 80 ps into the 8u header
+XMHDRP  HDRB      hdr_s2    VDD       VDD  sg13_lv_pmos w=2.2u l=0.13u  ng=2  ; HDRB rise under 80 ps
 
 * ---- wire estimate ----
 CW1     clkb      VSS  2f
@@ -67,5 +77,7 @@ CW5     evab_fb   VSS  1f
 CW6     gap_done  VSS  1f
 CW7     pchb_lead VSS  0.5f
 CW8     hdr_en    VSS  0.5f
+CW9     hdr_s1    VSS  0.5f
+CW10    hdr_s2    VSS  0.5f
 
 .ends tomet_clkgen

@@ -17,18 +17,18 @@ import klayout.db as db
 
 DEVICES = {
     #  name      kind    w       l        ng
-    "XMNA1":  ("nmos", "20u",  "0.18u",  1),
-    "XMNA2":  ("nmos", "20u",  "0.18u",  1),
-    "XMNB1":  ("nmos", "20u",  "0.18u",  1),
-    "XMNB2":  ("nmos", "20u",  "0.18u",  1),
+    "XMNA1":  ("nmos", "8u",   "0.18u",  1),
+    "XMNA2":  ("nmos", "8u",   "0.18u",  1),
+    "XMNB1":  ("nmos", "8u",   "0.18u",  1),
+    "XMNB2":  ("nmos", "8u",   "0.18u",  1),
     "XMFOOT": ("nmos", "24u",  "0.13u",  4),
     "XMPA":   ("pmos", "4u",   "0.13u",  2),
     "XMPB":   ("pmos", "4u",   "0.13u",  2),
     "XMHDR":  ("pmos", "8u",   "0.13u",  2),
     "XMPCA":  ("pmos", "3u",   "0.13u",  1),
     "XMPCB":  ("pmos", "3u",   "0.13u",  1),
-    "XMEQ":   ("pmos", "10u",  "0.13u",  1),
-    "XMEQN":  ("nmos", "14u",  "0.13u",  1),
+    "XMEQ":   ("pmos", "4u",   "0.13u",  1),
+    "XMEQN":  ("nmos", "6u",   "0.13u",  1),
 }
 
 # Instances drawn as mirror images or on a common centroid must be equal.
