@@ -27,6 +27,7 @@ export KLAYOUT_PATH
 layout: build/gds/tomet_core.gds
 
 build/gds/tomet_core.gds: layout/tomet_core.py
+	@echo "layout: drawing the core on the PDK's PCells"
 	$(KLAYOUT) -zz -r layout/tomet_core.py -rd out=$@
 
 png: layout/tomet_core.py
@@ -57,9 +58,13 @@ crossings: decks
 		--corner $(CROSSINGS) --out build/crossings
 
 # ---- tile at typical ----
-tile:
+# The benches simulate the drawn core, so it is built first.
+tile: decks
+	@echo "tile: 128 decisions at +-2.5 mV, typical corner (about 2 minutes)"
 	signoff sim $(CONFIG) tile --corner tt
+	@echo "tile: decision time for a 1 mV input, typical corner"
 	signoff sim $(CONFIG) resolve --corner tt
+	@echo "tile: supply power at 100 MHz, typical corner"
 	signoff sim $(CONFIG) power --corner tt
 
 clean:

@@ -108,6 +108,7 @@ def measure(bench, corner, baseline):
     figures["untrimmed_mv"] = corner_untrimmed * 1e3
     figures["residual_mv"] = abs(corner_residual) * 1e3
     figures["residual_signed_mv"] = corner_residual * 1e3
+    figures["residual_move_mv"] = (corner_residual - residual) * 1e3
     figures["correction_mv"] = (untrimmed - residual) * 1e3
     figures["corner_correction_mv"] = (corner_untrimmed - corner_residual) * 1e3
     figures["drift_mv"] = (corner_untrimmed - untrimmed) * 1e3

@@ -65,3 +65,11 @@ def test_log_is_read(tmp_path):
     log.write_text("note: code 3\nresidual_signed_mv = -0.3\nresidual_trim_point_mv = 0.1\n"
                    "correction_mv = 2.5\ndrift_mv = 0.4\n")
     assert read_figures(str(log))["residual_signed_mv"] == -0.3
+
+
+def test_move_rms_is_the_residual_change():
+    result = fit(parts(0.0, shift=0.3, wiggle=WIGGLE))
+    moves = [0.3 + w for w in WIGGLE]
+    assert result["move_rms_mv"] == pytest.approx(
+        (sum(m * m for m in moves) / len(moves)) ** 0.5)
+    assert fit(parts(0.0, shift=-0.5))["move_rms_mv"] == pytest.approx(0.5)

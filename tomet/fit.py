@@ -54,6 +54,7 @@ def fit(parts):
         "scatter_rms_mv": float(numpy.sqrt(numpy.mean(scatter ** 2))),
         "residual_rms_mv": float(numpy.sqrt(numpy.mean(residual ** 2))),
         "residual_worst_mv": float(numpy.max(numpy.abs(residual))),
+        "move_rms_mv": float(numpy.sqrt(numpy.mean(move ** 2))),
         "drift_sigma_mv": float(numpy.std(drift)),
     }
 
@@ -74,13 +75,13 @@ def main():
         return 1
 
     print(f"{'corner':10s} {'parts':>5s} {'kappa':>7s} {'shift':>7s} {'scatter':>8s} "
-          f"{'rms':>6s} {'worst':>6s} {'drift':>6s}")
+          f"{'rms':>6s} {'worst':>6s} {'drift':>6s} {'d':>6s}")
     for corner, parts in corners.items():
         result = fit(parts)
         print(f"{corner:10s} {result['parts']:5d} {result['kappa']:+7.3f} "
               f"{result['shift_mv']:+7.3f} {result['scatter_rms_mv']:8.3f} "
               f"{result['residual_rms_mv']:6.3f} {result['residual_worst_mv']:6.3f} "
-              f"{result['drift_sigma_mv']:6.3f}")
+              f"{result['drift_sigma_mv']:6.3f} {result['move_rms_mv']:6.3f}")
     if left_out:
         print(f"left out, no figures printed: {', '.join(left_out)}")
     return 0
