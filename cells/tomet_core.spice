@@ -6,13 +6,13 @@
 * ---- pull-down pair ----
 * Two fingers a side, drawn and extracted as separate instances, so that
 * the length error of each finger is drawn on its own.
-XMNA1  A    B    TAIL VSS sg13_lv_nmos w=8u   l=0.18u ng=1  ; W L 1.44 um2, 3.3 mV threshold sigma a finger, node near 100 fF for the noise
-XMNA2  A    B    TAIL VSS sg13_lv_nmos w=8u   l=0.18u ng=1  ; second finger of side A
-XMNB1  B    A    TAIL VSS sg13_lv_nmos w=8u   l=0.18u ng=1  ; mirror of XMNA1
-XMNB2  B    A    TAIL VSS sg13_lv_nmos w=8u   l=0.18u ng=1  ; mirror of XMNA2
+XMNA1  A    B    TAIL VSS sg13_lv_nmos w=6u   l=0.18u ng=1  ; W L 1.08 um2, 3.75 mV threshold sigma a finger, node near 80 fF for the noise
+XMNA2  A    B    TAIL VSS sg13_lv_nmos w=6u   l=0.18u ng=1  ; second finger of side A
+XMNB1  B    A    TAIL VSS sg13_lv_nmos w=6u   l=0.18u ng=1  ; mirror of XMNA1
+XMNB2  B    A    TAIL VSS sg13_lv_nmos w=6u   l=0.18u ng=1  ; mirror of XMNA2
 
 * ---- footer ----
-XMFOOT TAIL EVA  VSS  VSS sg13_lv_nmos w=24u  l=0.13u ng=4  ; 1.5 times the pair, TAIL within 10 mV of VSS 50 ps after EVA
+XMFOOT TAIL EVA  VSS  VSS sg13_lv_nmos w=24u  l=0.13u ng=4  ; twice the pair, TAIL within 10 mV of VSS 50 ps after EVA
 
 * ---- pull-up pair on header ----
 * The header stays off through pre-charge, the gap and the NMOS phase, so

@@ -17,10 +17,10 @@ import klayout.db as db
 
 DEVICES = {
     #  name      kind    w       l        ng
-    "XMNA1":  ("nmos", "8u",   "0.18u",  1),
-    "XMNA2":  ("nmos", "8u",   "0.18u",  1),
-    "XMNB1":  ("nmos", "8u",   "0.18u",  1),
-    "XMNB2":  ("nmos", "8u",   "0.18u",  1),
+    "XMNA1":  ("nmos", "6u",   "0.18u",  1),
+    "XMNA2":  ("nmos", "6u",   "0.18u",  1),
+    "XMNB1":  ("nmos", "6u",   "0.18u",  1),
+    "XMNB2":  ("nmos", "6u",   "0.18u",  1),
     "XMFOOT": ("nmos", "24u",  "0.13u",  4),
     "XMPA":   ("pmos", "4u",   "0.13u",  2),
     "XMPB":   ("pmos", "4u",   "0.13u",  2),
