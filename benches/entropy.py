@@ -11,10 +11,12 @@ import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from tomet.model import BITS, CODE_MAX, TRANSFER_CODES, ModelError, Parameters, Transfer, median_entropy
+from tomet.model import (BITS, CODE_MAX, TRANSFER_CODES, ModelError, Parameters, Transfer, landing_step,
+                         median_entropy)
 from tomet.ngspice import SimulationError
 from tomet.search import MeasurementError, bisect_from
-from tomet.sensitivity import LinearRead, decision_noise, latch_devices, sensitivities
+from tomet.sensitivity import (LinearRead, decision_noise, group_figures, latch_devices,
+                               sensitivities, term_groups)
 from tomet.tilebench import TRIM_POINT, InjectionBench
 
 RESOLUTION      = 0.05e-3
@@ -101,6 +103,7 @@ def measure(folder, header, netlist, corner):
         drift_scatter=max(drift_variance - covariance ** 2 / variance, 0.0) ** 0.5,
     )
     entropy, residual_sigma = median_entropy(parameters)
+    step = landing_step(parameters)
 
     figures.update({
         "median_entropy": entropy,
@@ -115,7 +118,11 @@ def measure(folder, header, netlist, corner):
         "offset_code0_mv": offsets[0] * 1e3,
         "model_step_mv": float(numpy.max(numpy.abs(numpy.diff(parameters.transfer.changes())))) * 1e3,
         "devices": len(devices),
+        "q_step_mv": step * 1e3,
+        "q_over_noise": step / noise,
     })
+
+    figures.update(group_figures(term_groups(devices), moves, corner_moves))
     for side, name in ((1, "b"), (-1, "a")):
         for bit in range(BITS):
             figures[f"weight_{name}{bit}_mv"] = parameters.transfer.weight(side, bit) * 1e3

@@ -8,6 +8,7 @@ import numpy
 import pytest
 
 from tomet.model import (CODE_MAX, TRANSFER_CODES, ModelError, Parameters, Transfer, change_between,
+                         landing_step,
                          bit_probability, choose_code, draw, median_entropy,
                          residual_at_corner, shannon_entropy)
 
@@ -200,3 +201,29 @@ def test_a_part_bracket_gives_the_whole_transfer_change():
 def test_code_zero_changes_nothing():
     assert Transfer.bracket(0) == ()
     assert change_between(0, {}) == 0.0
+
+
+# ---- step where parts land ----
+
+def test_a_linear_transfer_lands_every_part_on_its_own_step():
+    assert landing_step(parameters()) == pytest.approx(STEP, rel=1e-9)
+
+
+def test_the_landing_step_follows_the_codes_that_parts_choose():
+    # Doubling the units of the first step on side B widens only the codes
+    # from +1 to +3, and only parts with a negative offset land there.
+    offsets = linear_offsets()
+    offsets[1] = -2 * STEP
+    offsets[2] = -2 * 2 * STEP
+    wide = landing_step(parameters(transfer=Transfer(offsets), sigma_offset=0.5e-3))
+    assert STEP * 1.1 < wide < STEP * 2.0
+    assert landing_step(parameters(transfer=Transfer(linear_offsets(step=2 * STEP)))) == pytest.approx(
+        2 * STEP, rel=1e-9)
+
+
+def test_the_landing_step_ignores_codes_that_no_part_reaches():
+    offsets = linear_offsets()
+    offsets[63] = -63 * 2 * STEP
+    offsets[-63] = 63 * 2 * STEP
+    assert landing_step(parameters(transfer=Transfer(offsets), sigma_offset=1e-3)) == pytest.approx(
+        STEP, rel=1e-9)

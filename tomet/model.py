@@ -197,3 +197,24 @@ def draw(parameters, parts=PARTS, seed=SEED):
 def median_entropy(parameters, parts=PARTS, seed=SEED):
     residuals, entropies = draw(parameters, parts, seed)
     return float(numpy.median(entropies)), float(numpy.std(residuals))
+
+
+def landing_step(parameters, parts=PARTS, seed=SEED):
+    """Trim step where the drawn parts land, in volts.
+
+    A part trimmed to code c holds a residual spread over half of each of
+    the steps beside c, so each code counts with the mean of its two
+    adjacent steps (the one step at the end of the range), weighted by the
+    number of drawn parts that choose it. The parts are those of draw.
+    """
+    generator = numpy.random.default_rng(seed)
+    offsets = generator.normal(0.0, parameters.sigma_offset, parts)
+    changes = parameters.transfer.changes()
+    steps = numpy.abs(numpy.diff(changes))
+    widths = numpy.empty(len(changes))
+    widths[0], widths[-1] = steps[0], steps[-1]
+    widths[1:-1] = 0.5 * (steps[:-1] + steps[1:])
+
+    nominal = parameters.transfer.offsets[0]
+    codes = [choose_code(nominal + offset, changes) for offset in offsets]
+    return float(numpy.mean(widths[numpy.array(codes) + CODE_MAX]))

@@ -81,8 +81,9 @@ def _value(words, name):
 def latch_devices(session):
     """Kit MOS instances with a drain or source on A or B, from the expanded netlist.
 
-    Each is (instance, kind, width, length). The listing splits a parameter
-    from its value with spaces, so those are joined first.
+    Each is (instance, kind, width, length, nodes), nodes being drain, gate
+    and source. The listing splits a parameter from its value with spaces,
+    so those are joined first.
     """
     devices = []
     for line in session.command("listing e"):
@@ -97,7 +98,8 @@ def latch_devices(session):
         kind = "nmos" if "nmos" in model else "pmos" if "pmos" in model else None
         if kind is None:
             continue
-        devices.append((words[0], kind, _value(words, "w"), _value(words, "l")))
+        devices.append((words[0], kind, _value(words, "w"), _value(words, "l"),
+                        (drain, gate, source)))
     if not devices:
         raise MeasurementError("no kit MOS device has a drain or source on A or B")
     return devices
@@ -121,7 +123,7 @@ def perturbations(kind, width, length):
 def sensitivities(bench, reader, devices):
     """Offset move for one sigma of every term of every device, in volts."""
     moves = []
-    for instance, kind, width, length in devices:
+    for instance, kind, width, length, _ in devices:
         for parameter, nominal, moved in perturbations(kind, width, length):
             bench.session.command(f"alter @{instance}[{parameter}] = {moved!r}")
             try:
@@ -129,6 +131,90 @@ def sensitivities(bench, reader, devices):
             finally:
                 bench.session.command(f"alter @{instance}[{parameter}] = {nominal!r}")
     return numpy.array(moves)
+
+
+# ============================================================================
+# Device groups
+# ============================================================================
+
+TERMS  = ("threshold", "factor", "length")
+GROUPS = ("pulldown_threshold", "pulldown_factor", "pulldown_length", "pmos_pair", "footer",
+          "header", "precharge", "equaliser", "loads", "feeds", "trim_switches", "other")
+
+
+def _block(instance):
+    """Subcircuit of the tile that holds the instance, such as xcore."""
+    parts = instance.lower().split(".")
+    if "xtile" in parts and parts.index("xtile") + 1 < len(parts) - 1:
+        return parts[parts.index("xtile") + 1]
+    return ""
+
+
+def device_role(instance, kind, nodes):
+    """Group of one device by its block and its connections.
+
+    Roles follow connections rather than instance names, because the
+    extracted core names its devices X0, X1 and so on.
+    """
+    drain, gate, source = (node.split(".")[-1] for node in nodes)
+    block = _block(instance)
+    on_nodes = {drain, source} & NODES
+    if block == "xcore":
+        if {drain, source} <= NODES:
+            return "equaliser"
+        if gate in NODES:
+            return "pulldown" if kind == "nmos" else "pmos_pair"
+        if gate == "eva":
+            return "footer"
+        if gate == "hdrb":
+            return "header"
+        if gate in ("pch", "pchb") or "vpc" in (drain, source):
+            return "precharge"
+    elif block == "xload" and on_nodes:
+        return "loads" if kind == "nmos" else "feeds"
+    elif block == "xtrim" and gate == "eva":
+        return "trim_switches"
+    return "other"
+
+
+def term_groups(devices):
+    """Group name of every term, in the order that sensitivities returns them."""
+    names = []
+    for instance, kind, _, _, nodes in devices:
+        role = device_role(instance, kind, nodes)
+        for term in TERMS:
+            names.append(f"{role}_{term}" if role == "pulldown" else role)
+    return names
+
+
+def group_rms(names, values):
+    """Root sum of squares of the terms of each group, for groups that are present."""
+    values = numpy.asarray(values, dtype=float)
+    if len(names) != len(values):
+        raise MeasurementError(f"{len(values)} terms for {len(names)} group names")
+    if not numpy.all(numpy.isfinite(values)):
+        raise MeasurementError("a sensitivity term is not finite")
+    unknown = set(names) - set(GROUPS)
+    if unknown:
+        raise MeasurementError(f"unknown device groups {sorted(unknown)}")
+    totals = {}
+    for name, value in zip(names, values):
+        totals[name] = totals.get(name, 0.0) + value ** 2
+    return {name: totals[name] ** 0.5 for name in GROUPS if name in totals}
+
+
+def group_figures(names, moves, corner_moves):
+    """Trim-point move and drift to the corner of each group, rms, in mV."""
+    moves = numpy.asarray(moves, dtype=float)
+    corner_moves = numpy.asarray(corner_moves, dtype=float)
+    if moves.shape != corner_moves.shape:
+        raise MeasurementError(f"{len(corner_moves)} terms at the corner for {len(moves)} at the trim point")
+    figures = {}
+    for group, value in group_rms(names, moves).items():
+        figures[f"move_{group}_mv"] = value * 1e3
+    for group, value in group_rms(names, corner_moves - moves).items():
+        figures[f"drift_{group}_mv"] = value * 1e3
+    return figures
 
 
 # ============================================================================
