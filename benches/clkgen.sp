@@ -21,14 +21,14 @@ XDRV    clk_drv  clk_src  vdd_bench  0  sg13g2_buf_4
 VCIN    clk_drv  clk  0
 
 * ---- block ----
-XDUT    clk  pch  pchb  eva  hdrb  vbp  vdd_blk  0  tomet_clkgen
+XDUT    clk  pch  pchb  eva  hdrb  lden  vbp  vdd_blk  0  tomet_clkgen
 
 * ---- phase loads ----
 * The clock generator drives the tile's own blocks, so that the phases see
 * their real gate and wire load at every trim code.
 VSUB    subvdd     0  {vdd}
 XCORE   a  b  vpc  pch  pchb  eva  hdrb  vdd_bench  0  tomet_core
-XLOAD   a  b  vpc  pch  subvdd  vbp  vdd_bench  0  tomet_load
+XLOAD   a  b  vpc  lden  subvdd  vbp  vdd_bench  0  tomet_load
 XBIAS   vbp  vdd_bench  0  tomet_bias
 XTRIM   a  b  eva  pch  0  0  0  0  0  0  0  vdd_bench  0  tomet_trim
 XOUT    a  b  eva  bit  vdd_bench  0  tomet_outlatch

@@ -2,7 +2,7 @@
 * tomet_clkgen.spice    two-phase non-overlapping clock generator
 * ============================================================================
 
-.subckt tomet_clkgen CLK PCH PCHB EVA HDRB VBP VDD VSS
+.subckt tomet_clkgen CLK PCH PCHB EVA HDRB LDEN VBP VDD VSS
 
 * ---- input buffer ----
 XMINN   clkb      CLK       VSS       VSS  sg13_lv_nmos w=2.4u l=0.13u  ng=2  ; falling clkb starts the turn-off, so the NMOS is the strong side, CLK to EVA 0.48 ns at ss with 125 C and 1.08 V
@@ -68,6 +68,15 @@ XMHSP2  hdr_s2    hdr_s1    VDD       VDD  sg13_lv_pmos w=1u   l=0.13u  ng=1
 XMHDRN  HDRB      hdr_s2    VSS       VSS  sg13_lv_nmos w=1.5u l=0.13u  ng=2  ; HDRB fall under 80 ps into the 8u header
 XMHDRP  HDRB      hdr_s2    VDD       VDD  sg13_lv_pmos w=2.2u l=0.13u  ng=2  ; HDRB rise under 80 ps
 
+* ---- load enable ----
+* LDEN is high in pre-charge only. It falls straight from CLK and keeps the
+* load block's gates off PCH, which is on the CLK to EVA path. It rises with
+* PCHB falling, together with the pre-charge switches.
+XMLENA  LDEN      CLK       VSS       VSS  sg13_lv_nmos w=0.8u l=0.13u  ng=1  ; turn-off edge, CLK input 8.4 fF with it
+XMLENB  LDEN      PCHB      VSS       VSS  sg13_lv_nmos w=0.3u l=0.13u  ng=1  ; holds only
+XMLEPA  len_mid   CLK       VDD       VDD  sg13_lv_pmos w=0.6u l=0.13u  ng=1  ; restore edge, untimed
+XMLEPB  LDEN      PCHB      len_mid   VDD  sg13_lv_pmos w=0.6u l=0.13u  ng=1  ; restore edge, untimed
+
 * ---- wire estimate ----
 CW1     clkb      VSS  2f
 CW2     clkb_tg   VSS  1f
@@ -79,5 +88,6 @@ CW7     pchb_lead VSS  0.5f
 CW8     hdr_en    VSS  0.5f
 CW9     hdr_s1    VSS  0.5f
 CW10    hdr_s2    VSS  0.5f
+CW11    LDEN      VSS  2f
 
 .ends tomet_clkgen
