@@ -1,92 +1,158 @@
 * ============================================================================
-* tomet_trim.spice    signed binary-weighted NMOS trim legs
+* tomet_trim.spice    signed binary-weighted trim current legs
 * ============================================================================
 .subckt tomet_trim A B EVA PCH T0 T1 T2 T3 T4 T5 T6 VDD VSS
 
+* ---- reference current ----
+* A copy of tomet_bias, because a port for its VBP would change every bench
+* that places this cell. Its current holds within about 14 % over the corners.
+XMN1     D1    RG    VSS   VSS  sg13_lv_nmos w=2.7u    l=2u     ng=1
+XR       RG    VSS   VSS   rhigh w=0.5u    l=34u    b=0
+XMN2     VBP   D1    RG    VSS  sg13_lv_nmos w=8u      l=0.5u   ng=1
+XMP3     VBP   VBP   VDD   VDD  sg13_lv_pmos w=0.5u    l=1u     ng=1
+XMP4     D1    VBP   VDD   VDD  sg13_lv_pmos w=0.5u    l=2u     ng=1
+XMU1     VBP   ST    RG    VSS  sg13_lv_nmos w=0.5u    l=0.5u   ng=1
+XMU2     ST    VSS   VDD   VDD  sg13_lv_pmos w=0.15u   l=40u    ng=1
+XMU3     ST    RG    VSS   VSS  sg13_lv_nmos w=2.7u    l=2u     ng=1
+
+* ---- leg gate reference ----
+* The diode takes the flat current of XMREF and the current of XRV, which
+* rises with VDD and temperature. Together they follow most of the fall
+* of the latch's gain as VDD and temperature rise.
+XMREF    VG    VBP   VDD   VDD  sg13_lv_pmos w=0.2u    l=1u     ng=1
+XRV      VDD   VG    VSS   rhigh w=0.5u    l=107u  b=0
+XMDIO    VG    VG    VSS   VSS  sg13_lv_nmos w=0.6u    l=1.5u   ng=4
+XMDEC    VSS   VG    VSS   VSS  sg13_lv_nmos w=10u     l=10u    ng=1
+
 * ---- side select ----
-XMIN     T6B   T6    VSS   VSS  sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ; static
-XMIP     T6B   T6    VDD   VDD  sg13_lv_pmos w=0.6u   l=0.13u  ng=1   ; static
+XMIN     T6B   T6    VSS   VSS  sg13_lv_nmos w=0.3u    l=0.13u  ng=1
+XMIP     T6B   T6    VDD   VDD  sg13_lv_pmos w=0.6u    l=0.13u  ng=1
 
 * ---- leg enables ----
-* A bit reaches the weights of the selected side through a transmission
-* gate, and the other side's enable is held low. No node of the select
-* sits between two off devices, so every code has a DC operating point.
-XMTB0N   ENB0  T6B   T0    VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTB0P   ENB0  T6    T0    VDD  sg13_lv_pmos w=0.3u   l=0.13u  ng=1
-XMTB0L   ENB0  T6    VSS   VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTA0N   ENA0  T6    T0    VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTA0P   ENA0  T6B   T0    VDD  sg13_lv_pmos w=0.3u   l=0.13u  ng=1
-XMTA0L   ENA0  T6B   VSS   VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTB1N   ENB1  T6B   T1    VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTB1P   ENB1  T6    T1    VDD  sg13_lv_pmos w=0.3u   l=0.13u  ng=1
-XMTB1L   ENB1  T6    VSS   VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTA1N   ENA1  T6    T1    VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTA1P   ENA1  T6B   T1    VDD  sg13_lv_pmos w=0.3u   l=0.13u  ng=1
-XMTA1L   ENA1  T6B   VSS   VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTB2N   ENB2  T6B   T2    VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTB2P   ENB2  T6    T2    VDD  sg13_lv_pmos w=0.3u   l=0.13u  ng=1
-XMTB2L   ENB2  T6    VSS   VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTA2N   ENA2  T6    T2    VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTA2P   ENA2  T6B   T2    VDD  sg13_lv_pmos w=0.3u   l=0.13u  ng=1
-XMTA2L   ENA2  T6B   VSS   VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTB3N   ENB3  T6B   T3    VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTB3P   ENB3  T6    T3    VDD  sg13_lv_pmos w=0.3u   l=0.13u  ng=1
-XMTB3L   ENB3  T6    VSS   VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTA3N   ENA3  T6    T3    VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTA3P   ENA3  T6B   T3    VDD  sg13_lv_pmos w=0.3u   l=0.13u  ng=1
-XMTA3L   ENA3  T6B   VSS   VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTB4N   ENB4  T6B   T4    VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTB4P   ENB4  T6    T4    VDD  sg13_lv_pmos w=0.3u   l=0.13u  ng=1
-XMTB4L   ENB4  T6    VSS   VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTA4N   ENA4  T6    T4    VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTA4P   ENA4  T6B   T4    VDD  sg13_lv_pmos w=0.3u   l=0.13u  ng=1
-XMTA4L   ENA4  T6B   VSS   VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTB5N   ENB5  T6B   T5    VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTB5P   ENB5  T6    T5    VDD  sg13_lv_pmos w=0.3u   l=0.13u  ng=1
-XMTB5L   ENB5  T6    VSS   VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTA5N   ENA5  T6    T5    VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
-XMTA5P   ENA5  T6B   T5    VDD  sg13_lv_pmos w=0.3u   l=0.13u  ng=1
-XMTA5L   ENA5  T6B   VSS   VSS  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
+XMTB0N   ENB0  T6B   T0    VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMTB0P   ENB0  T6    T0    VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTB0L   ENB0  T6    VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIB0N   NEB0  ENB0  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIB0P   NEB0  ENB0  VDD   VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTB1N   ENB1  T6B   T1    VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMTB1P   ENB1  T6    T1    VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTB1L   ENB1  T6    VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIB1N   NEB1  ENB1  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIB1P   NEB1  ENB1  VDD   VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTB2N   ENB2  T6B   T2    VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMTB2P   ENB2  T6    T2    VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTB2L   ENB2  T6    VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIB2N   NEB2  ENB2  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIB2P   NEB2  ENB2  VDD   VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTB3N   ENB3  T6B   T3    VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMTB3P   ENB3  T6    T3    VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTB3L   ENB3  T6    VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIB3N   NEB3  ENB3  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIB3P   NEB3  ENB3  VDD   VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTB4N   ENB4  T6B   T4    VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMTB4P   ENB4  T6    T4    VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTB4L   ENB4  T6    VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIB4N   NEB4  ENB4  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIB4P   NEB4  ENB4  VDD   VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTB5N   ENB5  T6B   T5    VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMTB5P   ENB5  T6    T5    VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTB5L   ENB5  T6    VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIB5N   NEB5  ENB5  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIB5P   NEB5  ENB5  VDD   VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTA0N   ENA0  T6    T0    VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMTA0P   ENA0  T6B   T0    VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTA0L   ENA0  T6B   VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIA0N   NEA0  ENA0  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIA0P   NEA0  ENA0  VDD   VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTA1N   ENA1  T6    T1    VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMTA1P   ENA1  T6B   T1    VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTA1L   ENA1  T6B   VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIA1N   NEA1  ENA1  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIA1P   NEA1  ENA1  VDD   VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTA2N   ENA2  T6    T2    VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMTA2P   ENA2  T6B   T2    VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTA2L   ENA2  T6B   VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIA2N   NEA2  ENA2  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIA2P   NEA2  ENA2  VDD   VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTA3N   ENA3  T6    T3    VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMTA3P   ENA3  T6B   T3    VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTA3L   ENA3  T6B   VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIA3N   NEA3  ENA3  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIA3P   NEA3  ENA3  VDD   VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTA4N   ENA4  T6    T4    VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMTA4P   ENA4  T6B   T4    VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTA4L   ENA4  T6B   VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIA4N   NEA4  ENA4  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIA4P   NEA4  ENA4  VDD   VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTA5N   ENA5  T6    T5    VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMTA5P   ENA5  T6B   T5    VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+XMTA5L   ENA5  T6B   VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIA5N   NEA5  ENA5  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIA5P   NEA5  ENA5  VDD   VDD  sg13_lv_pmos w=0.3u    l=0.13u  ng=1
+
+* ---- gate lines ----
+* Each bit's units are gated from VG or held at VSS, so only their drains
+* meet the inner node. The pass devices scale with the bit, so that every
+* line recovers from the drain kick at EVA with the same time constant.
+XMGB0    VG    ENB0  GB0   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMZB0    GB0   NEB0  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMGB1    VG    ENB1  GB1   VSS  sg13_lv_nmos w=0.3u    l=0.13u  ng=2
+XMZB1    GB1   NEB1  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMGB2    VG    ENB2  GB2   VSS  sg13_lv_nmos w=0.6u    l=0.13u  ng=4
+XMZB2    GB2   NEB2  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMGB3    VG    ENB3  GB3   VSS  sg13_lv_nmos w=1.2u    l=0.13u  ng=8
+XMZB3    GB3   NEB3  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMGB4    VG    ENB4  GB4   VSS  sg13_lv_nmos w=2.4u    l=0.13u  ng=16
+XMZB4    GB4   NEB4  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMGB5    VG    ENB5  GB5   VSS  sg13_lv_nmos w=4.8u    l=0.13u  ng=32
+XMZB5    GB5   NEB5  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMGA0    VG    ENA0  GA0   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMZA0    GA0   NEA0  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMGA1    VG    ENA1  GA1   VSS  sg13_lv_nmos w=0.3u    l=0.13u  ng=2
+XMZA1    GA1   NEA1  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMGA2    VG    ENA2  GA2   VSS  sg13_lv_nmos w=0.6u    l=0.13u  ng=4
+XMZA2    GA2   NEA2  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMGA3    VG    ENA3  GA3   VSS  sg13_lv_nmos w=1.2u    l=0.13u  ng=8
+XMZA3    GA3   NEA3  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMGA4    VG    ENA4  GA4   VSS  sg13_lv_nmos w=2.4u    l=0.13u  ng=16
+XMZA4    GA4   NEA4  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMGA5    VG    ENA5  GA5   VSS  sg13_lv_nmos w=4.8u    l=0.13u  ng=32
+XMZA5    GA5   NEA5  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
 
 * ---- evaluate switches ----
-XMEB     B     EVA   XB    VSS  sg13_lv_nmos w=32u    l=0.13u  ng=4   ; shared, its drop compresses the top codes
-XMEA     A     EVA   XA    VSS  sg13_lv_nmos w=32u    l=0.13u  ng=4   ; mirror of XMEB
-XMRB     XB    PCH   VSS   VSS  sg13_lv_nmos w=0.6u   l=0.13u  ng=1   ; empties XB in pre-charge, whatever the last bit
-XMRA     XA    PCH   VSS   VSS  sg13_lv_nmos w=0.6u   l=0.13u  ng=1   ; mirror of XMRB
+* XA and XB are held at VDD until EVA, so an enabled unit is already in
+* saturation at release and gives no channel charge to the node. Enabled
+* units draw their current through XMRA or XMRB until then, and the drop
+* across them adds about a quarter to the correction. The PMOS halves carry
+* the inner node's charge onto the node at ss_cold, where the NMOS alone
+* left the low codes short. PCH is no longer used and stays as a port.
+XMEB     B     EVA   XB    VSS  sg13_lv_nmos w=2u      l=0.13u  ng=1
+XMEA     A     EVA   XA    VSS  sg13_lv_nmos w=2u      l=0.13u  ng=1
+XMEBP    B     EVB   XB    VDD  sg13_lv_pmos w=0.5u    l=0.13u  ng=1
+XMEAP    A     EVB   XA    VDD  sg13_lv_pmos w=0.5u    l=0.13u  ng=1
+XMEIN    EVB   EVA   VSS   VSS  sg13_lv_nmos w=0.3u    l=0.13u  ng=1
+XMEIP    EVB   EVA   VDD   VDD  sg13_lv_pmos w=0.6u    l=0.13u  ng=1
+XMRB     XB    EVA   VDD   VDD  sg13_lv_pmos w=2u      l=0.13u  ng=1
+XMRA     XA    EVA   VDD   VDD  sg13_lv_pmos w=2u      l=0.13u  ng=1
 
 * ---- legs on side B ----
-* A unit is one 0.15 um by 0.27 um device, whose threshold sits below the
-* pull-down's by about n UT, so its share of current falls with temperature
-* as Id/gm rises. Junctions are given per unit, as if each unit were drawn
-* apart, because with shared diffusion a wide bit stepped too far at its carry.
-XMLB0    XB    A     DB0   VSS  sg13_lv_nmos w=0.15u  l=0.27u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMWB0    DB0   ENB0  VSS   VSS  sg13_lv_nmos w=0.3u   l=0.13u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMLB1    XB    A     DB1   VSS  sg13_lv_nmos w=0.3u   l=0.27u  ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
-XMWB1    DB1   ENB1  VSS   VSS  sg13_lv_nmos w=0.6u   l=0.13u  ng=2 as=0.204p ad=0.204p ps=2.56u pd=2.56u
-XMLB2    XB    A     DB2   VSS  sg13_lv_nmos w=0.6u   l=0.27u  ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
-XMWB2    DB2   ENB2  VSS   VSS  sg13_lv_nmos w=1.2u   l=0.13u  ng=4 as=0.408p ad=0.408p ps=5.12u pd=5.12u
-XMLB3    XB    A     DB3   VSS  sg13_lv_nmos w=1.2u   l=0.27u  ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XMWB3    DB3   ENB3  VSS   VSS  sg13_lv_nmos w=2.4u   l=0.13u  ng=8 as=0.816p ad=0.816p ps=10.24u pd=10.24u
-XMLB4    XB    A     DB4   VSS  sg13_lv_nmos w=2.4u   l=0.27u  ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
-XMWB4    DB4   ENB4  VSS   VSS  sg13_lv_nmos w=4.8u   l=0.13u  ng=16 as=1.632p ad=1.632p ps=20.48u pd=20.48u
-XMLB5    XB    A     DB5   VSS  sg13_lv_nmos w=4.8u   l=0.27u  ng=32 as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XMWB5    DB5   ENB5  VSS   VSS  sg13_lv_nmos w=9.6u   l=0.13u  ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
+* A unit is 0.15 um by 1.5 um at 0.8 uA, a current sigma of 7.4 %.
+XMLB0    XB    GB0   VSS   VSS  sg13_lv_nmos w=0.15u   l=1.5u   ng=1
+XMLB1    XB    GB1   VSS   VSS  sg13_lv_nmos w=0.3u    l=1.5u   ng=2
+XMLB2    XB    GB2   VSS   VSS  sg13_lv_nmos w=0.6u    l=1.5u   ng=4
+XMLB3    XB    GB3   VSS   VSS  sg13_lv_nmos w=1.2u    l=1.5u   ng=8
+XMLB4    XB    GB4   VSS   VSS  sg13_lv_nmos w=2.4u    l=1.5u   ng=16
+XMLB5    XB    GB5   VSS   VSS  sg13_lv_nmos w=4.8u    l=1.5u   ng=32
 
 * ---- legs on side A ----
-XMLA0    XA    B     DA0   VSS  sg13_lv_nmos w=0.15u  l=0.27u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMWA0    DA0   ENA0  VSS   VSS  sg13_lv_nmos w=0.3u   l=0.13u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMLA1    XA    B     DA1   VSS  sg13_lv_nmos w=0.3u   l=0.27u  ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
-XMWA1    DA1   ENA1  VSS   VSS  sg13_lv_nmos w=0.6u   l=0.13u  ng=2 as=0.204p ad=0.204p ps=2.56u pd=2.56u
-XMLA2    XA    B     DA2   VSS  sg13_lv_nmos w=0.6u   l=0.27u  ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
-XMWA2    DA2   ENA2  VSS   VSS  sg13_lv_nmos w=1.2u   l=0.13u  ng=4 as=0.408p ad=0.408p ps=5.12u pd=5.12u
-XMLA3    XA    B     DA3   VSS  sg13_lv_nmos w=1.2u   l=0.27u  ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XMWA3    DA3   ENA3  VSS   VSS  sg13_lv_nmos w=2.4u   l=0.13u  ng=8 as=0.816p ad=0.816p ps=10.24u pd=10.24u
-XMLA4    XA    B     DA4   VSS  sg13_lv_nmos w=2.4u   l=0.27u  ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
-XMWA4    DA4   ENA4  VSS   VSS  sg13_lv_nmos w=4.8u   l=0.13u  ng=16 as=1.632p ad=1.632p ps=20.48u pd=20.48u
-XMLA5    XA    B     DA5   VSS  sg13_lv_nmos w=4.8u   l=0.27u  ng=32 as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XMWA5    DA5   ENA5  VSS   VSS  sg13_lv_nmos w=9.6u   l=0.13u  ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
+XMLA0    XA    GA0   VSS   VSS  sg13_lv_nmos w=0.15u   l=1.5u   ng=1
+XMLA1    XA    GA1   VSS   VSS  sg13_lv_nmos w=0.3u    l=1.5u   ng=2
+XMLA2    XA    GA2   VSS   VSS  sg13_lv_nmos w=0.6u    l=1.5u   ng=4
+XMLA3    XA    GA3   VSS   VSS  sg13_lv_nmos w=1.2u    l=1.5u   ng=8
+XMLA4    XA    GA4   VSS   VSS  sg13_lv_nmos w=2.4u    l=1.5u   ng=16
+XMLA5    XA    GA5   VSS   VSS  sg13_lv_nmos w=4.8u    l=1.5u   ng=32
 
 * ---- wire estimate ----
-CWXA     XA    VSS   4f
-CWXB     XB    VSS   4f
+CWXA     XA    VSS   1f
+CWXB     XB    VSS   1f
 .ends tomet_trim
