@@ -30,7 +30,7 @@ VSUB    subvdd     0  {vdd}
 XCORE   a  b  vpc  pch  pchb  eva  hdrb  vdd_bench  0  tomet_core
 XLOAD   a  b  vpc  lden  subvdd  vbp  vdd_bench  0  tomet_load
 XBIAS   vbp  vdd_bench  0  tomet_bias
-XTRIM   a  b  eva  pch  0  0  0  0  0  0  0  vdd_bench  0  tomet_trim
+XTRIM   a  b  eva  vbp  0  0  0  0  0  0  0  vdd_bench  0  tomet_trim
 XOUT    a  b  eva  bit  vdd_bench  0  tomet_outlatch
 
 * ---- wire estimate ----

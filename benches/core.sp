@@ -47,7 +47,7 @@ XCB    inb2   b      cap_cmim w=3u l=3u
 XDUT   a b vpc pch pchb eva hdrb vdd 0                   tomet_core
 XLOAD  a b vpc pch subvdd vbp vdd 0                      tomet_load
 XBIAS  vbp vdd 0                                         tomet_bias
-XTRIM  a b eva pch t0 t1 t2 t3 t4 t5 t6 vdd 0            tomet_trim
+XTRIM  a b eva vbp t0 t1 t2 t3 t4 t5 t6 vdd 0            tomet_trim
 XOUT   a b eva bit vdd 0                                 tomet_outlatch
 XBITL  bitb bit vdd 0 sg13g2_inv_1
 

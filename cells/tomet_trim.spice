@@ -1,26 +1,14 @@
 * ============================================================================
 * tomet_trim.spice    signed binary-weighted trim current legs
 * ============================================================================
-.subckt tomet_trim A B EVA PCH T0 T1 T2 T3 T4 T5 T6 VDD VSS
-
-* ---- reference current ----
-* A copy of tomet_bias, because a port for its VBP would change every bench
-* that places this cell. Its current holds within about 14 % over the corners.
-XMN1     D1    RG    VSS   VSS  sg13_lv_nmos w=2.7u    l=2u     ng=1
-XR       RG    VSS   VSS   rhigh w=0.5u    l=34u    b=0
-XMN2     VBP   D1    RG    VSS  sg13_lv_nmos w=8u      l=0.5u   ng=1
-XMP3     VBP   VBP   VDD   VDD  sg13_lv_pmos w=0.5u    l=1u     ng=1
-XMP4     D1    VBP   VDD   VDD  sg13_lv_pmos w=0.5u    l=2u     ng=1
-XMU1     VBP   ST    RG    VSS  sg13_lv_nmos w=0.5u    l=0.5u   ng=1
-XMU2     ST    VSS   VDD   VDD  sg13_lv_pmos w=0.15u   l=40u    ng=1
-XMU3     ST    RG    VSS   VSS  sg13_lv_nmos w=2.7u    l=2u     ng=1
+.subckt tomet_trim A B EVA VBP T0 T1 T2 T3 T4 T5 T6 VDD VSS
 
 * ---- leg gate reference ----
 * The diode takes the flat current of XMREF and the current of XRV, which
 * rises with VDD and temperature. Together they follow most of the fall
 * of the latch's gain as VDD and temperature rise.
-XMREF    VG    VBP   VDD   VDD  sg13_lv_pmos w=0.2u    l=1u     ng=1
-XRV      VDD   VG    VSS   rhigh w=0.5u    l=107u  b=0
+XMREF    VG    VBP   VDD   VDD  sg13_lv_pmos w=0.15u   l=1u     ng=1  ; flat share from the bias cell
+XRV      VDD   VG    VSS   rhigh w=0.5u    l=143u  b=0      ; share that rises with VDD and temperature
 XMDIO    VG    VG    VSS   VSS  sg13_lv_nmos w=0.6u    l=1.5u   ng=4
 XMDEC    VSS   VG    VSS   VSS  sg13_lv_nmos w=10u     l=10u    ng=1
 
@@ -125,7 +113,7 @@ XMZA5    GA5   NEA5  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
 * units draw their current through XMRA or XMRB until then, and the drop
 * across them adds about a quarter to the correction. The PMOS halves carry
 * the inner node's charge onto the node at ss_cold, where the NMOS alone
-* left the low codes short. PCH is no longer used and stays as a port.
+* left the low codes short.
 XMEB     B     EVA   XB    VSS  sg13_lv_nmos w=2u      l=0.13u  ng=1
 XMEA     A     EVA   XA    VSS  sg13_lv_nmos w=2u      l=0.13u  ng=1
 XMEBP    B     EVB   XB    VDD  sg13_lv_pmos w=0.5u    l=0.13u  ng=1

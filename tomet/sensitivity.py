@@ -172,7 +172,7 @@ def device_role(instance, kind, nodes):
             return "precharge"
     elif block == "xload" and on_nodes:
         return "loads" if kind == "nmos" else "feeds"
-    elif block == "xtrim" and gate == "eva":
+    elif block == "xtrim" and gate in ("eva", "evb"):
         return "trim_switches"
     return "other"
 
