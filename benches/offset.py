@@ -13,7 +13,6 @@ from tomet.model import Transfer, change_between
 from tomet.ngspice import SimulationError
 from tomet.search import (MeasurementError, TrimRangeError, bisect_from, bisect_near,
                           find_trim_code, nearer_residual, smaller_residual)
-from tomet.sensitivity import LinearRead
 from tomet.tilebench import TRIM_POINT, InjectionBench
 
 RESIDUAL_WINDOW  = 1.5e-3
@@ -26,6 +25,7 @@ UNTRIMMED_STEP   = 1e-3
 CORNER_STEP      = 0.4e-3
 DRIFT_STEP       = 0.25e-3
 REPEAT_STEP      = 0.05e-3
+BRACKET_STEP     = 0.25e-3
 
 # Offset change per trim code at the trim point (trim_dac, about 42 mV over
 # 63 codes at tt), which only picks the code that the search starts from.
@@ -54,24 +54,26 @@ def model_residual(bench, untrimmed, code, residual):
     """The model's residual at the chosen code, from the part's own transfer.
 
     The model interpolates the change at a code from the changes at the
-    single-bit or full codes that bracket it, so only those are read, on this
-    part, each by a linear read about the code-0 offset plus the change that
-    the chosen code's own per-unit step predicts. This tests the model's
-    transfer law and residual sum on every part, not its offset spread or its
-    choice of code. At code 0 the model's residual is the untrimmed offset
-    itself, so no read is made.
+    single-bit or full codes that bracket it, so only those are measured, on
+    this part, each bisected out from the code-0 offset plus the change that
+    the chosen code's own per-unit step predicts. A linear read of the early
+    split is not used here, because the legs' current acts through the whole
+    decision and an early read saw only about 0.8 of it. This tests the
+    model's transfer law and residual sum on every part, not its offset
+    spread or its choice of code. At code 0 the model's residual is the
+    untrimmed offset itself, so no decision is made.
     """
     if code == 0:
         return untrimmed
-    bench.set_code(0)
-    reader = LinearRead(bench, untrimmed)
     per_unit = (residual - untrimmed) / code
     changes = {}
     for known in Transfer.bracket(code):
         bench.set_code(known)
-        changes[known] = reader.read(reader.offset + per_unit * known) - reader.offset
+        guess = untrimmed + per_unit * known
+        changes[known] = bisect_from(bench.decide, guess, BRACKET_STEP,
+                                     RESIDUAL_RESOLUTION) - untrimmed
     bench.set_code(code)
-    return reader.offset + change_between(code, changes)
+    return untrimmed + change_between(code, changes)
 
 
 def measure(bench, corner, baseline):

@@ -56,7 +56,7 @@ XMFBP   evab_fb   EVA       VDD       VDD  sg13_lv_pmos w=0.8u l=0.13u  ng=1  ; 
 * clkb, but two gates later than EVA falls.
 XMHENA  hdr_en    clkb      VSS       VSS  sg13_lv_nmos w=0.5u l=0.13u  ng=1  ; HDRB rise at the end of evaluate
 XMHENB  hdr_en    evab_fb   VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u  ng=1  ; minimum, its gate charge kicks the ramp below ground
-XMHEST  hdr_src   VBP       VDD       VDD  sg13_lv_pmos w=3.5u l=1u     ng=1  ; ramp current, sets EVA to HDRB
+XMHEST  hdr_src   VBP       VDD       VDD  sg13_lv_pmos w=5u   l=1u     ng=1  ; ramp current, sets EVA to HDRB
 XMHEPA  hdr_mid   clkb      hdr_src   VDD  sg13_lv_pmos w=0.5u l=0.13u  ng=1  ; switch only, small charge onto the ramp
 XMHEPB  hdr_en    evab_fb   hdr_mid   VDD  sg13_lv_pmos w=0.5u l=0.13u  ng=1  ; switch only, small charge onto the ramp
 XMHEDF  hdr_mid   PCHB      VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u  ng=1  ; holds hdr_mid high while both stack devices are off

@@ -8,8 +8,8 @@
 * then flows between VPC and either node, so their mismatch moves only the
 * common mode. Fed into each node, it left a differential across the
 * equaliser, which at 0.5 V, 1.08 V and -40 C is close to threshold.
-XMLA   VPC  VPC    LSA  VSS sg13_lv_nmos w=0.4u l=2u    ng=1  ; W/L sets VPC near 0.6 V at tt, so the NMOS phase gains 10 in time
-XMLB   VPC  VPC    LSB  VSS sg13_lv_nmos w=0.4u l=2u    ng=1  ; second load, same current density as before
+XMLA   VPC  VPC    LSA  VSS sg13_lv_nmos w=0.7u l=2u    ng=1  ; W/L sets VPC near 0.6 V at tt, so the NMOS phase gains 10 in time
+XMLB   VPC  VPC    LSB  VSS sg13_lv_nmos w=0.7u l=2u    ng=1  ; second load, same current density as before
 XMSA   LSA  LDEN   LEA  VSS sg13_lv_nmos w=2u   l=0.13u ng=1  ; clocked
 XMSB   LSB  LDEN   LEB  VSS sg13_lv_nmos w=2u   l=0.13u ng=1  ; mirror of XMSA
 XMEA   LEA  SUBVDD VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1  ; removes the loads for the baseline

@@ -7,8 +7,8 @@
 * The diode takes the flat current of XMREF and the current of XRV, which
 * rises with VDD and temperature. Together they follow most of the fall
 * of the latch's gain as VDD and temperature rise.
-XMREF    VG    VBP   VDD   VDD  sg13_lv_pmos w=0.15u   l=1u     ng=1  ; flat share from the bias cell
-XRV      VDD   VG    VSS   rhigh w=0.5u    l=143u  b=0      ; share that rises with VDD and temperature
+XMREF    VG    VBP   VDD   VDD  sg13_lv_pmos w=0.15u   l=3.7u   ng=1  ; flat eighth of the diode current, from the bias cell
+XRV      VDD   VG    VSS   rhigh w=0.5u    l=147u  b=0      ; seven eighths, rises with VDD and temperature
 XMDIO    VG    VG    VSS   VSS  sg13_lv_nmos w=0.6u    l=1.5u   ng=4
 XMDEC    VSS   VG    VSS   VSS  sg13_lv_nmos w=10u     l=10u    ng=1
 

@@ -54,7 +54,9 @@ def measure_offsets(bench, codes, resolution=RESOLUTION, step=STEP):
     """
     offsets = {}
     bench.set_code(0)
-    offsets[0] = bisect_from(bench.decide, 0.0, ZERO_STEP, resolution)
+    # Code 0 is read four times finer, because its shift from the trim
+    # point is held to 0.05 mV.
+    offsets[0] = bisect_from(bench.decide, 0.0, ZERO_STEP, resolution / 4)
     for direction in (1, -1):
         previous, slope = 0, -0.6e-3 * direction
         for code in sorted((c for c in codes if c * direction > 0), key=abs):
