@@ -18,18 +18,19 @@ from tomet.tilebench import TRIM_POINT, InjectionBench
 RESIDUAL_WINDOW  = 1.5e-3
 
 # First steps out from each guess, about the scatter expected about it: the
-# untrimmed offset about zero (sigma about 3.5 mV), the corner's residual
-# about the trim point's (drift under 2 mV), the corner's untrimmed offset
-# about the moved residual (kappa times the correction), and the repeat.
+# untrimmed offset about zero (sigma about 5 mV), the corner's residual
+# about the trim point's (drift under 1 mV), the corner's untrimmed offset
+# about the moved residual (kappa times the correction), the repeat, and
+# the model check's codes about the chosen code's own step.
 UNTRIMMED_STEP   = 1e-3
-CORNER_STEP      = 0.4e-3
-DRIFT_STEP       = 0.25e-3
+CORNER_STEP      = 0.3e-3
+DRIFT_STEP       = 0.15e-3
 REPEAT_STEP      = 0.05e-3
 BRACKET_STEP     = 0.25e-3
 
-# Offset change per trim code at the trim point (trim_dac, about 42 mV over
+# Offset change per trim code at the trim point (trim_dac, about 39 mV over
 # 63 codes at tt), which only picks the code that the search starts from.
-UNIT_GUESS       = 0.66e-3
+UNIT_GUESS       = 0.61e-3
 
 # Residuals at the trim point are bisected finer than the 0.1 mV of an
 # untrimmed offset, because they are held to 0.6 mV.
