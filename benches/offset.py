@@ -15,14 +15,14 @@ from tomet.search import (MeasurementError, TrimRangeError, bisect_from, bisect_
                           find_trim_code, nearer_residual, smaller_residual)
 from tomet.tilebench import TRIM_POINT, InjectionBench
 
-RESIDUAL_WINDOW  = 1.5e-3
+RESIDUAL_WINDOW  = 1.0e-3
 
 # First steps out from each guess, about the scatter expected about it: the
 # untrimmed offset about zero (sigma about 5 mV), the corner's residual
 # about the trim point's (drift under 1 mV), the corner's untrimmed offset
 # about the moved residual (kappa times the correction), the repeat, and
 # the model check's codes about the chosen code's own step.
-UNTRIMMED_STEP   = 1e-3
+UNTRIMMED_STEP   = 2e-3
 CORNER_STEP      = 0.3e-3
 DRIFT_STEP       = 0.15e-3
 REPEAT_STEP      = 0.05e-3
@@ -56,13 +56,13 @@ def model_residual(bench, untrimmed, code, residual):
 
     The model interpolates the change at a code from the changes at the
     single-bit or full codes that bracket it, so only those are measured, on
-    this part, each bisected out from the code-0 offset plus the change that
-    the chosen code's own per-unit step predicts. A linear read of the early
-    split is not used here, because the legs' current acts through the whole
-    decision and an early read saw only about 0.8 of it. This tests the
-    model's transfer law and residual sum on every part, not its offset
-    spread or its choice of code. At code 0 the model's residual is the
-    untrimmed offset itself, so no decision is made.
+    this part, each bisected to 0.1 mV out from the code-0 offset plus the
+    change that the chosen code's own per-unit step predicts. A linear read
+    of the early split is not used here, because the legs' current acts
+    through the whole decision and an early read saw only about 0.8 of it.
+    This tests the model's transfer law and residual sum on every part, not
+    its offset spread or its choice of code. At code 0 the model's residual
+    is the untrimmed offset itself, so no decision is made.
     """
     if code == 0:
         return untrimmed
@@ -71,8 +71,7 @@ def model_residual(bench, untrimmed, code, residual):
     for known in Transfer.bracket(code):
         bench.set_code(known)
         guess = untrimmed + per_unit * known
-        changes[known] = bisect_from(bench.decide, guess, BRACKET_STEP,
-                                     RESIDUAL_RESOLUTION) - untrimmed
+        changes[known] = bisect_from(bench.decide, guess, BRACKET_STEP) - untrimmed
     bench.set_code(code)
     return untrimmed + change_between(code, changes)
 
@@ -117,9 +116,12 @@ def measure(bench, corner, baseline):
     figures["drift_mv"] = (corner_untrimmed - untrimmed) * 1e3
 
     # ---- same draw after the corner ----
-    bench.set_code(0)
-    again = bisect_from(bench.decide, untrimmed, REPEAT_STEP)
-    figures["trim_point_repeat_mv"] = abs(again - untrimmed) * 1e3
+    # At the trim point no other conditions were visited, so there is
+    # nothing to repeat.
+    if corner != TRIM_POINT:
+        bench.set_code(0)
+        again = bisect_from(bench.decide, untrimmed, REPEAT_STEP)
+        figures["trim_point_repeat_mv"] = abs(again - untrimmed) * 1e3
     return figures
 
 

@@ -14,8 +14,12 @@ VDD = 1.2
 class Waveforms:
     """Stands in for the ngspice session with waveforms of known shape."""
 
-    def __init__(self, pch_fall, eva_rise, ratio=0.1, bit=lambda step: VDD):
+    def __init__(self, pch_fall, eva_rise, ratio=0.1, bit=lambda step: VDD, commit=0.5e-9,
+                 resetb=None):
         self.pch_fall, self.eva_rise, self.ratio, self.bit = pch_fall, eva_rise, ratio, bit
+        self.commit = commit
+        self.resetb = resetb          # level of resetb when BIT reads low, committed if None
+        self.last_bit = VDD
         self.commands = []
         self.step = 0.0
         self.step_end = 0.0
@@ -40,11 +44,22 @@ class Waveforms:
             return self._edge(self.pch_fall, rising=False)
         if name == "v(xtile.eva)":
             return self._edge(self.eva_rise, rising=True)
+        level = self.bit(self.step)
+        decided = self.times >= self.eva_rise + self.commit
+        if name == "v(bit)":
+            return numpy.where(decided, level, 0.0)
+        if name == "v(xtile.xout.resetb)":
+            return numpy.where(decided & (level <= 0.1 * VDD), 0.0, VDD)
         raise KeyError(name)
 
     def value_at(self, name, time):
         if name == "v(bit)":
-            return self.bit(self.step)
+            self.last_bit = self.bit(self.step)
+            return self.last_bit
+        if name == "v(xtile.xout.resetb)":
+            if self.resetb is not None:
+                return self.resetb
+            return 0.0 if self.last_bit <= 0.1 * VDD else VDD
         node = 0.6 + (time > self.step_end) * self.ratio * self.step / 2
         return node if name == "v(a)" else 1.2 - node
 
@@ -140,3 +155,14 @@ def test_new_conditions_decide_again():
     runs = bench.transients
     bench.decide(1e-3)
     assert bench.transients == runs + 1
+
+
+def test_low_bit_without_resetb_is_no_zero():
+    bench = bench_on(Waveforms(CLOCK_RISE + 0.2e-9, CLOCK_RISE + 0.45e-9,
+                               bit=lambda step: 0.0))
+    assert bench.decide(-1e-3) == 0
+    bench.session.resetb = VDD
+    runs = bench.transients
+    with pytest.raises(MeasurementError):
+        bench.decide(-2e-3)
+    assert bench.transients == runs + 2

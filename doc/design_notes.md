@@ -301,3 +301,47 @@ Row model_agreement holds the model's residual at the chosen code within 0.4 mV 
 - Attempt 3, the sum of the code's own single-bit changes, each scaled by a smooth per-unit growth from the bit's own unit count to the code's (a line or a parabola in log2 of the unit count, fitted to the six single-bit strengths weighted by their unit counts, and the growth to 63 above 32). It was judged offline on transistor offsets bisected to 0.05 mV at codes 0, +-2^k and +-63 and at both codes of each part's trim pair, for seeds 1, 2, 3, 5, 7, 11, 19 and 23 at tt (scratch script on the injection bench), and on the nominal part's codes 3, 7, 15, 31 and 62 on both sides (trim_dac at tt). With the line, seeds 19 and 7 fell from -0.60 and +0.61 mV to +0.03 and +0.20 mV, but the nominal part's code 31 missed by 0.42 and 0.51 mV, because the smooth line cannot follow the growth's own bend near 16 units. With the parabola the nominal part stayed within 0.32 mV and the worst seed missed by 0.40 mV. Neither was adopted: the per-bit mismatch of the units and the bend of the growth cannot both be taken from the six single-bit codes of one part.
 
 The row stays pending with its best figure from the whole run. Reading more codes of each part would test the model less, and smaller unit mismatch needs larger units, which raise the step that trim_step already misses (6.6).
+
+## 10 Decision in the NMOS phase, third cut
+
+The review of the drawn core found that the bit was decided at the latch's own metastable point after the PMOS pair came on, on nodes of about 225 fF, and that each part's drift came from devices outside the pair's thresholds (review items D1 to D4). The notes below record the redesign that moves the decision to the NMOS pair at the gate drive that the pre-charge level sets. Figures marked scratch come from copies of the named deck in /tmp on the schematic core, the others from `signoff sim signoff/tomet.toml BENCH --corner C` in the work tree on the extracted core, as each note says.
+
+**10.1 TAIL at release.** With the 24 um footer against 80 um of pull-down, TAIL stayed near its pre-charge level while the pair drew the footer's current. With the pull-down cut to two 6 um fingers a side (10.3) the same footer is twice the pair, and TAIL is within 16 mV of VSS 50 ps after EVA crosses half the supply at every corner in the sub-VDD setting, and within 55 mV in the baseline (resolve deck, extracted core, rows tail_release and tail_release_vdd). The pair therefore starts at the pre-charge level less one threshold, with no pre-charge current through it. TAIL still falls from about 0.4 V at the EVA edge, and its fall pulls both nodes down through the pair's gate-source capacitance, which costs common mode but no differential.
+
+**10.2 The NMOS phase gains linearly in time.** Once the common mode is below threshold the pair's current falls as n UT C over the time since release, so the split grows in proportion to time whatever the pair's width. With the header held off by a large capacitor on its enable, the split from a 1 mV input grew 2.0, 3.4, 5.6, 8.1 and 10.3 times at 0.1, 0.2, 0.4, 0.6 and 0.8 ns after EVA with 8 um fingers, and 9.2 and 8.2 times at 0.8 ns with 12 um and 16 um fingers (scratch resolve deck, tt, light trim). A 2 um PMOS pair, 1 um pre-charge switches or a 48 um footer changed it by less than 0.2. What sets the rate is the starting overdrive: loads of 0.6 um in place of 1 um raised the pre-charge level from 0.48 to 0.53 V and the gain at 0.8 ns from 8.3 to 10.8 at tt and from 7.4 to 10.2 at ss_cold (same deck). A gain of 10 within the timing budget therefore needs both a pre-charge level near 0.6 V and a header that comes on 0.5 to 0.8 ns after EVA.
+
+**10.3 Node capacitance and noise.** The node was about 225 fF, of which the four 20 um fingers gave about 100 fF and the trim's far gates and 32 um switches about 60 fF. With 8 um fingers, the new trim (10.6) and a 6 um NMOS and 4 um PMOS equaliser the noise estimate was 0.338 mV at tt, and with 6 um fingers 0.376 mV (scratch noise deck, schematic core). The fingers stay two a side at 0.18 um, as the ratio goal needs, and are 6 um wide. The coupling ratio of the 13.5 fF bench capacitor is 0.148 at tt, about 78 fF on each node, and the equaliser still clears the last bit to under 0.03 mV at every corner (resolve deck, extracted core).
+
+**10.4 Header enable from a current ramp, three attempts.** HDRB must fall once the NMOS pair has gained 10, and CLK to BIT must stay within 2.5 ns at ss_cold and at ss with 125 C and 1.08 V.
+- Attempt 1, capacitance on the enable node (40 to 100 fF). It gave the gain at tt (8.8 at 0.58 ns with 100 fF) but 1.0 ns at ss_cold, where CLK to BIT reached 2.48 ns, because an RC delay spreads 1.7 times from tt to ss_cold while the NMOS phase spreads about 1.2 times (scratch resolve deck).
+- Attempt 2, a PMOS copy of the feed current from VBP below the enable stack. Its source node dropped to ground through pre-charge, and the first charge it drew at EVA set most of the delay, so a wider source gave no shorter delay. Its gate charge also kicked VBP once a cycle, and the pre-charge level rose from 0.54 to 0.59 V through the feeds. The enable node itself was kicked 0.33 V below ground by the gate charge of the 0.3 um pull-down on evab_fb.
+- Attempt 3, the current source at VDD above the stack, a 1 um by 0.5 um PMOS capacitor on the ramp, a minimum pull-down on evab_fb and two inverters ahead of the HDRB driver to sharpen the edge. EVA to HDRB is 0.50, 0.76 and 0.36 ns at tt, ss_cold and ff_hot, and 0.73 ns at ss with 125 C and 1.08 V, and the gain 16.5, 16.6 and 17.0 (clkgen and resolve decks, extracted core). HDRB still rises before EVA falls. Row header_delay takes the window of the revised timing budget, 0.1 to 0.8 ns, in place of 0.1 to 0.3 ns, because the header may now only come on after the NMOS phase.
+
+**10.5 Loads and feeds set VPC only, three attempts.** The loads and feeds left their mismatch current across the equaliser, whose two halves sit near threshold at 0.5 V with 1.08 V and -40 C (1.1 kOhm at 0.50 V against 170 Ohm at tt, DC sweep on the schematic core). The loads' group drifted by 0.51 mV and the feeds' by 0.29 mV from the trim point to ss_cold (entropy bench, extracted core, before the change).
+- Attempt 1, a clock phase LDEN that opens the loads two gates ahead of PCH. The loads' drift stayed at 0.44 to 0.48 mV at ss_cold. With an ideal edge on the loads it fell to 0.28, 0.18, 0.08 and 0.01 mV for a lead of 0.25, 0.5, 1 and 2 ns, so about 1.3 ns of lead would be needed, where PCH falls 0.15 ns after CLK (scratch copies of the entropy bench). A window that closes the loads inside pre-charge would leave them off in the operating point from which every injection bench releases.
+- Attempt 2, the feeds' switch on the node side, opened by CLK. The feeds' drift fell from 0.26 to 0.019 mV at ss_cold, but a load switch on the node side sits in the same dead zone and left the node at 0.61 V (2 um) or 0.975 V (4 um) at ss_cold.
+- Attempt 3, the loads and feeds on VPC alone, with two 4 um NMOS switches on LDEN joining VPC to A and B. Once the common mode has settled no current flows between VPC and either node, so the mismatch of the loads and feeds moves only the common mode. The loads' group, switches included, drifted by 0.010 mV at ss_cold and 0.009 mV at ff_hot, and the feeds have no device on A or B (entropy bench, extracted core, loads of 1 um). This is the design. The loads are 0.7 um by 2 um, which sets VPC near 0.6 V (10.2), and row drift_loads holds their drift to 0.05 mV.
+
+**10.6 Trim legs as current units.** Each unit is a 0.15 um by 1.5 um NMOS whose gate line is switched between a static reference VG and VSS, so only the units' drains meet an inner node, and an evaluate switch on each node (2 um NMOS on EVA with a 0.5 um PMOS on its inverse) joins the inner node at EVA. The inner nodes are held at VDD until EVA, so an enabled unit is already in saturation at release. The trim then puts about 15 fF on each node after EVA and 2 fF before it, against about 60 fF for the old legs. Bit k is one instance of 2^k fingers. The findings below were made on the 8 um core (trim_dac and scratch probes, schematic core).
+- With the inner node emptied to VSS in pre-charge, an enabled unit sat in triode and gave part of its channel charge to the node at EVA: a 1 um unit stepped 1.19 mV and a 2 um unit 1.29 mV at half the current, so about 0.46 mV a unit was charge.
+- With the inner node at VDD and an NMOS switch alone, the switch hardly conducted from 1.08 V towards 0.5 V at ss_cold, and code 16 gave 2.1 mV against 15.4 mV at code 63. The PMOS half fixed it.
+- A unit's relative strength sigma r is 7.4 % at 0.8 uA (threshold 6.8 %, width 2.7 %, current factor 1.1 %), within the 10 % that the 15 to 16 carry allows.
+- Enabled units draw their current through the reset PMOS throughout pre-charge, so the power grows with the code (10.8).
+
+**10.7 Kappa of current legs, two knobs.** A flat leg current drifts against the latch's trim gain: at tt with a flat current alone kappa was +0.066 at -40 C, -0.104 at 125 C, +0.070 at 1.08 V and -0.096 at 1.32 V (scratch probes, 8 um core). VG is therefore the drain of a four-unit diode that takes a flat current from VBP and a current through an rhigh from VDD, which rises with VDD and temperature. On the 6 um core with VPC loads, trim_dac at ss_cold and ff_hot gave the kappa listed below (work-tree copies, extracted core). The pre-charge level moves both corners the same way and the rhigh's share of the diode current moves them apart, so the two together reach both budgets.
+
+| Loads | rhigh share | kappa ss_cold | kappa ff_hot | Range ss_cold (mV) |
+|---|---|---|---|---|
+| 0.4 um | 0.67 | +0.058 | -0.113 | 32.3 |
+| 1 um | 0.67 | +0.138 | -0.076 | 39.5 |
+| 0.7 um | 0.67 | +0.103 | -0.087 | 35.2 |
+| 0.7 um | 1.0 | -0.065 | +0.046 | 28.8 |
+| 0.55 um | 1.0 | -0.084 | +0.029 | 28.9 |
+| 0.7 um | 0.83 | +0.029 | -0.032 | 35.8 |
+| 0.7 um | 0.88 | +0.003 | -0.010 | 33.5 |
+
+The design takes the last row, an rhigh of 0.5 um by 147 um and a 0.15 um by 3.7 um PMOS from VBP. With the header of 10.4 the largest step is 0.75, 0.67 and 0.84 mV, the range 38.7, 32.2 and 45.0 mV and kappa +0.007 and -0.011 at ss_cold and ff_hot (trim_dac, extracted core).
+
+**10.8 Model check bisects its codes.** The offset bench's model check read the bracketing codes by a linear read of the early split. On seed 3 at tt (code -29) the model's residual was -2.41 mV against +0.26 mV bisected, because the legs' current acts through the whole decision and the split at a gain of 20 held only about 0.8 of its effect. The bracketing codes are now bisected to 0.05 mV, out from the chosen code's own per-unit step, at the cost of about 8 decisions a part at tt.
+
+**10.9 Reads moved for what they measure.** The imprint of the last bit is now read where PCH starts to fall (90 % of the supply) rather than at its half swing. On the extracted 8 um core the half-swing read gave 0.076 mV after a 0 and after a 1 alike, which is the charge that the PCH edge was already injecting, and 30 ps earlier the same deck read 0.007 mV (scratch resolve deck, tt). The trim transfer's code-0 offset is bisected to 0.0125 mV, four times finer than the other codes, because row code0_shift holds its move to 0.05 mV and the 0.05 mV resolution gave only 0, 0.031 or 0.062 mV.
