@@ -101,7 +101,7 @@ The notes below were met while the corners were closed. Unless a note says other
 
 **6.8 Noise at the metastable point.** The noise bench now holds CLK high, so its operating point is the released latch's balanced point with footer and header on (common mode 0.39 V at tt). The differential mode has a negative conductance there, and .noise integrates the node noise through it to a kT/C-like figure. The estimate leaves out the noise added while the common mode falls from the pre-charge level, and it is taken at code 0 only, because a trimmed latch has no balanced point. With the 20 um fingers and the 24 um equaliser the node is about 240 fF (coupling ratio 0.057 at tt), and the estimate is 0.20, 0.18 and 0.24 mV at tt, ss_cold and ff_hot, below the 0.35 mV that the entropy budget asks for. The pre-charge figure, kept as noise_precharge_mv, is 0.21 to 0.24 mV. With the mean step of trim_dac (range over 63 codes) q over sigma_n is 3.3 at tt, 2.7 at ss_cold and 3.4 at ff_hot, against 1.7 in the entropy budget. Not closed.
 
-**6.9 Layout.** The core is drawn by layout/tomet_core.py as a cross-quad of the four pull-down fingers with dummies, mirrored about its axis. The first clean GDS coupled A to B by 14.5 fF because the trunks of a half ran 0.26 um apart, and PCH coupled 0.18 fF to A against 0.69 fF to B, which is an offset because the nodes float when PCH falls. The outer trunks were moved out to 3.3 um and PCH is taken out at the top of the equaliser, giving 4.7 fF between the nodes and PCH within 0.01 fF of balance (signoff extract). Minimum Metal1 area under lone vias, pSD spacing inside the PMOS rows, a lone Metal2 in the TAIL stack and off-grid rows were DRC faults of the first GDS. A 4 um PMOS pair of one finger shorted A to HDRB in the floor plan, so the pair is two fingers with the node on the middle strip.
+**6.9 Layout.** The core is drawn by layout/tomet_core.py as a cross-quad of the four pull-down fingers with dummies, mirrored about its axis. The first clean GDS coupled A to B by 14.5 fF because the trunks of a half ran 0.26 um apart, and PCH coupled 0.18 fF to A against 0.69 fF to B, which is an offset because the nodes float when PCH falls. The outer trunks were moved out to 3.3 um and PCH is taken out at the top of the equaliser, giving 4.7 fF between the nodes and PCH within 0.01 fF of balance (signoff extract). That 4.7 fF was read before the last changes of the 20 um core, whose final extraction coupled A to B by 9.9 fF. The redrawn 6 um core of section 10 couples them by 5.05 fF, and PCH by 0.165 fF to A against 0.177 fF to B (extracted netlist of the whole run of 2026-12-24). Minimum Metal1 area under lone vias, pSD spacing inside the PMOS rows, a lone Metal2 in the TAIL stack and off-grid rows were DRC faults of the first GDS. A 4 um PMOS pair of one finger shorted A to HDRB in the floor plan, so the pair is two fingers with the node on the middle strip.
 
 **6.10 Residual against correction (make fit).** The fit of the 40 residuals after a frozen trim against each seed's trim correction, from the whole sign-off run of 2026-12-23 (extracted core), is listed below. Kappa is the fitted slope, and the scatter is what remains about the line, the part's own drift that no trim at the trim point can follow.
 
@@ -345,3 +345,13 @@ The design takes the last row, an rhigh of 0.5 um by 147 um and a 0.15 um by 3.7
 **10.8 Model check bisects its codes.** The offset bench's model check read the bracketing codes by a linear read of the early split. On seed 3 at tt (code -29) the model's residual was -2.41 mV against +0.26 mV bisected, because the legs' current acts through the whole decision and the split at a gain of 20 held only about 0.8 of its effect. The bracketing codes are now bisected to 0.05 mV, out from the chosen code's own per-unit step, at the cost of about 8 decisions a part at tt.
 
 **10.9 Reads moved for what they measure.** The imprint of the last bit is now read where PCH starts to fall (90 % of the supply) rather than at its half swing. On the extracted 8 um core the half-swing read gave 0.076 mV after a 0 and after a 1 alike, which is the charge that the PCH edge was already injecting, and 30 ps earlier the same deck read 0.007 mV (scratch resolve deck, tt). The trim transfer's code-0 offset is bisected to 0.0125 mV, four times finer than the other codes, because row code0_shift holds its move to 0.05 mV and the 0.05 mV resolution gave only 0, 0.031 or 0.062 mV.
+
+**10.10 CPU time of a decision.** The new core, trim, loads and header enable added 55 MOS devices to the 195 of the tile, and a decision transient took about 1.8 s of CPU against 1.35 s, with the same number of Newton iterations (ngspice rusage on the resolve deck: 4860 against 5088 transient iterations, 6.2 s against 5.3 s of matrix load). The whole sign-off took 211 CPU minutes, 122 of them in the offset bench, against the 180 and 100 allowed. Three changes were made to the benches, none to the circuits:
+- The injection bench starts the clock 0.15 ns into each transient instead of 0.3 ns and limits the time step to 100 ps instead of 50 ps. On seeds 1 to 8 at tt every untrimmed offset, code and residual agreed with the old settings to the 0.1 mV and 0.05 mV resolution of their bisections, at 1.43 s a decision against 1.74 s (offset bench, work tree).
+- The offset bench steps out from its guesses by the present unit (0.61 mV), drift (0.3 and 0.15 mV) and untrimmed spread (2 mV), and repeats the trim point only after a corner, since at tt no other conditions are visited. That took 31.8 decisions a part at tt to 27.0 (8 seeds).
+- A decision whose read time was set from the part's own decision at zero input, with 0.6 ns to spare, was tried and not kept: the decisions near the flip point took longer, and 23 to 37 of the 40 to 78 decisions of a part were run again to the long read (seeds 1 to 8, tt and ff_hot).
+Because BIT is cleared at each EVA edge, a latch still deciding at the read also showed a low BIT, which the bench took as a 0. The bench now reads a 0 only where resetb has fallen, and otherwise runs the decision again to the long read. On seeds 1 to 8 at tt and ff_hot no decision needed that (slow_decisions 0).
+
+**10.11 The ratio goal.** Over the same 40 seeds at tt the untrimmed sigma is 5.46 mV in the sub-VDD setting and 4.69 mV in the VDD baseline, a ratio of 1.16 against 1.04 before (whole run of 2026-12-24, extracted core). The entropy bench's split of the sub-VDD setting at tt gives 4.35 mV for the pull-down thresholds, 1.49 mV for their lengths, 1.15 mV for the trim's evaluate switches and 0.42 mV for their current factor. The four 6 um by 0.18 um fingers alone draw 3.75 mV of threshold offset, so a release near threshold weighs threshold mismatch by about 1.16, and the sub-VDD threshold term is already 0.93 of the baseline's whole sigma. Even without the trim switches and the length term the ratio would be about 0.93. The baseline keeps every device and timing of the sub-VDD setting and decides from VDD at full gate drive, as the plan asks, and was not made worse. A 16-seed scratch run of the 8 um core with the first trim and the loads still on the nodes gave 4.86 against 4.26 mV (1.14). The goal stays pending with this analysis, and no three attempts aimed at it were made in this redesign.
+
+**10.12 Planted trim fault.** With the new legs, bit 3 of side B drawn at four units moves its single-bit change from about -4.3 to -2.12 mV and the model's largest step from 0.697 to 0.930 mV (fault run of the whole run of 2026-12-24), under row model_step's 1.0 mV, because the model interpolates each code's change in log2 between the codes +-2^k and spreads a short bit over the codes around it. Bit 4 at eight units gave 0.997 mV (scratch copy, entropy bench, tt). The case stays as a listed miss.
