@@ -14,7 +14,8 @@ and simulated nothing. Each finding below has its failing case, its severity,
 the change made or the reason for none, and the test or run that covers it.
 No limit of the specification was eased. The second table holds the cases of
 a second reading of the plan, the third the faults found in the first
-transistor-level cut, and the fourth the review of that cut over the corners.
+transistor-level cut, the fourth the review of that cut over the corners, and
+the fifth the review of the drawn core and the model with its revised budgets.
 
 2 Findings of the plan review
 -----------------------------
@@ -341,3 +342,112 @@ following table, each with the run that covers it.
        remaining asymmetry in the cleared state still shifts the nominal
        code-0 offset by +0.19 mV at ss_cold.
      - row held_state at every corner; row code0_shift, still pending.
+
+6 Review of the drawn core and the model
+----------------------------------------
+
+The findings of the review of the drawn core and the model, and of the check of
+its revised budgets, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - While the footer was off TAIL charged through the pair and held 0.39 V
+       (sub-VDD) and 1.03 V (baseline) at EVA, so both settings released the
+       pair near threshold and the 24 um footer set the descent.
+     - serious
+     - Pull-down fingers of 6 um, so the 24 um footer is twice the pair. TAIL
+       is within 16 mV of VSS 50 ps after EVA in the sub-VDD setting and within
+       55 mV in the baseline, with no pre-charge current through the pair
+       (design notes 10.1).
+     - Rows tail_release (every corner) and tail_release_vdd (stretch), printed
+       by the resolve deck, which runs the baseline in the same run.
+   * - D2
+     - The NMOS pair alone gained only 4 from a 1 mV input before HDRB.
+     - serious
+     - HDRB comes from a current ramp once the pair has gained about 12, 0.50
+       to 0.76 ns after EVA, with the pre-charge level near 0.6 V. The gain is
+       16.5 to 17.0 at the corners and 17.7 and 21.1 at the two ss crossings
+       run (design notes 10.2, 10.4).
+     - Row nmos_gain at every corner; rows clock_to_bit, resolve_time,
+       header_delay; the ss crossings run for clkgen and resolve.
+   * - D3
+     - Each part drifted by about 0.7 mV rms from devices outside the pair's
+       thresholds, the loads and feeds first at ss_cold.
+     - serious
+     - Loads and feeds set VPC only, joined to the nodes by NMOS switches, so
+       their drift is 0.014 mV at most. The trim's evaluate switches (0.47 mV
+       at ss_cold) and the pull-down lengths (0.49 mV at ff_hot) are left, and
+       d is 0.57 and 0.68 mV (design notes 10.5, 10.10).
+     - Row drift_loads; drift of every device group printed by the entropy
+       bench; residual_move_mv per seed and its rms by make fit; row entropy,
+       pending.
+   * - D4
+     - The step was 3.3 times the noise, on nodes of about 225 fF.
+     - serious
+     - Node of about 78 fF: 6 um fingers, smaller equaliser and current-type
+       trim legs. The noise estimate is 0.364 mV at tt and q over sigma_n 1.48
+       at tt, 1.45 at ss_cold and 1.41 at ff_hot (design notes 10.3).
+     - Noise deck at every corner; q_over_noise printed by the entropy bench;
+       row entropy_typ, met at 0.945.
+   * - D5
+     - Documents behind the netlists: finger comment, A to B coupling, CI
+       figure.
+     - minor
+     - The core's comments give the 6 um fingers, the design notes the 9.9 fF
+       of the old core and the 5.05 fF of the new one, and the README the
+       present CI run.
+     - Reading of the documents against the netlists and the CI run.
+   * - D6
+     - Health test against a separate reading of the standard.
+     - none
+     - No fault.
+     - Logic bench rows.
+   * - D7
+     - make tile failed on a fresh clone, because it did not build the drawn
+       core.
+     - serious
+     - make tile depends on the decks and the layout and says what it runs.
+     - make tile run on a fresh clone before landing.
+   * - E1
+     - The far side's 63 unit gates put about 75 fF on a 75 fF node.
+     - serious
+     - Units gated from a static line VG, so only their drains meet an inner
+       node behind the evaluate switch, about 15 fF on each node after EVA. The
+       unit's relative sigma r is 7.4 % (design notes 10.6).
+     - Noise deck; row residual_typ, met at 0.29 mV; trim_dac at every corner.
+   * - E2
+     - Legs to TAIL with no switch on the node cancel their own correction.
+     - serious
+     - The evaluate switch stays on the node side (2 um NMOS and 0.5 um PMOS),
+       its inner node held at VDD until EVA. Its drift is printed as its own
+       group.
+     - Group trim_switches of the entropy bench; trim_dac.
+   * - E3
+     - At 75 fF the step is 1.87 sigma_n, so entropy_typ fails often.
+     - serious
+     - Trim gain spread of 1.20 from tt to ss_cold (38.7 against 32.2 mV), and
+       q taken where parts land: 0.538 mV at tt against 0.364 mV of noise with
+       the bench capacitors on the node (noise deck states it).
+     - Row entropy_typ, met at 0.945; row trim_range at ss_cold.
+   * - E4
+     - The ratio goal rests on the length term that the drift budget shrinks.
+     - serious
+     - The pair keeps two 0.18 um instances a side. Its length drift is 0.49 mV
+       at ff_hot, over the 0.3 mV budget, and the ratio is 1.16, limited by the
+       sub-VDD threshold term (design notes 10.11).
+     - Goal precharge_sigma_ratio, pending; drift of the pull-down length group
+       at ff_hot.
+   * - E5
+     - The worst-corner budget left out kappa.
+     - moderate
+     - The rhigh's share of the legs' reference and the pre-charge level
+       together bring kappa to +0.007 and -0.011 (design notes 10.7).
+     - trim_dac kappa at every corner; residual_move_mv.

@@ -1,6 +1,6 @@
 # TOMET metastability entropy tile
 
-TOMET is a true random number entropy tile for IHP SG13G2 (sg13_lv devices, 1.2 V) that feeds key and nonce generation in a security processor. A cross-coupled latch is pre-charged, released once every 100 MHz clock cycle and left to resolve on its own thermal noise, and the bit is captured on BIT. In the sub-VDD setting (SUBVDD = 1) clocked diode-connected NMOS loads hold the pre-charged nodes one threshold plus a small overdrive above ground, so current-factor mismatch biases the bits less than in the VDD baseline (SUBVDD = 0). A 7-bit sign-magnitude trim word on static pins cancels the remaining offset. It is chosen once per part at 27 C and 1.2 V and then frozen.
+TOMET is a true random number entropy tile for IHP SG13G2 (sg13_lv devices, 1.2 V) that feeds key and nonce generation in a security processor. A cross-coupled latch is pre-charged, released once every 100 MHz clock cycle and left to resolve on its own thermal noise, and the bit is captured on BIT. In the sub-VDD setting (SUBVDD = 1) clocked diode-connected NMOS loads hold the pre-charged nodes one threshold plus a small overdrive above ground, and the NMOS pair decides alone at that gate drive before the PMOS pair is enabled, so current-factor mismatch biases the bits less than in the VDD baseline (SUBVDD = 0). A 7-bit sign-magnitude trim word on static pins cancels the remaining offset. It is chosen once per part at 27 C and 1.2 V and then frozen.
 
 Every block is a hand-written SPICE subcircuit on the PDK, and the tile is simulated as a whole in ngspice. The core is drawn by a klayout.db script, checked by KLayout DRC and netgen LVS in its own configuration, and every tile bench simulates its extracted netlist. A Python model takes its parameters from block simulations at each corner and predicts the entropy of trimmed parts, and a SystemVerilog health test watches the bits. doc/datasheet.md is the datasheet.
 
@@ -21,12 +21,12 @@ The blocks are listed in the following table.
 
 | Block | File | Content |
 |---|---|---|
-| tomet_core | cells/tomet_core.spice, layout/tomet_core.py | cross-coupled NMOS pull-downs (two 20 um / 0.18 um fingers a side on a common centroid), footer on EVA, 4 um PMOS pair on a header enabled by HDRB, PMOS pre-charge from VPC, transmission-gate equaliser (14 um NMOS, 10 um PMOS) on PCH and PCHB |
-| tomet_load | cells/tomet_load.spice | one diode-connected replica load a side, switched by PCH and SUBVDD; a PMOS source into each node, biased from VBP and switched at VDD in pre-charge when SUBVDD = 1; VPC tied to VDD when SUBVDD = 0 |
-| tomet_bias | cells/tomet_bias.spice | threshold-referenced current in an rhigh resistor with its start-up, setting VBP for the two feeds of tomet_load |
-| tomet_trim | cells/tomet_trim.spice | six binary-weighted legs a side of 2^k units (0.15 um / 0.27 um), opened on EVA, with the weights below the units enabled per side from T5..T0 and T6 |
+| tomet_core | cells/tomet_core.spice, layout/tomet_core.py | cross-coupled NMOS pull-downs (two 6 um / 0.18 um fingers a side on a common centroid), 24 um footer on EVA, 4 um PMOS pair on a header enabled by HDRB, PMOS pre-charge from VPC, transmission-gate equaliser (6 um NMOS, 4 um PMOS) on PCH and PCHB |
+| tomet_load | cells/tomet_load.spice | two diode-connected loads and two PMOS feeds from VBP that set VPC near 0.6 V when SUBVDD = 1, and NMOS switches on LDEN that join VPC to A and B in pre-charge; VPC tied to VDD when SUBVDD = 0 |
+| tomet_bias | cells/tomet_bias.spice | threshold-referenced current in an rhigh resistor with its start-up, setting VBP for the feeds, the trim reference and the header ramp |
+| tomet_trim | cells/tomet_trim.spice | six binary-weighted legs a side of 2^k current units (0.15 um / 1.5 um) whose gates are switched between a static reference VG and VSS from T5..T0 and T6, behind an evaluate switch on each node |
 | tomet_outlatch | cells/tomet_outlatch.spice | delay from EVA to a sense enable, StrongARM sense stage on A and B, set-reset latch that holds BIT through pre-charge, output buffer |
-| tomet_clkgen | cells/tomet_clkgen.spice | input buffer and non-overlapping PCH, PCHB, EVA and the late header enable HDRB |
+| tomet_clkgen | cells/tomet_clkgen.spice | input buffer, non-overlapping PCH, PCHB and EVA, the load enable LDEN, and the header enable HDRB from a current ramp 0.5 to 0.8 ns after EVA |
 | tomet_tile | cells/tomet_tile.spice | top level |
 | tomet_health | rtl/tomet_health.sv | repetition count and adaptive proportion tests on BIT, sticky alarm, in standard cells |
 

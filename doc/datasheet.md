@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-TOMET is a true random number entropy source for IHP SG13G2 (sg13_lv devices, 1.2 V). A cross-coupled NMOS latch is pre-charged while CLK is low, released when CLK rises and left to resolve on its own thermal noise, and a StrongARM output latch captures the result on BIT. The PMOS pair on a delayed header restores full levels once the NMOS pair has begun to split. In the sub-VDD setting (SUBVDD = 1) clocked diode-connected NMOS loads fed from a threshold-referenced bias hold the pre-charged nodes near 0.55 V instead of VDD. A 7-bit sign-magnitude trim word adds binary-weighted NMOS legs to one side of the latch to cancel its offset. The code is chosen once per part at 27 C and 1.2 V and then frozen. The health test in SystemVerilog watches the bit stream and raises a sticky alarm.
+TOMET is a true random number entropy source for IHP SG13G2 (sg13_lv devices, 1.2 V). A cross-coupled NMOS latch is pre-charged while CLK is low, released when CLK rises and left to resolve on its own thermal noise, and a StrongARM output latch captures the result on BIT. The NMOS pair decides alone at the gate drive that the pre-charge level sets, and the PMOS pair on a delayed header restores full levels once the NMOS pair has gained more than 10. In the sub-VDD setting (SUBVDD = 1) clocked diode-connected NMOS loads fed from a threshold-referenced bias set VPC, and with it the pre-charged nodes, near 0.6 V instead of VDD. A 7-bit sign-magnitude trim word adds binary-weighted NMOS legs to one side of the latch to cancel its offset. The code is chosen once per part at 27 C and 1.2 V and then frozen. The health test in SystemVerilog watches the bit stream and raises a sticky alarm.
 
 Every analog block is a transistor-level SPICE subcircuit on the PDK. The latch core is drawn, checked by KLayout DRC and netgen LVS and extracted, and every tile testbench simulates its extracted netlist. The other blocks are simulated as schematics with junction areas and estimated wire loads.
 
@@ -35,7 +35,7 @@ The health test's ports are listed in the following table. All outputs are regis
 
 ### 3.1 Cycle
 
-While CLK is low the clock generator asserts PCH, the equaliser shorts A to B and both nodes are pre-charged from VPC. PCH falls first, and EVA rises 0.15 to 0.4 ns later, inside which window A and B float and the testbenches couple their input onto them. EVA turns on the footer and the trim legs, and HDRB falls 0.1 to 0.3 ns after EVA to enable the PMOS pair. The output latch fires a tracking delay after EVA and holds BIT through the next pre-charge. When EVA rises again, after CLK has clocked BIT into the flip-flop, the latch is cleared to 0 for a short pulse, so BIT returns to 0 0.12 to 0.26 ns after EVA and every decision starts from the same latch state.
+While CLK is low the clock generator asserts PCH and LDEN, the equaliser shorts A to B and both nodes are pre-charged from VPC. LDEN falls with CLK rising and disconnects VPC, and PCH falls next, and EVA rises 0.15 to 0.4 ns later, inside which window A and B float and the testbenches couple their input onto them. EVA turns on the footer and joins the trim legs to the nodes, and HDRB falls 0.36 to 0.76 ns after EVA, once the NMOS pair has gained more than 10, to enable the PMOS pair. The output latch fires a tracking delay after EVA and holds BIT through the next pre-charge. When EVA rises again, after CLK has clocked BIT into the flip-flop, the latch is cleared to 0 for a short pulse, so BIT returns to 0 0.12 to 0.26 ns after EVA and every decision starts from the same latch state.
 
 ### 3.2 Pre-charge setting
 
@@ -43,7 +43,7 @@ SUBVDD = 1 is the product setting. The nodes start about one NMOS threshold abov
 
 ### 3.3 Trim word
 
-T6 selects the side and T5..T0 the magnitude. A positive code adds legs on side B and lowers the offset by about 0.66 mV a code at tt, and a negative code does the same on side A. Code 0 enables no leg on either side. The code is found on each part by a sign search at 27 C and 1.2 V and is not changed over supply or temperature.
+T6 selects the side and T5..T0 the magnitude. A positive code adds legs on side B and lowers the offset by about 0.61 mV a code at tt, and a negative code does the same on side A. Code 0 enables no leg on either side. The code is found on each part by a sign search at 27 C and 1.2 V and is not changed over supply or temperature.
 
 | T6 | T5..T0 | Code | Legs enabled |
 |---|---|---|---|
