@@ -60,7 +60,7 @@ crossings: decks
 # ---- tile at typical ----
 # The benches simulate the drawn core, so it is built first.
 tile: decks
-	@echo "tile: 128 decisions at +-2.5 mV, typical corner (about 2 minutes)"
+	@echo "tile: 128 decisions at +-2.5 mV, typical corner (a few minutes)"
 	signoff sim $(CONFIG) tile --corner tt
 	@echo "tile: decision time for a 1 mV input, typical corner"
 	signoff sim $(CONFIG) resolve --corner tt
