@@ -113,12 +113,12 @@ def test_node_input_is_scaled_by_the_ratio():
     assert bench.decide(-2.5e-3) == 0
 
 
-def test_mid_rail_bit_gets_one_longer_run_then_fails():
+def test_mid_rail_bit_gets_longer_runs_then_fails():
     bench = bench_on(Waveforms(CLOCK_RISE + 0.2e-9, CLOCK_RISE + 0.45e-9, bit=lambda step: 0.6))
     runs = bench.transients
     with pytest.raises(MeasurementError):
         bench.decide(1e-3)
-    assert bench.transients == runs + 2
+    assert bench.transients == runs + 3
     assert bench.slow_decisions == 1
 
 
@@ -165,4 +165,12 @@ def test_low_bit_without_resetb_is_no_zero():
     runs = bench.transients
     with pytest.raises(MeasurementError):
         bench.decide(-2e-3)
-    assert bench.transients == runs + 2
+    assert bench.transients == runs + 3
+
+
+def test_tie_at_the_flip_point_is_decided_just_above_it():
+    reads = iter([0.6, 0.6, VDD])
+    bench = bench_on(Waveforms(CLOCK_RISE + 0.2e-9, CLOCK_RISE + 0.45e-9))
+    bench.session.bit = lambda step: next(reads)
+    assert bench.decide(1e-3) == 1
+    assert bench.session.step * bench.ratio == pytest.approx(1e-3 + 1e-6, rel=1e-6)

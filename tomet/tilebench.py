@@ -20,6 +20,7 @@ EDGE         = 50e-12
 STEP_EDGE    = 40e-12
 SETTLE       = 2.2e-9
 SETTLE_SLOW  = 4.5e-9
+TIE_STEP     = 1e-6
 COMMON_MODE  = 0.6
 RATIO_STEP   = 0.2
 
@@ -186,7 +187,13 @@ class InjectionBench:
             self.slow_decisions += 1
             normal, self.stop = self.stop, self.gap[1] + SETTLE_SLOW
             try:
-                return self._read_after(node_volts)
+                try:
+                    return self._read_after(node_volts)
+                except MeasurementError:
+                    # An input at the flip point to far within the
+                    # bisection's resolution can hold the latch open through
+                    # evaluate, so the tie is decided 1 uV away.
+                    return self._read_after(node_volts + TIE_STEP)
             finally:
                 self.stop = normal
 
