@@ -42,38 +42,41 @@ The tile ports are listed in the following table. A and B are brought out only f
 
 ## 2 Results
 
-The results below come from the whole sign-off run of 2026-12-23 in the work tree after the output latch's clear and the clock generator's wider turn-off path (`make signoff`, 8 cores, 23.4 minutes and 140 CPU minutes). Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads, and the entropy rows come from the Python model. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
+The results below come from the .ci/run of 2026-12-24 on a clean clone with an empty HOME (commit 8222b30, 8 cores, 26.7 minutes and 163 CPU minutes). Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads, and the entropy rows come from the Python model. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Untrimmed offset sigma, sub-VDD (mV) | at most 8 | 3.48 | 3.18 | 3.71 | extracted | met |
-| Untrimmed offset sigma, VDD baseline (mV) |  | 3.34 |  |  | extracted | measured |
-| Sub-VDD over baseline sigma | at most 0.9 | 1.04 |  |  | extracted | missed |
-| Residual at 27 C and 1.2 V, worst of 40 (mV) | at most 0.6 | 0.680 |  |  | extracted | missed |
-| Residual at the corner, code frozen, worst of 40 (mV) | at most 2.5 | 0.680 | 1.98 | 2.10 | extracted | met |
-| Largest adjacent trim step (mV) | at most 1.0 | 0.933 | 0.749 | 1.24 | extracted | missed |
-| Trim range, code 0 to +63 (mV) | at least 30 | 41.8 | 30.8 | 51.7 | extracted | met |
-| Trim range, code 0 to -63 (mV) | at least 30 | 41.7 | 30.8 | 51.7 | extracted | met |
-| Nominal code-0 shift from the trim point (mV) | within 0.05 | 0 | +0.188 | 0 | extracted | missed |
-| EVA to BIT, 1 mV input (ns) | at most 2.5 | 1.12 | 1.93 | 0.854 | extracted | met |
-| CLK to BIT, 1 mV input (ns) | at most 2.5 | 1.43 | 2.39 | 1.09 | extracted | met |
-| Last decision left on A - B after pre-charge (mV) | at most 0.05 | 0.0036 | 0.0042 | 0.0033 | extracted | met |
-| Latch state at SAE, after a 1 less after a 0 (mV) | at most 1.0 | 0.010 | 0.014 | 0.016 | extracted | met |
+| Untrimmed offset sigma, sub-VDD (mV) | at most 8 | 5.46 | 5.04 | 5.23 | extracted | met |
+| Untrimmed offset sigma, VDD baseline (mV) |  | 4.69 |  |  | extracted | measured |
+| Sub-VDD over baseline sigma | at most 0.9 | 1.16 |  |  | extracted | missed |
+| Residual at 27 C and 1.2 V, worst of 40 (mV) | at most 0.6 | 0.278 |  |  | extracted | met |
+| Residual at the corner, code frozen, worst of 40 (mV) | at most 2.5 | 0.278 | 1.547 | 1.581 | extracted | met |
+| Residual's move from the trim point, sigma of 40 (mV) |  |  | 0.565 | 0.690 | extracted | measured |
+| Largest adjacent trim step (mV) | at most 1.0 | 0.750 | 0.636 | 0.838 | extracted | met |
+| Trim range, code 0 to +63 (mV) | at least 30 | 38.7 | 32.3 | 45.0 | extracted | met |
+| Trim range, code 0 to -63 (mV) | at least 30 | 38.7 | 32.3 | 45.0 | extracted | met |
+| Nominal code-0 shift from the trim point (mV) | within 0.05 | +0.000 | +0.023 | -0.023 | extracted | met |
+| NMOS gain before HDRB, 1 mV input | at least 10 | 16.5 | 16.6 | 17.0 | extracted | met |
+| TAIL 50 ps after EVA, sub-VDD (V) | at most 0.05 | 0.0075 | 0.0065 | 0.0155 | extracted | met |
+| EVA to HDRB (ns) | 0.1 to 0.8 | 0.501 | 0.760 | 0.356 | extracted | met |
+| EVA to BIT, 1 mV input (ns) | at most 2.5 | 1.071 | 1.746 | 0.822 | extracted | met |
+| CLK to BIT, 1 mV input (ns) | at most 2.5 | 1.352 | 2.160 | 1.037 | extracted | met |
+| Last decision left on A - B after pre-charge (mV) | at most 0.05 | 0.0284 | 0.0240 | 0.0253 | extracted | met |
+| Drift of the loads and node switches (mV) | at most 0.05 | 0.0000 | 0.0096 | 0.0144 | extracted | met |
 | Tile, bits right of 128 at +-2.5 mV | 128 | 128 | 128 | 128 | extracted | met |
-| Whole-tile power (uW) | at most 120 | 106.4 |  |  | extracted | met |
-| Bias start-up error (%) | at most 5 | 0.00065 | 0.00025 | 0.00014 | extracted | met |
-| Noise estimate at the metastable point (mV rms) | stretch, at least 1.2 | 0.202 | 0.178 | 0.243 | extracted | stretch, missed |
-| Median entropy of 500 trimmed parts | 0.9 at tt, 0.7 at every corner | 0.757 | 0.023 | 0.098 | model | missed |
-| Largest step of the model's transfer (mV) | at most 1.0 | 0.765 |  |  | model | met |
-| Model against transistor residual, worst of 40 (mV) | at most 0.4 | 0.732 |  |  | model and extracted | missed |
-| Transistor over model residual spread | 0.78 to 1.22 | 1.35 | 0.957 | 1.02 | model and extracted | missed |
+| Whole-tile power (uW) | at most 120 | 79.5 |  |  | extracted | met |
+| Bias start-up error (%) | at most 5 | 0.00065 | 0.00025 | 0.00029 | extracted | met |
+| Noise estimate at the metastable point (mV rms) | stretch, at least 1.2 | 0.364 | 0.315 | 0.439 | extracted | stretch, missed |
+| Median entropy of 500 trimmed parts | 0.9 at tt, 0.7 at every corner | 0.945 | 0.451 | 0.664 | model | missed |
+| Largest step of the model's transfer (mV) | at most 1.0 | 0.698 |  |  | model | met |
+| Model against transistor residual, worst of 40 (mV) | at most 0.4 | 0.287 |  |  | model and extracted | met |
 | Health-test bench failures | 0 | 0 |  |  | RTL | met |
 | Unknown outputs after reset | 0 | 0 |  |  | RTL | met |
 | Flow violations | 0 | 0 |  |  | routed netlist | met |
 | Setup slack, slow and fast, 5 % derate (ns) | at least 0 | 5.383 |  |  | routed netlist | met |
 | Hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.125 |  |  | routed netlist | met |
 
-The drawn core is signed off on its own by `signoff run signoff/tomet_core.toml` (SIGNOFF PASS in the whole run of 2026-12-23 in the work tree): zero KLayout DRC errors, an LVS match, 921 um2. Every row not met stands in signoff/pending with its reason, and doc/design_notes.md records each failure met and the attempts made.
+The drawn core is signed off on its own by `signoff run signoff/tomet_core.toml` (SIGNOFF PASS in the same run): zero KLayout DRC errors, an LVS match, 481 um2. Every row not met stands in signoff/pending with its reason, and doc/design_notes.md records each failure met and the attempts made.
 
 ## 3 Use
 
@@ -87,7 +90,7 @@ The tests (pytest, then `signoff run signoff/tomet.toml` on every bench at every
 
     make test
 
-which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 29.3 minutes and 163 CPU minutes on 8 cores (2026-12-23, before the output latch's clear), within the 180 CPU minutes budgeted, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
+which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 26.7 minutes and 163 CPU minutes on 8 cores (2026-12-24, commit 8222b30), within the 180 CPU minutes budgeted with 95 of them in the offset bench, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
 
 ## 4 Files
 

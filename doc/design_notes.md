@@ -196,6 +196,15 @@ The whole run before, with every search bisecting a fixed bracket, took 224 CPU 
 
 The whole sign-off in the work tree after the output latch's clear (6.15), `make signoff` with both configurations, took 23.9 minutes of wall time and 142 CPU minutes on 8 cores, with 25 to 39 offset transients a part on average as above, and after the clock-generator change of 6.16 23.4 minutes and 140 CPU minutes.
 
+The clean-clone .ci/run of 2026-12-24 (commit 8222b30, empty HOME, 8 cores) took 26.7 minutes of wall time and 163 CPU minutes, with the redesigned tile of section 10 and the bench changes of 10.10. Its benches are listed below, from their own transient counts and CPU figures.
+
+| Bench | Runs | Transients | CPU (min) |
+|---|---|---|---|
+| offset | 40 seeds at tt, ss_cold, ff_hot | 27.6, 35.9 and 33.0 a part | 30.7, 37.5 and 26.7, 94.9 in all |
+| offset_vdd | 40 seeds at tt | 9.5 a part | 8.5 |
+| trim_dac | tt, ss_cold, ff_hot | 150, 243 and 199 | 3.1, 5.5 and 4.0 |
+| entropy | tt, ss_cold, ff_hot | 175, 285 and 279 | 3.7, 6.2 and 5.4 |
+
 A lower ngspice tolerance was tried first. reltol = 1e-3 cut a transient from 1.03 to 0.73 s but moved the offset at codes +20 and -40 of the nominal part by 0.38 and 1.4 mV, and 5e-4 still by 0.19 and 0.37 mV, so reltol stays at 1e-4. KLU and the sparse solver gave the same time, and stopping 0.7 ns earlier saved 4 % (scratch scripts on the injection bench, nominal tt part).
 
 ## 8 Health test and its flow
@@ -350,7 +359,7 @@ The design takes the last row, an rhigh of 0.5 um by 147 um and a 0.15 um by 3.7
 - The injection bench starts the clock 0.15 ns into each transient instead of 0.3 ns and limits the time step to 100 ps instead of 50 ps. On seeds 1 to 8 at tt every untrimmed offset, code and residual agreed with the old settings to the 0.1 mV and 0.05 mV resolution of their bisections, at 1.43 s a decision against 1.74 s (offset bench, work tree).
 - The offset bench steps out from its guesses by the present unit (0.61 mV), drift (0.3 and 0.15 mV) and untrimmed spread (2 mV), and repeats the trim point only after a corner, since at tt no other conditions are visited. That took 31.8 decisions a part at tt to 27.0 (8 seeds).
 - A decision whose read time was set from the part's own decision at zero input, with 0.6 ns to spare, was tried and not kept: the decisions near the flip point took longer, and 23 to 37 of the 40 to 78 decisions of a part were run again to the long read (seeds 1 to 8, tt and ff_hot).
-Because BIT is cleared at each EVA edge, a latch still deciding at the read also showed a low BIT, which the bench took as a 0. The bench now reads a 0 only where resetb has fallen, and otherwise runs the decision again to the long read. On seeds 1 to 8 at tt and ff_hot no decision needed that (slow_decisions 0).
+Because BIT is cleared at each EVA edge, a latch still deciding at the read also showed a low BIT, which the bench took as a 0. The bench now reads a 0 only where resetb has fallen, and otherwise runs the decision again to the long read. On seeds 1 to 8 at tt and ff_hot no decision needed that (slow_decisions 0). In the first clean-clone .ci/run with these changes one decision of seed 26 at ss_cold still read BIT at 0.148 V at the long read, so the bench failed there. An input at the flip point to far within the bisection's resolution can hold the latch open through evaluate, so such a tie is now decided 1 uV above it, far below the 0.05 mV resolution, and only a BIT that is mid-rail after that fails.
 
 **10.11 The ratio goal.** Over the same 40 seeds at tt the untrimmed sigma is 5.46 mV in the sub-VDD setting and 4.69 mV in the VDD baseline, a ratio of 1.16 against 1.04 before (whole run of 2026-12-24, extracted core). The entropy bench's split of the sub-VDD setting at tt gives 4.35 mV for the pull-down thresholds, 1.49 mV for their lengths, 1.15 mV for the trim's evaluate switches and 0.42 mV for their current factor. The four 6 um by 0.18 um fingers alone draw 3.75 mV of threshold offset, so a release near threshold weighs threshold mismatch by about 1.16, and the sub-VDD threshold term is already 0.93 of the baseline's whole sigma. Even without the trim switches and the length term the ratio would be about 0.93. The baseline keeps every device and timing of the sub-VDD setting and decides from VDD at full gate drive, as the plan asks, and was not made worse. A 16-seed scratch run of the 8 um core with the first trim and the loads still on the nodes gave 4.86 against 4.26 mV (1.14). The goal stays pending with this analysis, and no three attempts aimed at it were made in this redesign.
 
