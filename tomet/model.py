@@ -175,10 +175,15 @@ def residual_at_corner(offset, code, parameters, drift=0.0):
     return offset + parameters.shift + drift + (1.0 + parameters.kappa) * change
 
 
+def _drawn_offsets(parameters, parts, seed):
+    """Generator and untrimmed offsets of the drawn parts, in drawing order."""
+    generator = numpy.random.default_rng(seed)
+    return generator, generator.normal(0.0, parameters.sigma_offset, parts)
+
+
 def draw(parameters, parts=PARTS, seed=SEED):
     """Residual at the corner and entropy of each drawn part."""
-    generator = numpy.random.default_rng(seed)
-    offsets = generator.normal(0.0, parameters.sigma_offset, parts)
+    generator, offsets = _drawn_offsets(parameters, parts, seed)
     scatter = generator.normal(0.0, 1.0, parts) * parameters.drift_scatter
 
     nominal = parameters.transfer.offsets[0]
@@ -207,8 +212,7 @@ def landing_step(parameters, parts=PARTS, seed=SEED):
     adjacent steps (the one step at the end of the range), weighted by the
     number of drawn parts that choose it. The parts are those of draw.
     """
-    generator = numpy.random.default_rng(seed)
-    offsets = generator.normal(0.0, parameters.sigma_offset, parts)
+    _, offsets = _drawn_offsets(parameters, parts, seed)
     changes = parameters.transfer.changes()
     steps = numpy.abs(numpy.diff(changes))
     widths = numpy.empty(len(changes))
