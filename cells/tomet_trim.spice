@@ -124,7 +124,7 @@ XMRB     XB    EVA   VDD   VDD  sg13_lv_pmos w=2u      l=0.13u  ng=1
 XMRA     XA    EVA   VDD   VDD  sg13_lv_pmos w=2u      l=0.13u  ng=1
 
 * ---- legs on side B ----
-* A unit is 0.15 um by 1.5 um at 0.8 uA, a current sigma of 7.4 %.
+* A unit is 0.15 um by 1.5 um and mirrors a quarter of the diode XMDIO.
 XMLB0    XB    GB0   VSS   VSS  sg13_lv_nmos w=0.15u   l=1.5u   ng=1
 XMLB1    XB    GB1   VSS   VSS  sg13_lv_nmos w=0.3u    l=1.5u   ng=2
 XMLB2    XB    GB2   VSS   VSS  sg13_lv_nmos w=0.6u    l=1.5u   ng=4

@@ -421,8 +421,10 @@ its revised budgets, are listed in the following table.
      - serious
      - Units gated from a static line VG, so only their drains meet an inner
        node behind the evaluate switch, about 15 fF on each node after EVA. The
-       unit's relative sigma r is 7.4 % (design notes 10.6).
-     - Noise deck; row residual_typ, met at 0.29 mV; trim_dac at every corner.
+       unit's relative sigma r was 7.4 % at 0.8 uA on the 8 um core, before
+       the reference was scaled to the 6 um core (design notes 10.6).
+     - Noise deck; row residual_typ, met at 0.278 mV in the clean-clone
+       .ci/run of 2026-12-24; trim_dac at every corner.
    * - E2
      - Legs to TAIL with no switch on the node cancel their own correction.
      - serious
