@@ -364,3 +364,19 @@ Because BIT is cleared at each EVA edge, a latch still deciding at the read also
 **10.11 The ratio goal.** Over the same 40 seeds at tt the untrimmed sigma is 5.46 mV in the sub-VDD setting and 4.69 mV in the VDD baseline, a ratio of 1.16 against 1.04 before (whole run of 2026-12-24, extracted core). The entropy bench's split of the sub-VDD setting at tt gives 4.35 mV for the pull-down thresholds, 1.49 mV for their lengths, 1.15 mV for the trim's evaluate switches and 0.42 mV for their current factor. The four 6 um by 0.18 um fingers alone draw 3.75 mV of threshold offset, so a release near threshold weighs threshold mismatch by about 1.16, and the sub-VDD threshold term is already 0.93 of the baseline's whole sigma. Even without the trim switches and the length term the ratio would be about 0.93. The baseline keeps every device and timing of the sub-VDD setting and decides from VDD at full gate drive, as the plan asks, and was not made worse. A 16-seed scratch run of the 8 um core with the first trim and the loads still on the nodes gave 4.86 against 4.26 mV (1.14). The goal stays pending with this analysis, and no three attempts aimed at it were made in this redesign.
 
 **10.12 Planted trim fault.** With the new legs, bit 3 of side B drawn at four units moves its single-bit change from about -4.3 to -2.12 mV and the model's largest step from 0.697 to 0.930 mV (fault run of the whole run of 2026-12-24), under row model_step's 1.0 mV, because the model interpolates each code's change in log2 between the codes +-2^k and spreads a short bit over the codes around it. Bit 4 at eight units gave 0.997 mV (scratch copy, entropy bench, tt). The case stays as a listed miss.
+
+**10.13 Trim evaluate switches, three attempts, not kept.** The entropy bench's split put 0.47 mV of the drift to ss_cold and 1.15 mV of the untrimmed spread at tt in the evaluate switches of the trim (whole run of 2026-12-24, extracted core). Scratch copies of the entropy bench's sensitivity method on the extracted core, with the inner nodes' reset switches listed as well, split it by device: at ss_cold the NMOS switches' thresholds drifted by 0.29 mV a side and the PMOS halves' by 0.13 mV. A transient with the NMOS switch's threshold 10 mV higher showed the cause. The inner node, held at VDD, empties into the node through the NMOS switch as a source follower for about 150 ps into the NMOS phase, so the switch's threshold sets when and how much of that charge reaches the node. The move was about 0.07 mV for each mV of threshold whatever the switch's width (0.64 mV a sigma at 2 um and 0.73 mV at 1 um).
+- Attempt 1, the inner node held at an ideal 0.6 V or 0.8 V with the same switches, the switches closed at the start of the gap by PCHB, or the units switched at their sources. The NMOS switch's threshold still moved the offset by 0.47, 0.63 and 0.55 mV a sigma at tt. Closing at the gap made the trim 2.2 times stronger, with kappa +0.16 at ss_cold. With the units switched at their sources their 1.5 um channels did not form within the NMOS phase, and code 63 moved the offset by 0.2 mV at tt.
+- Attempt 2, the inner node held below the node and released by an NMOS switch on a new clock EVAB, one gate before EVA, with an NMOS evaluate switch alone. With the switch's source on the lower side it closes fully whatever its threshold. With an ideal level of 0.3, 0.4 and 0.45 V the group's move at tt was 0.14, 0.08 and 0.05 mV and its drift to ss_cold 0.10, 0.12 and 0.05 mV. The node then gives charge to its inner node at EVA instead of taking it, and the NMOS gain fell from 16.5 to 6.3 at tt; loads of 0.3 um in place of 0.7 um raised the pre-charge level from 0.60 to 0.77 V and brought it back.
+- Attempt 3, the level VX made in the trim cell by a follower that copies a level-shift diode on a load replica, with the whole diode current through the rhigh and a unit at a fifth of the diode. VX sat 0.13 V below the nodes at tt and 0.27 V below them at 1.08 V and -40 C, where the replica's PMOS has too little headroom. Work-tree runs of the entropy bench gave a trim-switch drift of 0.082 and 0.023 mV to ss_cold and ff_hot, and a model entropy of 0.944, 0.857 and 0.613 at tt, ss_cold and ff_hot.
+
+A clean-clone .ci/run of attempt 3 (2026-12-24, extracted core) did not pass, and the change was not kept; it stays on the side branch trimswitch. Row model_agreement read 0.659 mV on seed 28 at tt (code 15), against 0.287 mV on this design. The residual's spread over the 40 seeds was 0.555 mV at ss_cold and 0.954 mV at ff_hot, against 0.277 and 0.702 mV in the model (goal model_spread_ratio 2.00 and 1.36 against 1.22), and the sign-off took 180.6 CPU minutes against the 180 allowed. The untrimmed drift did fall, from 0.565 to 0.282 mV sigma at ss_cold, but the correction itself moved: the offset bench's 40 parts fit a kappa of -0.111 at ss_cold and +0.096 at ff_hot (scratch fit of the slope of the correction's change on the trim-point correction, from the bench's printed figures), against -0.007 and +0.020 on this design. The trim_dac bench reads kappa from codes -63 and +63 only, where it was -0.014 and -0.009. A scratch bisection of the nominal part's span at several codes (extracted core of that run) showed why:
+
+| Code pair | ss_cold, attempt 3 | ff_hot, attempt 3 | ss_cold, this design | ff_hot, this design |
+|---|---|---|---|---|
+| +-2 | -0.155 | +0.127 | -0.021 | +0.039 |
+| +-8 | -0.149 | +0.113 | -0.016 | +0.033 |
+| +-32 | -0.071 | +0.072 | -0.014 | +0.013 |
+| +-63 | -0.014 | -0.009 | +0.006 | -0.010 |
+
+The variant's transfer rose by 42 % per unit from code 2 to code 63 at the ss trim point, against 14 % on this design. A part of the correction grows faster than the code, and it drifts in the other direction from the part that follows the unit current. More capacitance on the inner nodes shrank it, which fits the enabled units pulling their inner node below VX in the gap between EVAB and EVA; no run went further to prove that. The rhigh share had been set to null kappa at code 63, where both parts add, so at the codes where parts land (a sigma of about 8 codes) kappa was 0.11 to 0.16. Adding 20 fF and 40 fF on each inner node shrank the faster-growing part (per-unit rise 21 % and 16 %) and made kappa at +-8 worse, -0.155 and -0.191 at ss_cold, so the unit current's own share is the one to flatten. A next attempt of this kind needs the leg current's drift set at the codes where parts land, the gap's charge removed or made proportional to the code, and the carry from 15 to 16 read on the new units. On this design too the nominal kappa at +-2 to +-8 (0.033 to 0.039 at ff_hot) is larger than at +-63, while the same fit over the 40 parts gives +0.020.
