@@ -31,13 +31,9 @@ XMPBN   PCHB      PCH       VSS       VSS  sg13_lv_nmos w=1.2u l=0.13u  ng=2  ; 
 
 * ---- gap delay ----
 * Long channel, so that the delay follows mobility and spreads less from
-* ss_cold to ff_hot than a chain of short inverters. The resistor adds a
-* part that no MOS corner moves: the gap was 0.139 ns at ff with -40 C and
-* 1.32 V, and a weaker pull-up that mended it pushed CLK to EVA at ss with
-* 125 C and 1.08 V 25 ps closer to its limit.
+* ss_cold to ff_hot than a chain of short inverters.
 XMGAPN  gap_done  PCH       VSS       VSS  sg13_lv_nmos w=0.2u l=0.32u  ng=1  ; sets the gap
-XMGAPP  gap_r     PCH       VDD       VDD  sg13_lv_pmos w=0.6u l=0.32u  ng=1  ; sets the gap
-XRGAP   gap_r     gap_done  VSS  rppd w=0.5u l=6u b=0                        ; about 3 kOhm into gap_done's 10 fF, 17 ps more gap at ff with -40 C and 1.32 V
+XMGAPP  gap_done  PCH       VDD       VDD  sg13_lv_pmos w=0.6u l=0.32u  ng=1  ; sets the gap
 
 * ---- evaluate phase ----
 XMEVNA  evab      clk_buf   eva_mid   VSS  sg13_lv_nmos w=3u   l=0.13u  ng=2  ; EVA rise path, drives the 10u driver

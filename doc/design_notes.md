@@ -380,3 +380,28 @@ A clean-clone .ci/run of attempt 3 (2026-12-24, extracted core) did not pass, an
 | +-63 | -0.014 | -0.009 | +0.006 | -0.010 |
 
 The variant's transfer rose by 42 % per unit from code 2 to code 63 at the ss trim point, against 14 % on this design. A part of the correction grows faster than the code, and it drifts in the other direction from the part that follows the unit current. More capacitance on the inner nodes shrank it, which fits the enabled units pulling their inner node below VX in the gap between EVAB and EVA; no run went further to prove that. The rhigh share had been set to null kappa at code 63, where both parts add, so at the codes where parts land (a sigma of about 8 codes) kappa was 0.11 to 0.16. Adding 20 fF and 40 fF on each inner node shrank the faster-growing part (per-unit rise 21 % and 16 %) and made kappa at +-8 worse, -0.155 and -0.191 at ss_cold, so the unit current's own share is the one to flatten. A next attempt of this kind needs the leg current's drift set at the codes where parts land, the gap's charge removed or made proportional to the code, and the carry from 15 to 16 read on the new units. On this design too the nominal kappa at +-2 to +-8 (0.033 to 0.039 at ff_hot) is larger than at +-63, while the same fit over the 40 parts gives +0.020.
+
+**10.14 Crossings of the third cut.** `make crossings` ran on a fresh clone of commit c5f13f8 (2026-12-24, 8 cores, 8.6 minutes and 55 CPU minutes, extracted core). Its figures at the eight crossings are listed in the following table (rows of the clkgen, resolve, outlatch, trim_dac and startup benches; the trim gain change is the trim_dac bench's kappa at codes -63 and +63).
+
+| Figure | Limit | sf | fs | ss_hot_low | ff_hot_low | ss_cold_high | ff_cold_high | ss_passives_fast | ff_passives_slow |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK to EVA (ns) | at most 0.5 | 0.279 | 0.288 | 0.438 | 0.299 | 0.256 | 0.193 | 0.418 | 0.218 |
+| PCH falling to EVA rising (ns) | 0.15 to 0.4 | 0.199 | 0.209 | 0.314 | 0.218 | 0.180 | 0.139 | 0.293 | 0.158 |
+| EVA to HDRB (ns) | 0.1 to 0.8 | 0.493 | 0.509 | 0.734 | 0.467 | 0.507 | 0.355 | 0.713 | 0.491 |
+| NMOS gain before HDRB | at least 10 | 18.1 | 15.6 | 17.7 | 13.6 | 21.1 | 25.6 | 23.7 | 15.2 |
+| CLK to BIT, 1 mV (ns) | at most 2.5 | 1.388 | 1.327 | 2.343 | 1.404 | 1.294 | 0.844 | 2.149 | 1.052 |
+| Output latch sense (ns) | at most 2.0 | 1.152 | 1.073 | 1.971 | 1.151 | 1.077 | 0.711 | 1.779 | 0.871 |
+| TAIL at release, baseline (V) | stretch, at most 0.05 | 0.022 | 0.023 | 0.074 | 0.029 | 0.017 | 0.015 | 0.054 | 0.027 |
+| Largest trim step (mV) | at most 1.0 | 0.668 | 0.850 | 0.681 | 0.841 | 0.559 | 0.826 | 1.042 | 0.870 |
+| Trim range, 0 to +63 (mV) | at least 30 | 34.4 | 43.5 | 35.2 | 44.5 | 30.5 | 44.3 | 43.1 | 46.2 |
+| Trim gain change from the trim point | budget 0.02 | +0.000 | +0.000 | +0.094 | -0.021 | -0.049 | -0.026 | +0.154 | +0.167 |
+| Last decision left (mV) | at most 0.05 | 0.0282 | 0.0281 | 0.0242 | 0.0230 | 0.0328 | 0.0283 | 0.0242 | 0.0231 |
+| Bias start-up error (%) | at most 5 | 0.0002 | 0.0006 | 0.0004 | 0.0003 | 0.0006 | 0.0004 | 0.0002 | 0.0002 |
+
+Three figures miss. The gap is 0.139 ns at ff with -40 C and 1.32 V. The largest trim step is 1.042 mV at ss with -40 C, 1.08 V and fast passives, from code -62 to -63, where the lower rhigh sheet (1020 against 1360 Ohm a square) gives more unit current (range 43.1 mV against 32.3 mV at ss_cold) and the transfer's rise per unit at the top codes adds to it. The baseline's TAIL is 0.074 V at ss with 125 C and 1.08 V (a stretch row). The trim gain moves by up to +0.167 with the passives against the MOS corner and +0.094 at ss with 125 C and 1.08 V, outside the 0.02 budget; no run has yet split why the passives' corner moves kappa at fixed MOS corner, since the rhigh's share alone would move it the other way at ss with -40 C. The header, CLK to BIT, sense time, imprint and start-up rows hold at every crossing.
+
+Two tries at the gap, both not kept (clkgen bench at the three corners and eight crossings, and resolve, schematic clock generator, extracted core, scratch copies):
+- The gap inverter's PMOS at 0.5 um in place of 0.6 um gave 0.149 ns there and pushed CLK to EVA at ss with 125 C and 1.08 V to 0.463 ns.
+- An rppd of about 3 kOhm in series with that PMOS gave 0.156 ns there, CLK to EVA 0.467 ns and CLK to BIT 2.372 ns at ss with 125 C and 1.08 V, but the NMOS gain fell from 25.6 to 17.9 at ff with -40 C and 1.32 V and from 15.2 to 11.8 with ff MOS and slow passives, and the trim_dac bench at ss with fast passives stopped on a decision still running at its long read. An rhigh on the gap inverter's input (about 11 kOhm) gave 0.181 ns and a gain of 9.8 with ff MOS and slow passives, and 12.8 at ff_hot against 17.0.
+
+The NMOS gain falls steeply as the gap grows at the fast corners. A likely cause, which no run has checked, is that the nodes float for the gap and their common mode, which sets the pair's overdrive at release, falls with it. The gap's lower limit and the gain's are therefore at odds at the fast corners with this clock generator; a gap that lengthens only at the cold fast corner would be needed. The clock generator stays as it was.
