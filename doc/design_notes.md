@@ -405,3 +405,16 @@ Two tries at the gap, both not kept (clkgen bench at the three corners and eight
 - An rppd of about 3 kOhm in series with that PMOS gave 0.156 ns there, CLK to EVA 0.467 ns and CLK to BIT 2.372 ns at ss with 125 C and 1.08 V, but the NMOS gain fell from 25.6 to 17.9 at ff with -40 C and 1.32 V and from 15.2 to 11.8 with ff MOS and slow passives, and the trim_dac bench at ss with fast passives stopped on a decision still running at its long read. An rhigh on the gap inverter's input (about 11 kOhm) gave 0.181 ns and a gain of 9.8 with ff MOS and slow passives, and 12.8 at ff_hot against 17.0.
 
 The NMOS gain falls steeply as the gap grows at the fast corners. A likely cause, which no run has checked, is that the nodes float for the gap and their common mode, which sets the pair's overdrive at release, falls with it. The gap's lower limit and the gain's are therefore at odds at the fast corners with this clock generator; a gap that lengthens only at the cold fast corner would be needed. The clock generator stays as it was.
+
+**10.15 Drift at ff_hot split by condition.** The pull-down lengths are the largest drift term at ff_hot (0.49 mV of 0.57 mV in the entropy bench of the clean-clone .ci/run of 2026-12-24). Scratch copies of the entropy bench's sensitivity method (ff process, extracted core of that run) moved the temperature and the supply one at a time from the trim point:
+
+| Conditions | Length term a finger (mV) | Its drift a finger (mV) | Current-factor term a finger (mV) | Drift of the four pull-downs, all terms (mV) |
+|---|---|---|---|---|
+| 27 C, 1.2 V (trim point) | -0.671 | | -0.226 | |
+| 27 C, 1.32 V | -0.636 | +0.035 | | 0.085 |
+| 125 C, 1.2 V | -0.467 | +0.204 | -0.296 | 0.432 |
+| 125 C, 1.32 V | -0.427 | +0.244 | | 0.514 |
+
+Temperature makes nearly all of it. The length term is a threshold part and a current-factor part of opposite sign. With sigma(L) of 2 nm on a 0.18 um finger (1.11 %) against a current-factor sigma of 0.48 % on a 6 um by 0.18 um finger, the current-factor term of -0.226 mV puts the length's current-factor part at about +0.52 mV and its threshold part at about -1.19 mV at the trim point. At 125 C the current-factor weight grows by 31 % (-0.296 mV, so about +0.68 mV), while the threshold part stays within 0.04 mV. The weight, about half the pair's effective overdrive at release, goes from about 47 to 62 mV. The feeds carry a flat current, so the loads' overdrive, and with it VPC less the pair's threshold, rises as the mobility falls. A next attempt at the ff_hot entropy would hold that overdrive over temperature, for example with a feed current that follows the mobility, and would set kappa again afterwards, because the trim's gain follows the same overdrive.
+
+A lower pre-charge level was tried for it in a scratch copy (loads of 1.0 um in place of 0.7 um, nothing else changed; resolve and entropy benches, extracted core). At ff_hot the length drift fell from 0.49 to 0.42 mV and the drift sigma from 0.57 to 0.54 mV, and the model's entropy rose from 0.664 to 0.727. But the NMOS gain fell to 12.5 to 13.4 at the three corners and to 10.7 at ff with 125 C and 1.08 V, the entropy at tt fell from 0.945 to 0.917, and at ss_cold kappa rose from +0.006 to +0.047, the drift sigma from 0.56 to 0.65 mV and the entropy from 0.451 to 0.204. With a 1.4 um load the gain was 9.7 at tt. The loads stay at 0.7 um; the overdrive's growth with temperature, not its level, is the term to remove.
