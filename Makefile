@@ -40,6 +40,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: decks
+	@echo "pending: every figure, cell and fault not met or built yet (signoff/pending)"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 	signoff run signoff/tomet_core.toml
 

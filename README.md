@@ -42,7 +42,7 @@ The tile ports are listed in the following table. A and B are brought out only f
 
 ## 2 Results
 
-The results below come from the .ci/run of 2026-12-24 on a clean clone with an empty HOME (commit 8222b30, 8 cores, 26.7 minutes and 163 CPU minutes). Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads, and the entropy rows come from the Python model. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
+The results below come from the .ci/run of 2026-12-24 on a clean clone with an empty HOME (commit 55269c1, 8 cores, 32.1 minutes and 202 CPU minutes), whose 452 figures are the same to the last digit as those of the earlier clean-clone run of commit 8222b30. Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads, and the entropy rows come from the Python model. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -86,11 +86,11 @@ The tile at the typical corner is run, and its results printed, by
 
     make tile
 
-The tests (pytest, then `signoff run signoff/tomet.toml` on every bench at every corner and `signoff run signoff/tomet_core.toml` on the drawn core) are run by
+The tests (pytest, then a print of the pending list, `signoff run signoff/tomet.toml` on every bench at every corner and `signoff run signoff/tomet_core.toml` on the drawn core) are run by
 
     make test
 
-which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 26.7 minutes and 163 CPU minutes on 8 cores (2026-12-24, commit 8222b30), within the 180 CPU minutes budgeted with 95 of them in the offset bench, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
+which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 32.1 minutes and 202 CPU minutes on 8 cores (2026-12-24, commit 55269c1), 118 of them in the offset bench, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. That is over the 180 CPU minutes budgeted for CI and the 100 for the offset bench. The same work, with the same transient count in every bench, took 163 and 95 CPU minutes in the clean-clone run of commit 8222b30 earlier that day, so the CPU time of a transient varied by about a quarter between runs on this machine (design notes, section 7). The miss stands in the pending list. The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
 
 ## 4 Files
 

@@ -205,6 +205,17 @@ The clean-clone .ci/run of 2026-12-24 (commit 8222b30, empty HOME, 8 cores) took
 | trim_dac | tt, ss_cold, ff_hot | 150, 243 and 199 | 3.1, 5.5 and 4.0 |
 | entropy | tt, ss_cold, ff_hot | 175, 285 and 279 | 3.7, 6.2 and 5.4 |
 
+The clean-clone .ci/run of commit 55269c1 later on 2026-12-24 (empty HOME, 8 cores) ran the same circuits and benches. Its 452 figures and every bench's transient count were the same as in that run, but it took 32.1 minutes of wall time and 202 CPU minutes (201.2 user and 1.0 system), so it missed the 180 CPU minutes budgeted for CI and the 100 for the offset bench. Its benches are listed below.
+
+| Bench | Runs | Transients | CPU (min) |
+|---|---|---|---|
+| offset | 40 seeds at tt, ss_cold, ff_hot | 27.6, 35.9 and 33.0 a part | 34.4, 45.5 and 38.0, 117.9 in all |
+| offset_vdd | 40 seeds at tt | 9.5 a part | 11.9 |
+| trim_dac | tt, ss_cold, ff_hot | 150, 243 and 199 | 4.2, 6.6 and 5.1 |
+| entropy | tt, ss_cold, ff_hot | 175, 285 and 279 | 4.5, 7.1 and 5.8 |
+
+The CPU time of a transient was 7 to 42 % higher per bench and corner with the same work, and no other job of this project ran during the run. Seed 1 at tt gave 2.12 s a transient in the earlier run, 1.84 s in this one and 1.44 to 1.57 s when run alone afterwards (`signoff sim ... offset --corner tt --samples 2`). The figure therefore moves by about a quarter with the load of the machine, and the earlier run's 163 minutes left too little margin for that. The budget stays open in the pending list; what would bring it back with margin, and has not been tried, is fewer transients a part in the offset bench or a shorter decision transient that leaves every figure where it is.
+
 A lower ngspice tolerance was tried first. reltol = 1e-3 cut a transient from 1.03 to 0.73 s but moved the offset at codes +20 and -40 of the nominal part by 0.38 and 1.4 mV, and 5e-4 still by 0.19 and 0.37 mV, so reltol stays at 1e-4. KLU and the sparse solver gave the same time, and stopping 0.7 ns earlier saved 4 % (scratch scripts on the injection bench, nominal tt part).
 
 ## 8 Health test and its flow
