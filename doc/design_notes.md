@@ -214,7 +214,7 @@ The clean-clone .ci/run of commit 55269c1 later on 2026-12-24 (empty HOME, 8 cor
 | trim_dac | tt, ss_cold, ff_hot | 150, 243 and 199 | 4.2, 6.6 and 5.1 |
 | entropy | tt, ss_cold, ff_hot | 175, 285 and 279 | 4.5, 7.1 and 5.8 |
 
-The CPU time of a transient was 7 to 42 % higher per bench and corner with the same work, and no other job of this project ran during the run. Seed 1 at tt gave 2.12 s a transient in the earlier run, 1.84 s in this one and 1.44 to 1.57 s when run alone afterwards (`signoff sim ... offset --corner tt --samples 2`). The figure therefore moves by about a quarter with the load of the machine, and the earlier run's 163 minutes left too little margin for that. The budget stays open in the pending list; what would bring it back with margin, and has not been tried, is fewer transients a part in the offset bench or a shorter decision transient that leaves every figure where it is.
+The CPU time of a transient was 7 to 42 % higher per bench and corner with the same work, and no other job of this project ran during the run. Seed 1 at tt gave 2.12 s a transient in the earlier run, 1.84 s in this one and 1.44 to 1.57 s when run alone afterwards (`signoff sim ... offset --corner tt --samples 2`). The clean-clone .ci/run of the next commit, d8d69e7, which changed only the Makefile's print of the pending list and documents, gave the same 452 figures in 32.8 minutes and 198.7 CPU minutes, 108.5 of them in the offset bench (33.9, 41.0 and 33.5 at tt, ss_cold and ff_hot), 9.5 in offset_vdd, 16.3 in trim_dac and 21.2 in entropy. The figure therefore moves by about a quarter with the load of the machine, and the earlier run's 163 minutes left too little margin for that. The budget stays open in the pending list; what would bring it back with margin, and has not been tried, is fewer transients a part in the offset bench or a shorter decision transient that leaves every figure where it is.
 
 A lower ngspice tolerance was tried first. reltol = 1e-3 cut a transient from 1.03 to 0.73 s but moved the offset at codes +20 and -40 of the nominal part by 0.38 and 1.4 mV, and 5e-4 still by 0.19 and 0.37 mV, so reltol stays at 1e-4. KLU and the sparse solver gave the same time, and stopping 0.7 ns earlier saved 4 % (scratch scripts on the injection bench, nominal tt part).
 
