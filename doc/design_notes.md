@@ -214,7 +214,7 @@ The clean-clone .ci/run of commit 55269c1 later on 2026-12-24 (empty HOME, 8 cor
 | trim_dac | tt, ss_cold, ff_hot | 150, 243 and 199 | 4.2, 6.6 and 5.1 |
 | entropy | tt, ss_cold, ff_hot | 175, 285 and 279 | 4.5, 7.1 and 5.8 |
 
-The CPU time of a transient was 7 to 42 % higher per bench and corner with the same work, and no other job of this project ran during the run. Seed 1 at tt gave 2.12 s a transient in the earlier run, 1.84 s in this one and 1.44 to 1.57 s when run alone afterwards (`signoff sim ... offset --corner tt --samples 2`). The clean-clone .ci/run of the next commit, d8d69e7, which changed only the Makefile's print of the pending list and documents, gave the same 452 figures in 32.8 minutes and 198.7 CPU minutes, 108.5 of them in the offset bench (33.9, 41.0 and 33.5 at tt, ss_cold and ff_hot), 9.5 in offset_vdd, 16.3 in trim_dac and 21.2 in entropy. The figure therefore moves by about a quarter with the load of the machine, and the earlier run's 163 minutes left too little margin for that. The budget stays open in the pending list; what would bring it back with margin, and has not been tried, is fewer transients a part in the offset bench or a shorter decision transient that leaves every figure where it is.
+The CPU time of a transient was 7 to 42 % higher per bench and corner with the same work, and no other job of this project ran during the run. Seed 1 at tt gave 2.12 s a transient in the earlier run, 1.84 s in this one and 1.44 to 1.57 s when run alone afterwards (`signoff sim ... offset --corner tt --samples 2`). The clean-clone .ci/run of the next commit, d8d69e7, which changed only the Makefile's print of the pending list and documents, gave the same 452 figures in 32.8 minutes and 198.7 CPU minutes, 108.5 of them in the offset bench (33.9, 41.0 and 33.5 at tt, ss_cold and ff_hot), 9.5 in offset_vdd, 16.3 in trim_dac and 21.2 in entropy. The CPU time of the same work therefore varies by about a quarter between runs on this machine, for a cause that was not found in the project, and the earlier run's 163 minutes left too little margin for that. The budget stays open in the pending list; what would bring it back with margin, and has not been tried, is fewer transients a part in the offset bench or a shorter decision transient that leaves every figure where it is.
 
 A lower ngspice tolerance was tried first. reltol = 1e-3 cut a transient from 1.03 to 0.73 s but moved the offset at codes +20 and -40 of the nominal part by 0.38 and 1.4 mV, and 5e-4 still by 0.19 and 0.37 mV, so reltol stays at 1e-4. KLU and the sparse solver gave the same time, and stopping 0.7 ns earlier saved 4 % (scratch scripts on the injection bench, nominal tt part).
 
@@ -409,11 +409,11 @@ The variant's transfer rose by 42 % per unit from code 2 to code 63 at the ss tr
 | Last decision left (mV) | at most 0.05 | 0.0282 | 0.0281 | 0.0242 | 0.0230 | 0.0328 | 0.0283 | 0.0242 | 0.0231 |
 | Bias start-up error (%) | at most 5 | 0.0002 | 0.0006 | 0.0004 | 0.0003 | 0.0006 | 0.0004 | 0.0002 | 0.0002 |
 
-Three figures miss. The gap is 0.139 ns at ff with -40 C and 1.32 V. The largest trim step is 1.042 mV at ss with -40 C, 1.08 V and fast passives, from code -62 to -63, where the lower rhigh sheet (1020 against 1360 Ohm a square) gives more unit current (range 43.1 mV against 32.3 mV at ss_cold) and the transfer's rise per unit at the top codes adds to it. The baseline's TAIL is 0.074 V at ss with 125 C and 1.08 V (a stretch row). The trim gain moves by up to +0.167 with the passives against the MOS corner and +0.094 at ss with 125 C and 1.08 V, outside the 0.02 budget; no run has yet split why the passives' corner moves kappa at fixed MOS corner, since the rhigh's share alone would move it the other way at ss with -40 C. The header, CLK to BIT, sense time, imprint and start-up rows hold at every crossing.
+Three figures miss, and one stretch row. The gap is 0.139 ns at ff with -40 C and 1.32 V. The largest trim step is 1.042 mV at ss with -40 C, 1.08 V and fast passives, from code -62 to -63, where the lower rhigh sheet (1020 against 1360 Ohm a square) gives more unit current (range 43.1 mV against 32.3 mV at ss_cold) and the transfer's rise per unit at the top codes adds to it. The baseline's TAIL is 0.074 V at ss with 125 C and 1.08 V (a stretch row). The trim gain moves by up to +0.167 with the passives against the MOS corner and +0.094 at ss with 125 C and 1.08 V, outside the 0.02 budget; no run has yet split why the passives' corner moves kappa at fixed MOS corner, since the rhigh's share alone would move it the other way at ss with -40 C. The header, CLK to BIT, sense time, imprint and start-up rows hold at every crossing.
 
-Two tries at the gap, both not kept (clkgen bench at the three corners and eight crossings, and resolve, schematic clock generator, extracted core, scratch copies):
+Three tries at the gap, none kept (clkgen bench at the three corners and eight crossings for each, resolve at the eight crossings for the last two and at the three corners for the last, schematic clock generator, extracted core, scratch copies):
 - The gap inverter's PMOS at 0.5 um in place of 0.6 um gave 0.149 ns there and pushed CLK to EVA at ss with 125 C and 1.08 V to 0.463 ns.
-- An rppd of about 3 kOhm in series with that PMOS gave 0.156 ns there, CLK to EVA 0.467 ns and CLK to BIT 2.372 ns at ss with 125 C and 1.08 V, but the NMOS gain fell from 25.6 to 17.9 at ff with -40 C and 1.32 V and from 15.2 to 11.8 with ff MOS and slow passives, and the trim_dac bench at ss with fast passives stopped on a decision still running at its long read. An rhigh on the gap inverter's input (about 11 kOhm) gave 0.181 ns and a gain of 9.8 with ff MOS and slow passives, and 12.8 at ff_hot against 17.0.
+- An rppd of about 3 kOhm in series with that PMOS gave 0.156 ns there, CLK to EVA 0.467 ns and CLK to BIT 2.372 ns at ss with 125 C and 1.08 V, but the NMOS gain fell from 25.6 to 17.9 at ff with -40 C and 1.32 V and from 15.2 to 11.8 with ff MOS and slow passives, and the trim_dac bench at ss with fast passives stopped on a decision still running at its long read. An rhigh on the gap inverter's input (about 9 kOhm) gave 0.181 ns and a gain of 9.8 with ff MOS and slow passives, and 12.8 at ff_hot against 17.0.
 
 The NMOS gain falls steeply as the gap grows at the fast corners. A likely cause, which no run has checked, is that the nodes float for the gap and their common mode, which sets the pair's overdrive at release, falls with it. The gap's lower limit and the gain's are therefore at odds at the fast corners with this clock generator; a gap that lengthens only at the cold fast corner would be needed. The clock generator stays as it was.
 
