@@ -444,7 +444,11 @@ its revised budgets, are listed in the following table.
      - serious
      - The pair keeps two 0.18 um instances a side. Its length drift is 0.49 mV
        at ff_hot, over the 0.3 mV budget, and the ratio is 1.16, limited by the
-       sub-VDD threshold term (design notes 10.11).
+       sub-VDD threshold term (design notes 10.11). With 0.35 um fingers the
+       length term does act as a current factor that the sub-VDD setting
+       suppresses, but three attempts reached 0.99 at best, because the
+       current-factor terms are about 0.09 of the threshold term on this kit
+       (design notes 10.16).
      - Goal precharge_sigma_ratio, pending; drift of the pull-down length group
        at ff_hot.
    * - E5

@@ -42,7 +42,7 @@ The tile ports are listed in the following table. A and B are brought out only f
 
 ## 2 Results
 
-The results below come from the .ci/run of 2026-12-24 on a clean clone with an empty HOME (commit 55269c1, 8 cores, 32.1 minutes and 202 CPU minutes), whose 452 figures are the same to the last digit as those of the earlier clean-clone run of commit 8222b30. Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads, and the entropy rows come from the Python model. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
+The results below come from the .ci/run of 2026-12-24 on a clean clone with an empty HOME (commit 669ebe0, 8 cores, 28.5 minutes and 173 CPU minutes), whose 452 figures are the same to the last digit as those of the four earlier clean-clone runs of the same circuits that day. Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads, and the entropy rows come from the Python model. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The tests (pytest, then a print of the pending list, `signoff run signoff/tomet.
 
     make test
 
-which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 32.1 minutes and 202 CPU minutes on 8 cores (2026-12-24, commit 55269c1), 118 of them in the offset bench, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. That is over the 180 CPU minutes budgeted for CI and the 100 for the offset bench. The same work, with the same transient count in every bench, took 163 and 95 CPU minutes in the clean-clone run of commit 8222b30 earlier that day, so the CPU time of a transient varied by about a quarter between runs on this machine (design notes, section 7). The miss stands in the pending list. The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
+which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 28.5 minutes and 173 CPU minutes on 8 cores (2026-12-24, commit 669ebe0), 95.5 of them in the offset bench, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. Five clean-clone runs of the same work that day, with the same transient count in every bench, took 163 to 202 CPU minutes and 95 to 118 in the offset bench, so three of them missed the 180 CPU minutes budgeted for CI or the 100 for the offset bench (design notes, section 7). The budget stands in the pending list. The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
 
 ## 4 Files
 

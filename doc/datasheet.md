@@ -64,7 +64,7 @@ Both counters saturate at their cutoff. An alarm stays asserted until rst_n is a
 
 ## 4 Results
 
-The results below come from the .ci/run of 2026-12-24 on a clean clone with an empty HOME (commit 55269c1, 8 cores, 32.1 minutes and 202 CPU minutes, over the 180 budgeted; its figures are the same as those of the earlier run of commit 8222b30, which took 163 CPU minutes), which ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. Every tile testbench simulates the extracted core (capacitance only) with the other blocks as schematics carrying junction areas and estimated wire loads, and the entropy rows come from the Python model with parameters simulated in the same run at the same corner. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table.
+The results below come from the .ci/run of 2026-12-24 on a clean clone with an empty HOME (commit 669ebe0, 8 cores, 28.5 minutes and 173 CPU minutes; five clean-clone runs of the same circuits that day gave the same figures in 163 to 202 CPU minutes, against the 180 budgeted), which ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. Every tile testbench simulates the extracted core (capacitance only) with the other blocks as schematics carrying junction areas and estimated wire loads, and the entropy rows come from the Python model with parameters simulated in the same run at the same corner. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|

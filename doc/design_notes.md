@@ -216,6 +216,20 @@ The clean-clone .ci/run of commit 55269c1 later on 2026-12-24 (empty HOME, 8 cor
 
 The CPU time of a transient was 7 to 42 % higher per bench and corner with the same work, and no other job of this project ran during the run. Seed 1 at tt gave 2.12 s a transient in the earlier run, 1.84 s in this one and 1.44 to 1.57 s when run alone afterwards (`signoff sim ... offset --corner tt --samples 2`). The clean-clone .ci/run of the next commit, d8d69e7, which changed only the Makefile's print of the pending list and documents, gave the same 452 figures in 32.8 minutes and 198.7 CPU minutes, 108.5 of them in the offset bench (33.9, 41.0 and 33.5 at tt, ss_cold and ff_hot), 9.5 in offset_vdd, 16.3 in trim_dac and 21.2 in entropy. The CPU time of the same work therefore varies by about a quarter between runs on this machine, for a cause that was not found in the project, and the earlier run's 163 minutes left too little margin for that. The budget stays open in the pending list; what would bring it back with margin, and has not been tried, is fewer transients a part in the offset bench or a shorter decision transient that leaves every figure where it is.
 
+Two more clean-clone runs of the same work followed on 2026-12-24, and all five gave the same 452 figures with the same transient count in every bench. Their times are listed in the following table (wall time and user plus system time of the whole script, offset bench from its own CPU figures).
+
+| Commit | Wall (min) | CPU (min) | Offset bench (min) |
+|---|---|---|---|
+| 8222b30 | 26.7 | 163 | 94.9 |
+| 55269c1 | 32.1 | 202 | 117.9 |
+| d8d69e7 | 32.8 | 199 | 108.5 |
+| 0e97dc4 | 31.2 | 192 | 109.6 |
+| 669ebe0 | 28.5 | 173 | 95.5 |
+
+The run of 669ebe0 took 28.7, 36.1 and 30.6 CPU minutes in the offset bench at tt, ss_cold and ff_hot, 9.8 in offset_vdd, 14.0 in trim_dac and 17.6 in entropy. Two of the five runs met both budgets, and their mean of 186 CPU minutes does not, so the budget stays open in the pending list.
+
+The operating point of each decision was looked at as a cut that would leave the figures in place. rusage on one part at tt gives 278 of the about 1030 Newton iterations of a decision to the operating point (27 %), and the matrix load takes 94 % of the analysis time. The bench skips the plain Newton attempt (6.11) and goes straight to dynamic gmin stepping. A gmin factor of 100 or 1000 took 398 and 598 iterations, and source stepping alone 784 (scratch script on the injection bench, seed 1 at tt). No way was found to start a transient in a running session from a stored operating point, so this part of the time stays.
+
 A lower ngspice tolerance was tried first. reltol = 1e-3 cut a transient from 1.03 to 0.73 s but moved the offset at codes +20 and -40 of the nominal part by 0.38 and 1.4 mV, and 5e-4 still by 0.19 and 0.37 mV, so reltol stays at 1e-4. KLU and the sparse solver gave the same time, and stopping 0.7 ns earlier saved 4 % (scratch scripts on the injection bench, nominal tt part).
 
 ## 8 Health test and its flow
@@ -372,7 +386,7 @@ The design takes the last row, an rhigh of 0.5 um by 147 um and a 0.15 um by 3.7
 - A decision whose read time was set from the part's own decision at zero input, with 0.6 ns to spare, was tried and not kept: the decisions near the flip point took longer, and 23 to 37 of the 40 to 78 decisions of a part were run again to the long read (seeds 1 to 8, tt and ff_hot).
 Because BIT is cleared at each EVA edge, a latch still deciding at the read also showed a low BIT, which the bench took as a 0. The bench now reads a 0 only where resetb has fallen, and otherwise runs the decision again to the long read. On seeds 1 to 8 at tt and ff_hot no decision needed that (slow_decisions 0). In the first clean-clone .ci/run with these changes one decision of seed 26 at ss_cold still read BIT at 0.148 V at the long read, so the bench failed there. An input at the flip point to far within the bisection's resolution can hold the latch open through evaluate, so such a tie is now decided 1 uV above it, far below the 0.05 mV resolution, and only a BIT that is mid-rail after that fails.
 
-**10.11 The ratio goal.** Over the same 40 seeds at tt the untrimmed sigma is 5.46 mV in the sub-VDD setting and 4.69 mV in the VDD baseline, a ratio of 1.16 against 1.04 before (whole run of 2026-12-24, extracted core). The entropy bench's split of the sub-VDD setting at tt gives 4.35 mV for the pull-down thresholds, 1.49 mV for their lengths, 1.15 mV for the trim's evaluate switches and 0.42 mV for their current factor. The four 6 um by 0.18 um fingers alone draw 3.75 mV of threshold offset, so a release near threshold weighs threshold mismatch by about 1.16, and the sub-VDD threshold term is already 0.93 of the baseline's whole sigma. Even without the trim switches and the length term the ratio would be about 0.93. The baseline keeps every device and timing of the sub-VDD setting and decides from VDD at full gate drive, as the plan asks, and was not made worse. A 16-seed scratch run of the 8 um core with the first trim and the loads still on the nodes gave 4.86 against 4.26 mV (1.14). The goal stays pending with this analysis, and no three attempts aimed at it were made in this redesign.
+**10.11 The ratio goal.** Over the same 40 seeds at tt the untrimmed sigma is 5.46 mV in the sub-VDD setting and 4.69 mV in the VDD baseline, a ratio of 1.16 against 1.04 before (whole run of 2026-12-24, extracted core). The entropy bench's split of the sub-VDD setting at tt gives 4.35 mV for the pull-down thresholds, 1.49 mV for their lengths, 1.15 mV for the trim's evaluate switches and 0.42 mV for their current factor. The four 6 um by 0.18 um fingers alone draw 3.75 mV of threshold offset, so a release near threshold weighs threshold mismatch by about 1.16, and the sub-VDD threshold term is already 0.93 of the baseline's whole sigma. Even without the trim switches and the length term the ratio would be about 0.93. The baseline keeps every device and timing of the sub-VDD setting and decides from VDD at full gate drive, as the plan asks, and was not made worse. A 16-seed scratch run of the 8 um core with the first trim and the loads still on the nodes gave 4.86 against 4.26 mV (1.14). Three attempts aimed at it followed (10.16).
 
 **10.12 Planted trim fault.** With the new legs, bit 3 of side B drawn at four units moves its single-bit change from about -4.3 to -2.12 mV and the model's largest step from 0.697 to 0.930 mV (fault run of the whole run of 2026-12-24), under row model_step's 1.0 mV, because the model interpolates each code's change in log2 between the codes +-2^k and spreads a short bit over the codes around it. Bit 4 at eight units gave 0.997 mV (scratch copy, entropy bench, tt). The case stays as a listed miss.
 
@@ -417,6 +431,15 @@ Three tries at the gap, none kept (clkgen bench at the three corners and eight c
 
 The NMOS gain falls steeply as the gap grows at the fast corners. A likely cause, which no run has checked, is that the nodes float for the gap and their common mode, which sets the pair's overdrive at release, falls with it. The gap's lower limit and the gain's are therefore at odds at the fast corners with this clock generator; a gap that lengthens only at the cold fast corner would be needed. The clock generator stays as it was.
 
+The trim gain's move with the passives was split afterwards by corners that change one passive's corner at a time (trim_dac bench, a scratch configuration that includes signoff/tomet.toml, work-tree copy of commit 669ebe0, extracted core). The kappa of each run is listed below, against +0.006 at ss_cold and -0.009 at ff_hot with typical passives in the clean-clone .ci/run of 669ebe0.
+
+| MOS corner and conditions | Resistors moved | Capacitors moved | Both (make crossings) |
+|---|---|---|---|
+| ss, -40 C, 1.08 V, fast passives | no result | +0.043 | +0.154 |
+| ff, 125 C, 1.32 V, slow passives | +0.168 | +0.084 | +0.167 |
+
+The resistors' corner makes the move at ff with 125 C, and the capacitors' corner adds a smaller one that does not sum with it. The run with fast resistors alone at ss with -40 C and 1.08 V stopped on a decision whose BIT was still at 0.857 V at the long read, so that corner gave no figure. The bias cell's feed current is Vgs/R, so a slower rhigh lowers it and with it the pre-charge level, and a lower pre-charge level raised kappa at ss_cold in 10.15 (+0.006 to +0.047 with 1.0 um loads). That fits the resistors' share; no run has yet tested it by holding the feed current while the resistors move.
+
 **10.15 Drift at ff_hot split by condition.** The pull-down lengths are the largest drift term at ff_hot (0.49 mV of 0.57 mV in the entropy bench of the clean-clone .ci/run of 2026-12-24). Scratch copies of the entropy bench's sensitivity method (ff process, extracted core of that run) moved the temperature and the supply one at a time from the trim point:
 
 | Conditions | Length term a finger (mV) | Its drift a finger (mV) | Current-factor term a finger (mV) | Drift of the four pull-downs, all terms (mV) |
@@ -429,3 +452,47 @@ The NMOS gain falls steeply as the gap grows at the fast corners. A likely cause
 Temperature makes nearly all of it. The length term is a threshold part and a current-factor part of opposite sign. With sigma(L) of 2 nm on a 0.18 um finger (1.11 %) against a current-factor sigma of 0.48 % on a 6 um by 0.18 um finger, the current-factor term of -0.226 mV puts the length's current-factor part at about +0.52 mV and its threshold part at about -1.19 mV at the trim point. At 125 C the current-factor weight grows by 31 % (-0.296 mV, so about +0.68 mV), while the threshold part stays within 0.04 mV. The weight, about half the pair's effective overdrive at release, goes from about 47 to 62 mV. The feeds carry a flat current, so the loads' overdrive, and with it VPC less the pair's threshold, rises as the mobility falls. A next attempt at the ff_hot entropy would hold that overdrive over temperature, for example with a feed current that follows the mobility, and would set kappa again afterwards, because the trim's gain follows the same overdrive.
 
 A lower pre-charge level was tried for it in a scratch copy (loads of 1.0 um in place of 0.7 um, nothing else changed; resolve and entropy benches, extracted core). At ff_hot the length drift fell from 0.49 to 0.42 mV and the drift sigma from 0.57 to 0.54 mV, and the model's entropy rose from 0.664 to 0.727. But the NMOS gain fell to 12.5 to 13.4 at the three corners and to 10.7 at ff with 125 C and 1.08 V, the entropy at tt fell from 0.945 to 0.917, and at ss_cold kappa rose from +0.006 to +0.047, the drift sigma from 0.56 to 0.65 mV and the entropy from 0.451 to 0.204. With a 1.4 um load the gain was 9.7 at tt. The loads stay at 0.7 um; the overdrive's growth with temperature, not its level, is the term to remove.
+
+A fifth attempt at the entropy held that overdrive. Each load got an rhigh of 0.5 um by 8 um in series on its drain side, and the loads were widened to 3 um by 2 um, so the pre-charge level is the load's gate-source voltage at a low current density plus the rhigh's drop, and both fall with temperature. A DC deck of the bias cell, two feeds and the two loads, with a 6 um by 0.18 um finger biased from VPC as a probe, puts the finger's 2Id/gm at 125 C at 1.01 times its value at 27 C with ff models, against 1.34 with the present loads, with VPC at 0.651 V against 0.629 V at tt and 27 C (scratch deck). The entropy and resolve benches were run at the three corners in a work-tree copy (extracted core), and the figures are listed below.
+
+| Figure | Present loads | Loads with rhigh |
+|---|---|---|
+| Drift sigma at ff_hot (mV) | 0.569 | 0.522 |
+| Pull-down length drift at ff_hot (mV) | 0.487 | 0.325 |
+| PMOS pair drift at ff_hot (mV) | 0.165 | 0.344 |
+| Loads' drift at ff_hot (mV) | 0.014 | 0.056 |
+| Drift sigma at ss_cold (mV) | 0.562 | 0.572 |
+| Kappa at ss_cold and ff_hot | +0.006 and -0.009 | -0.275 and +0.289 |
+| NMOS gain before HDRB at ff_hot | 17.0 | 11.4 |
+| Median entropy at ff_hot (model) | 0.664 | 0.063 |
+
+The length term's drift fell by a third, but with VPC 0.45 V at ff and 125 C the NMOS phase gained less before the header came on, and the PMOS pair's drift doubled, so the drift sigma at ff_hot fell by only 8 %. The trim's gain did not follow the new pre-charge level, so kappa moved by 0.28 at both corners in opposite directions, which is what set the entropy. The rhigh share of the trim's reference would need to move far below the range of 10.7 to bring kappa back, and the drift at ss_cold, which the trim's evaluate switches set, did not move. The change was not kept.
+
+
+**10.16 The ratio goal, three attempts.** The entropy bench's sensitivity method was run on the nominal part at tt in both settings, by a scratch script that calls the bench's own functions (extracted core of the clean-clone .ci/run of commit 669ebe0; the sub-VDD column equals that run's entropy bench). The groups are listed in the following table, as rms offset moves for one sigma of each term.
+
+| Group | Sub-VDD (mV) | Baseline (mV) |
+|---|---|---|
+| Pull-down thresholds | 4.35 | 3.91 |
+| Pull-down current factor | 0.42 | 0.70 |
+| Pull-down lengths | 1.49 | 0.63 |
+| Trim evaluate switches | 1.15 | 0.35 |
+| Pre-charge switches | 0.09 | 0.28 |
+| PMOS pair | 0.10 | 0.12 |
+| All terms | 4.76 | 4.05 |
+
+The sensitivity ratio is 1.17, against 1.16 from the 40 seeds. The sub-VDD setting does lower the current-factor weight, to 43 mV a finger for a unit of relative current factor against 72 mV in the baseline. Three terms work against the goal. The thresholds weigh 1.16 against 1.04. The length term is larger, because its threshold part and its current-factor part have opposite sign (10.15) and the baseline, which weighs the current factor more, cancels more of it. The trim's evaluate switches give 1.15 against 0.35 mV.
+
+The attempts changed the pair's finger length at equal area, the trim's evaluate path, or both (scratch script as above, schematic core with the sizes changed, nominal part at tt). Attempt 3 reuses the trim of 10.13, attempt 3, with the inner nodes held below the nodes. Its results are listed below.
+
+| Case | Pair finger | Trim | Thresholds, sub-VDD / baseline (mV) | Lengths (mV) | Sub-VDD sigma (mV) | Baseline sigma (mV) | Ratio |
+|---|---|---|---|---|---|---|---|
+| Reference | 6 um by 0.18 um | this design | 4.40 / 3.92 | 1.51 / 0.60 | 4.85 | 4.06 | 1.19 |
+| Attempt 1 | 4.32 um by 0.25 um | this design | 4.47 / 3.96 | 0.38 / 0.47 | 4.74 | 4.13 | 1.15 |
+| Attempt 2 | 3.09 um by 0.35 um | this design | 4.49 / 3.98 | 0.20 / 1.01 | 4.82 | 4.33 | 1.11 |
+| Attempt 3 | 6 um by 0.18 um | inner nodes held below | 3.94 / 3.83 | 1.23 / 0.63 | 4.18 | 3.96 | 1.06 |
+| Attempt 3 with 0.35 um | 3.09 um by 0.35 um | inner nodes held below | 3.94 / 3.83 | 0.32 / 0.91 | 4.07 | 4.11 | 0.99 |
+
+Longer fingers turn the length term into a current-factor term that the sub-VDD setting suppresses, and the trim of attempt 3 brings the threshold weight down to 1.03 of the baseline's, which fits the inner nodes' charge at EVA acting against the input in the sub-VDD setting. Over 40 seeds the clean-clone run of attempt 3 (commit 7e46fea on the side branch, extracted core) gave 4.67 against 4.53 mV, a ratio of 1.03. No case was kept. The trim of attempt 3 failed row model_agreement and made the entropy at ff_hot worse (10.13), and the longer fingers were not carried through the resolve, noise and entropy benches.
+
+The pair's thresholds are the same devices in both settings, and no case weighed them less in the sub-VDD setting than in the baseline. A ratio of 0.9 therefore needs the baseline's other terms to reach at least 0.48 of its threshold term, even if the sub-VDD setting removed its own other terms entirely. The best case reached 0.39 (1.49 against 3.83 mV), while the sub-VDD setting still kept 1.00 mV of its own. With the kit's area coefficients a finger's current-factor sigma is 0.128 % for each mV of its threshold sigma, so at 72 mV a unit the current-factor term is about 0.09 of the threshold term at any area. Only the absolute length and width errors of short or narrow fingers raise it, and they raise the threshold sigma with it. The goal stays pending as out of reach on this kit with the decision in the NMOS phase, with its best figure of 0.99 (sensitivity, schematic core, not kept).
