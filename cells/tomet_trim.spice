@@ -8,7 +8,7 @@
 * rises with VDD and temperature. Together they follow most of the fall
 * of the latch's gain as VDD and temperature rise.
 XMREF    VG    VBP   VDD   VDD  sg13_lv_pmos w=0.15u   l=3.7u   ng=1  ; flat eighth of the diode current, from the bias cell
-XRV      VDD   VG    VSS   rhigh w=0.5u    l=147u  b=0      ; seven eighths, rises with VDD and temperature
+XRV      VDD   VG    VSS   rhigh w=0.5u    l=157u  b=0      ; seven eighths, rises with VDD and temperature
 XMDIO    VG    VG    VSS   VSS  sg13_lv_nmos w=0.6u    l=1.5u   ng=4
 XMDEC    VSS   VG    VSS   VSS  sg13_lv_nmos w=10u     l=10u    ng=1
 
@@ -111,13 +111,14 @@ XMZA5    GA5   NEA5  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
 * XA and XB are held at VDD until EVA, so an enabled unit is already in
 * saturation at release and gives no channel charge to the node. Enabled
 * units draw their current through XMRA or XMRB until then, and the drop
-* across them adds about a quarter to the correction. The PMOS halves carry
-* the inner node's charge onto the node at ss_cold, where the NMOS alone
-* left the low codes short.
-XMEB     B     EVA   XB    VSS  sg13_lv_nmos w=2u      l=0.13u  ng=1
-XMEA     A     EVA   XA    VSS  sg13_lv_nmos w=2u      l=0.13u  ng=1
-XMEBP    B     EVB   XB    VDD  sg13_lv_pmos w=0.5u    l=0.13u  ng=1
-XMEAP    A     EVB   XA    VDD  sg13_lv_pmos w=0.5u    l=0.13u  ng=1
+* across them adds about a quarter to the correction. With a 2 um NMOS and
+* a 0.5 um PMOS the NMOS threshold set how much of the inner node's charge
+* reached the node, and the switches drifted by 0.47 mV from the trim point
+* to ss_cold. With equal halves of 1 um they drift by 0.26 mV.
+XMEB     B     EVA   XB    VSS  sg13_lv_nmos w=1u      l=0.13u  ng=1  ; carries the unit current once the node is low
+XMEA     A     EVA   XA    VSS  sg13_lv_nmos w=1u      l=0.13u  ng=1  ; mirror of XMEB
+XMEBP    B     EVB   XB    VDD  sg13_lv_pmos w=1u      l=0.13u  ng=1  ; its kick at the end of evaluate follows the bit, 0.10 mV left at ss_cold with 2u alone
+XMEAP    A     EVB   XA    VDD  sg13_lv_pmos w=1u      l=0.13u  ng=1  ; mirror of XMEBP
 XMEIN    EVB   EVA   VSS   VSS  sg13_lv_nmos w=0.3u    l=0.13u  ng=1
 XMEIP    EVB   EVA   VDD   VDD  sg13_lv_pmos w=0.6u    l=0.13u  ng=1
 XMRB     XB    EVA   VDD   VDD  sg13_lv_pmos w=2u      l=0.13u  ng=1
