@@ -383,9 +383,10 @@ its revised budgets, are listed in the following table.
        thresholds, the loads and feeds first at ss_cold.
      - serious
      - Loads and feeds set VPC only, joined to the nodes by NMOS switches, so
-       their drift is 0.014 mV at most. The trim's evaluate switches (0.47 mV
-       at ss_cold) and the pull-down lengths (0.49 mV at ff_hot) are left, and
-       d is 0.57 and 0.68 mV (design notes 10.5, 10.10).
+       their drift is 0.014 mV at most. The trim's evaluate switches are equal
+       1 um halves, which cut their drift at ss_cold from 0.47 to 0.26 mV. The
+       pull-down lengths (0.41 mV at ff_hot) are left, and d is 0.45 and
+       0.56 mV (design notes 10.5, 10.10, 10.17).
      - Row drift_loads; drift of every device group printed by the entropy
        bench; residual_move_mv per seed and its rms by make fit; row entropy,
        pending.
@@ -393,10 +394,10 @@ its revised budgets, are listed in the following table.
      - The step was 3.3 times the noise, on nodes of about 225 fF.
      - serious
      - Node of about 78 fF: 6 um fingers, smaller equaliser and current-type
-       trim legs. The noise estimate is 0.364 mV at tt and q over sigma_n 1.48
-       at tt, 1.45 at ss_cold and 1.41 at ff_hot (design notes 10.3).
+       trim legs. The noise estimate is 0.368 mV at tt and q over sigma_n 1.51
+       at tt, 1.50 at ss_cold and 1.43 at ff_hot (design notes 10.3).
      - Noise deck at every corner; q_over_noise printed by the entropy bench;
-       row entropy_typ, met at 0.945.
+       row entropy_typ, met at 0.929.
    * - D5
      - Documents behind the netlists: finger comment, A to B coupling, CI
        figure.
@@ -428,22 +429,22 @@ its revised budgets, are listed in the following table.
    * - E2
      - Legs to TAIL with no switch on the node cancel their own correction.
      - serious
-     - The evaluate switch stays on the node side (2 um NMOS and 0.5 um PMOS),
+     - The evaluate switch stays on the node side (1 um NMOS and 1 um PMOS),
        its inner node held at VDD until EVA. Its drift is printed as its own
        group.
      - Group trim_switches of the entropy bench; trim_dac.
    * - E3
      - At 75 fF the step is 1.87 sigma_n, so entropy_typ fails often.
      - serious
-     - Trim gain spread of 1.20 from tt to ss_cold (38.7 against 32.2 mV), and
-       q taken where parts land: 0.538 mV at tt against 0.364 mV of noise with
+     - Trim gain spread of 1.14 from tt to ss_cold (39.5 against 34.6 mV), and
+       q taken where parts land: 0.555 mV at tt against 0.368 mV of noise with
        the bench capacitors on the node (noise deck states it).
-     - Row entropy_typ, met at 0.945; row trim_range at ss_cold.
+     - Row entropy_typ, met at 0.929; row trim_range at ss_cold.
    * - E4
      - The ratio goal rests on the length term that the drift budget shrinks.
      - serious
-     - The pair keeps two 0.18 um instances a side. Its length drift is 0.49 mV
-       at ff_hot, over the 0.3 mV budget, and the ratio is 1.16, limited by the
+     - The pair keeps two 0.18 um instances a side. Its length drift is 0.41 mV
+       at ff_hot, over the 0.3 mV budget, and the ratio is 1.11, limited by the
        sub-VDD threshold term (design notes 10.11). With 0.35 um fingers the
        length term does act as a current factor that the sub-VDD setting
        suppresses, but three attempts reached 0.99 at best, because the

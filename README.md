@@ -42,34 +42,34 @@ The tile ports are listed in the following table. A and B are brought out only f
 
 ## 2 Results
 
-The results below come from the .ci/run of 2026-12-24 on a clean clone with an empty HOME (commit 669ebe0, 8 cores, 28.5 minutes and 173 CPU minutes), whose 452 figures are the same to the last digit as those of the four earlier clean-clone runs of the same circuits that day. Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads, and the entropy rows come from the Python model. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
+The results below come from the .ci/run of 2026-12-24 on a clean clone with an empty HOME (commit db1aa81, 8 cores, 31.4 minutes and 194 CPU minutes), the first with the trim's evaluate switches of 1 um halves (design notes 10.17). Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads, and the entropy rows come from the Python model. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Untrimmed offset sigma, sub-VDD (mV) | at most 8 | 5.46 | 5.04 | 5.23 | extracted | met |
-| Untrimmed offset sigma, VDD baseline (mV) |  | 4.69 |  |  | extracted | measured |
-| Sub-VDD over baseline sigma | at most 0.9 | 1.16 |  |  | extracted | missed |
-| Residual at 27 C and 1.2 V, worst of 40 (mV) | at most 0.6 | 0.278 |  |  | extracted | met |
-| Residual at the corner, code frozen, worst of 40 (mV) | at most 2.5 | 0.278 | 1.547 | 1.581 | extracted | met |
-| Residual's move from the trim point, sigma of 40 (mV) |  |  | 0.565 | 0.690 | extracted | measured |
-| Largest adjacent trim step (mV) | at most 1.0 | 0.750 | 0.636 | 0.838 | extracted | met |
-| Trim range, code 0 to +63 (mV) | at least 30 | 38.7 | 32.3 | 45.0 | extracted | met |
-| Trim range, code 0 to -63 (mV) | at least 30 | 38.7 | 32.3 | 45.0 | extracted | met |
-| Nominal code-0 shift from the trim point (mV) | within 0.05 | +0.000 | +0.023 | -0.023 | extracted | met |
-| NMOS gain before HDRB, 1 mV input | at least 10 | 16.5 | 16.6 | 17.0 | extracted | met |
-| TAIL 50 ps after EVA, sub-VDD (V) | at most 0.05 | 0.0075 | 0.0065 | 0.0155 | extracted | met |
-| EVA to HDRB (ns) | 0.1 to 0.8 | 0.501 | 0.760 | 0.356 | extracted | met |
-| EVA to BIT, 1 mV input (ns) | at most 2.5 | 1.071 | 1.746 | 0.822 | extracted | met |
-| CLK to BIT, 1 mV input (ns) | at most 2.5 | 1.352 | 2.160 | 1.037 | extracted | met |
-| Last decision left on A - B after pre-charge (mV) | at most 0.05 | 0.0284 | 0.0240 | 0.0253 | extracted | met |
-| Drift of the loads and node switches (mV) | at most 0.05 | 0.0000 | 0.0096 | 0.0144 | extracted | met |
+| Untrimmed offset sigma, sub-VDD (mV) | at most 8 | 5.16 | 4.89 | 5.02 | extracted | met |
+| Untrimmed offset sigma, VDD baseline (mV) |  | 4.63 |  |  | extracted | measured |
+| Sub-VDD over baseline sigma | at most 0.9 | 1.11 |  |  | extracted | missed |
+| Residual at 27 C and 1.2 V, worst of 40 (mV) | at most 0.6 | 0.328 |  |  | extracted | met |
+| Residual at the corner, code frozen, worst of 40 (mV) | at most 2.5 | 0.328 | 1.734 | 1.488 | extracted | met |
+| Residual's move from the trim point, sigma of 40 (mV) |  |  | 0.453 | 0.555 | extracted | measured |
+| Largest adjacent trim step (mV) | at most 1.0 | 0.751 | 0.672 | 0.754 | extracted | met |
+| Trim range, code 0 to +63 (mV) | at least 30 | 39.5 | 34.6 | 42.8 | extracted | met |
+| Trim range, code 0 to -63 (mV) | at least 30 | 39.6 | 34.6 | 42.8 | extracted | met |
+| Nominal code-0 shift from the trim point (mV) | within 0.05 | +0.000 | +0.031 | -0.023 | extracted | met |
+| NMOS gain before HDRB, 1 mV input | at least 10 | 15.3 | 14.1 | 16.4 | extracted | met |
+| TAIL 50 ps after EVA, sub-VDD (V) | at most 0.05 | 0.0060 | 0.0060 | 0.0116 | extracted | met |
+| EVA to HDRB (ns) | 0.1 to 0.8 | 0.500 | 0.759 | 0.355 | extracted | met |
+| EVA to BIT, 1 mV input (ns) | at most 2.5 | 1.068 | 1.749 | 0.821 | extracted | met |
+| CLK to BIT, 1 mV input (ns) | at most 2.5 | 1.349 | 2.163 | 1.035 | extracted | met |
+| Last decision left on A - B after pre-charge (mV) | at most 0.05 | 0.0284 | 0.0317 | 0.0256 | extracted | met |
+| Drift of the loads and node switches (mV) | at most 0.05 | 0.0000 | 0.0095 | 0.0143 | extracted | met |
 | Tile, bits right of 128 at +-2.5 mV | 128 | 128 | 128 | 128 | extracted | met |
-| Whole-tile power (uW) | at most 120 | 79.5 |  |  | extracted | met |
+| Whole-tile power (uW) | at most 120 | 78.8 |  |  | extracted | met |
 | Bias start-up error (%) | at most 5 | 0.00065 | 0.00025 | 0.00029 | extracted | met |
-| Noise estimate at the metastable point (mV rms) | stretch, at least 1.2 | 0.364 | 0.315 | 0.439 | extracted | stretch, missed |
-| Median entropy of 500 trimmed parts | 0.9 at tt, 0.7 at every corner | 0.945 | 0.451 | 0.664 | model | missed |
-| Largest step of the model's transfer (mV) | at most 1.0 | 0.698 |  |  | model | met |
-| Model against transistor residual, worst of 40 (mV) | at most 0.4 | 0.287 |  |  | model and extracted | met |
+| Noise estimate at the metastable point (mV rms) | stretch, at least 1.2 | 0.368 | 0.315 | 0.442 | extracted | stretch, missed |
+| Median entropy of 500 trimmed parts | 0.9 at tt, 0.7 at every corner | 0.929 | 0.545 | 0.725 | model | missed |
+| Largest step of the model's transfer (mV) | at most 1.0 | 0.705 |  |  | model | met |
+| Model against transistor residual, worst of 40 (mV) | at most 0.4 | 0.351 |  |  | model and extracted | met |
 | Health-test bench failures | 0 | 0 |  |  | RTL | met |
 | Unknown outputs after reset | 0 | 0 |  |  | RTL | met |
 | Flow violations | 0 | 0 |  |  | routed netlist | met |
@@ -90,7 +90,7 @@ The tests (pytest, then a print of the pending list, `signoff run signoff/tomet.
 
     make test
 
-which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 28.5 minutes and 173 CPU minutes on 8 cores (2026-12-24, commit 669ebe0), 95.5 of them in the offset bench, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. Five clean-clone runs of the same work that day, with the same transient count in every bench, took 163 to 202 CPU minutes and 95 to 118 in the offset bench, so three of them missed the 180 CPU minutes budgeted for CI or the 100 for the offset bench (design notes, section 7). The budget stands in the pending list. The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
+which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 31.4 minutes and 194 CPU minutes on 8 cores (2026-12-24, commit db1aa81), 109 of them in the offset bench, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. That is over the 180 CPU minutes budgeted for CI and the 100 for the offset bench. Five clean-clone runs of the earlier trim that day, with the same transient count in every bench, took 163 to 202 CPU minutes and 95 to 118 in the offset bench, and three of them missed the budget too (design notes, section 7). The budget stands in the pending list. The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
 
 ## 4 Files
 
