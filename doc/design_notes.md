@@ -228,7 +228,7 @@ Two more clean-clone runs of the same work followed on 2026-12-24, and all five 
 
 The run of 669ebe0 took 28.7, 36.1 and 30.6 CPU minutes in the offset bench at tt, ss_cold and ff_hot, 9.8 in offset_vdd, 14.0 in trim_dac and 17.6 in entropy. Two of the five runs met both budgets, and their mean of 186 CPU minutes does not, so the budget stays open in the pending list.
 
-The clean-clone .ci/run of commit db1aa81, with the trim's evaluate switches of 10.17, took 31.4 minutes of wall time and 194 CPU minutes (192.9 user and 1.0 system). Its offset bench took 27.1, 35.8 and 33.4 transients a part and 28.4, 42.6 and 38.2 CPU minutes at tt, ss_cold and ff_hot, 109.3 in all, offset_vdd 9.8, trim_dac 15.4 and entropy 19.1 CPU minutes. The transient counts are within 2 % of those of the earlier trim, and the run missed both budgets.
+The clean-clone .ci/run of commit db1aa81, with the trim's evaluate switches of 10.17, took 31.4 minutes of wall time and 194 CPU minutes (192.9 user and 1.0 system). Its offset bench took 27.1, 35.8 and 33.4 transients a part and 28.4, 42.6 and 38.2 CPU minutes at tt, ss_cold and ff_hot, 109.3 in all, offset_vdd 9.8, trim_dac 15.4 and entropy 19.1 CPU minutes. The transient counts are within 2 % of those of the earlier trim, and the run missed both budgets. The clean-clone .ci/run of the next commit, 8eba9ba, which changed only documents, plots and the pending list, gave the same 452 figures in 31.5 minutes and 199 CPU minutes, 118.6 of them in the offset bench (35.0, 47.4 and 36.1 at tt, ss_cold and ff_hot).
 
 The operating point of each decision was looked at as a cut that would leave the figures in place. rusage on one part at tt gives 278 of the about 1030 Newton iterations of a decision to the operating point (27 %), and the matrix load takes 94 % of the analysis time. The bench skips the plain Newton attempt (6.11) and goes straight to dynamic gmin stepping. A gmin factor of 100 or 1000 took 398 and 598 iterations, and source stepping alone 784 (scratch script on the injection bench, seed 1 at tt). No way was found to start a transient in a running session from a stored operating point, so this part of the time stays.
 
@@ -514,7 +514,7 @@ The pair's thresholds are the same devices in both settings, and no case weighed
 | 1 um / 1 um | share 1.0, 150 um | 0.339 | 0.256 | -0.027 / -0.011 | 28.7 | | 0.812 / 0.736 |
 | 1 um / 1 um (kept) | share 0.875, 157 um | 0.338 | 0.256 | +0.046 / -0.070 | 34.6 | 0.032 | 0.545 / 0.725 |
 
-The PMOS alone cut the drift most, but its kick when it turns off at the end of evaluate depends on the bit, so the last bit left on the nodes grew with its width (0.096 mV at 2 um with an inverter four times stronger on its gate, 0.100 mV with the present one), and it passes little of the legs' current once the nodes fall, so the transfer compressed (0.8 mV a unit at the first codes and 0.4 mV at the last at ff_hot) and the range fell. An NMOS half of equal width brings the balance of the two kicks and the range back, and still halves the switches' drift. With 95 um the offset at code 63 at ff_hot lay outside the trim_dac bench's bracket of +-64 mV, so that corner gave no result.
+The PMOS alone cut the drift most, but the last bit left on the nodes grew with its width (0.096 mV at 2 um with an inverter four times stronger on its gate, 0.100 mV with the present one), which fits a kick at its turn-off that depends on the bit. Its transfer also compressed (0.8 mV a unit at the first codes and 0.4 mV at the last at ff_hot) and the range fell, which fits a PMOS that conducts less as the nodes fall. An NMOS half of equal width brought the last bit left down to 0.031 mV and the range back, and still halved the switches' drift. With 95 um the offset at code 63 at ff_hot lay outside the trim_dac bench's bracket of +-64 mV, so that corner gave no result.
 
 The kappa at +-63, which the trim_dac and entropy benches read, is not the kappa where the parts land. A scratch bisection of the nominal part's span at codes +-2 and +-8 (extracted core) gave the following.
 
@@ -524,6 +524,6 @@ The kappa at +-63, which the trim_dac and entropy benches read, is not the kappa
 | share 0.875, 157 um (kept) | -0.040 | -0.023 | -0.008 | -0.009 |
 | before (10.13) | -0.021 | -0.016 | +0.039 | +0.033 |
 
-With share 1.0 and 138 um the offset bench's 40 seeds spread by 0.356 mV at ss_cold and 0.711 mV at ff_hot, against 0.325 and 0.520 mV in the model, so goal model_spread_ratio read 1.37 at ff_hot, outside 0.78 to 1.22. With share 0.875 and 157 um, the design kept, they spread by 0.493 and 0.637 mV against 0.525 and 0.536 mV in the model (ratio 0.94 and 1.19), against 0.594 and 0.715 mV before. The model reads kappa at +-63, which is pessimistic at ss_cold and optimistic at ff_hot for this design. Applied to the offset bench's own spread with the same noise, the model's entropy formula gives about 0.60 at ss_cold and 0.64 at ff_hot, against about 0.48 and 0.58 before (median of a normal residual over the noise estimate, by hand). The clean-clone .ci/run of commit db1aa81 (2026-12-24, extracted core) gave the same figures as these work-tree runs. The entropy row still misses at ss_cold (0.545, model), with 0.929 at tt and 0.725 at ff_hot, and the row stays pending. At tt the untrimmed sigma fell from 5.46 to 5.16 mV and the baseline's from 4.69 to 4.63 mV, so the ratio goal reads 1.11 in place of 1.16. Row model_agreement reads 0.351 mV against 0.287 mV before (at most 0.4), the worst corner residual 1.734 mV at ss_cold against 1.547 mV, and the largest trim step 0.754 mV at ff_hot. The planted short of bit 3 now moves the model's largest step from 0.705 to 0.965 mV, still under row model_step's 1.0 mV, and stays a listed miss.
+With share 1.0 and 138 um the offset bench's 40 seeds spread by 0.356 mV at ss_cold and 0.711 mV at ff_hot, against 0.325 and 0.520 mV in the model, so goal model_spread_ratio read 1.37 at ff_hot, outside 0.78 to 1.22. With share 0.875 and 157 um, the design kept, they spread by 0.493 and 0.637 mV against 0.525 and 0.536 mV in the model (ratio 0.94 and 1.19), against 0.594 and 0.715 mV before. The model reads kappa at +-63, which is pessimistic at ss_cold and optimistic at ff_hot for this design. Applied to the offset bench's own spread with the same noise, the model's entropy formula gives about 0.60 at ss_cold and 0.65 at ff_hot, against about 0.48 and 0.58 before (median of a normal residual over the noise estimate, by hand). The clean-clone .ci/run of commit db1aa81 (2026-12-24, extracted core) gave the same figures as these work-tree runs. The entropy row still misses at ss_cold (0.545, model), with 0.929 at tt and 0.725 at ff_hot, and the row stays pending. At tt the untrimmed sigma fell from 5.46 to 5.16 mV and the baseline's from 4.69 to 4.63 mV, so the ratio goal reads 1.11 in place of 1.16. Row model_agreement reads 0.351 mV against 0.287 mV before (at most 0.4), the worst corner residual 1.734 mV at ss_cold against 1.547 mV, and the largest trim step 0.754 mV at ff_hot. The planted short of bit 3 now moves the model's largest step from 0.705 to 0.965 mV, still under row model_step's 1.0 mV, and stays a listed miss.
 
 `make crossings` on the clean clone of db1aa81 (8.8 minutes and 66 CPU minutes, extracted core) missed the same figures as in 10.14. The gap is 0.138 ns at ff with -40 C and 1.32 V, the largest trim step 1.038 mV at ss with -40 C, 1.08 V and fast passives, and the baseline's TAIL 0.066 V at ss with 125 C and 1.08 V (stretch row). The trim gain moves by +0.196 and +0.127 with fast and slow passives and by -0.095 at ff with 125 C and 1.08 V, against +0.154, +0.167 and -0.021 with the earlier trim. The trim range is at least 32.6 mV, the NMOS gain at least 13.1 and CLK to BIT at most 2.341 ns at every crossing.
