@@ -115,9 +115,9 @@ XMZA5    GA5   NEA5  VSS   VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
 * a 0.5 um PMOS the NMOS threshold set how much of the inner node's charge
 * reached the node, and the switches drifted by 0.47 mV from the trim point
 * to ss_cold. With equal halves of 1 um they drift by 0.26 mV.
-XMEB     B     EVA   XB    VSS  sg13_lv_nmos w=1u      l=0.13u  ng=1  ; carries the unit current once the node is low
+XMEB     B     EVA   XB    VSS  sg13_lv_nmos w=1u      l=0.13u  ng=1  ; with a PMOS alone the last codes stepped half as much as the first
 XMEA     A     EVA   XA    VSS  sg13_lv_nmos w=1u      l=0.13u  ng=1  ; mirror of XMEB
-XMEBP    B     EVB   XB    VDD  sg13_lv_pmos w=1u      l=0.13u  ng=1  ; its kick at the end of evaluate follows the bit, 0.10 mV left at ss_cold with 2u alone
+XMEBP    B     EVB   XB    VDD  sg13_lv_pmos w=1u      l=0.13u  ng=1  ; 2u alone left 0.10 mV of the last bit at ss_cold
 XMEAP    A     EVB   XA    VDD  sg13_lv_pmos w=1u      l=0.13u  ng=1  ; mirror of XMEBP
 XMEIN    EVB   EVA   VSS   VSS  sg13_lv_nmos w=0.3u    l=0.13u  ng=1
 XMEIP    EVB   EVA   VDD   VDD  sg13_lv_pmos w=0.6u    l=0.13u  ng=1
