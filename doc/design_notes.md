@@ -228,7 +228,7 @@ Two more clean-clone runs of the same work followed on 2026-12-24, and all five 
 
 The run of 669ebe0 took 28.7, 36.1 and 30.6 CPU minutes in the offset bench at tt, ss_cold and ff_hot, 9.8 in offset_vdd, 14.0 in trim_dac and 17.6 in entropy. Two of the five runs met both budgets, and their mean of 186 CPU minutes does not, so the budget stays open in the pending list.
 
-The clean-clone .ci/run of commit db1aa81, with the trim's evaluate switches of 10.17, took 31.4 minutes of wall time and 194 CPU minutes (192.9 user and 1.0 system). Its offset bench took 27.1, 35.8 and 33.4 transients a part and 28.4, 42.6 and 38.2 CPU minutes at tt, ss_cold and ff_hot, 109.3 in all, offset_vdd 9.8, trim_dac 15.4 and entropy 19.1 CPU minutes. The transient counts are within 2 % of those of the earlier trim, and the run missed both budgets. The clean-clone .ci/run of the next commit, 8eba9ba, which changed only documents, plots and the pending list, gave the same 452 figures in 31.5 minutes and 199 CPU minutes, 118.6 of them in the offset bench (35.0, 47.4 and 36.1 at tt, ss_cold and ff_hot).
+The clean-clone .ci/run of commit db1aa81, with the trim's evaluate switches of 10.17, took 31.4 minutes of wall time and 194 CPU minutes (192.9 user and 1.0 system). Its offset bench took 27.1, 35.8 and 33.4 transients a part and 28.4, 42.6 and 38.2 CPU minutes at tt, ss_cold and ff_hot, 109.3 in all, offset_vdd 9.8, trim_dac 15.4 and entropy 19.1 CPU minutes. The transient counts are within 2 % of those of the earlier trim, and the run missed both budgets. The clean-clone .ci/run of the next commit, 8eba9ba, which changed only documents, plots and the pending list, gave the same 452 figures in 31.5 minutes and 199 CPU minutes, 118.6 of them in the offset bench (35.0, 47.4 and 36.1 at tt, ss_cold and ff_hot). That of commit 1cbae6d, which changed only comments in the trim cell, gave the same figures in 31.3 minutes and 189 CPU minutes, 102.7 of them in the offset bench (31.3, 39.9 and 31.5).
 
 The operating point of each decision was looked at as a cut that would leave the figures in place. rusage on one part at tt gives 278 of the about 1030 Newton iterations of a decision to the operating point (27 %), and the matrix load takes 94 % of the analysis time. The bench skips the plain Newton attempt (6.11) and goes straight to dynamic gmin stepping. A gmin factor of 100 or 1000 took 398 and 598 iterations, and source stepping alone 784 (scratch script on the injection bench, seed 1 at tt). No way was found to start a transient in a running session from a stored operating point, so this part of the time stays.
 
