@@ -1,6 +1,6 @@
 # TOMET design notes
 
-Each design failure met so far is kept here with its cause and its fix, in the order in which it was found. Figures are from schematic simulations unless a note says otherwise, and each names the bench or command that made it.
+Each design failure met so far is kept here as a short note with its cause and its fix, in the order in which it was found, and each series of attempts at a missed limit as a table. Figures are from schematic simulations unless a section or note says otherwise, and each names the bench or command that made it.
 
 ## 1 Core and pre-charge
 
@@ -32,9 +32,9 @@ Each design failure met so far is kept here with its cause and its fix, in the o
 
 **2.8 Unit mismatch sets the largest steps.** A 0.15 um by 0.6 um unit has a threshold sigma of about 13 mV, so the step at a carry can differ from one unit by more than half a unit. One seed of 40 at tt was left with 0.70 mV after trim (limit 0.6 mV, offset bench). The unit was enlarged to 0.2 um by 0.8 um, at the same W/L and 1.8 times the area, and the worst residual of the same 40 seeds fell to 0.61 mV (offset bench, tt, with the residual bracket still at 0.094 mV). The residual bisection now stops at 0.05 mV.
 
-**2.10 The transfer is uneven and its range is short.** With the larger unit, the faster equaliser and the larger loads together, the low bits act too little and the high bits too much: code 1 moves the offset by +0.04 mV (the wrong way), bit 1 by 0.35 mV, and the carries near code 16 step by 1.25 mV, while code 63 reaches only 16.7 mV (trim_dac bench, tt). The charge that the legs of both sides draw at release, which is not in proportion to the code, is the likely cause. The legs need a rework (unit cells, and the inner-node charge taken out of the trim) together with the bias cell. Rows trim_step, trim_range_up and trim_range_down stay pending.
-
 **2.9 Gate load over budget.** The 63 latch-side unit gates on each node come to about 85 fF against the plan's 20 fF. The node is about 150 fF in all, from the coupling ratio of 0.086 measured by the offset bench. The noise estimate at codes 0 and +-63 is 0.30 to 0.38 mV rms (noise bench, first whole run). Not fixed.
+
+**2.10 The transfer is uneven and its range is short.** With the larger unit, the faster equaliser and the larger loads together, the low bits act too little and the high bits too much: code 1 moves the offset by +0.04 mV (the wrong way), bit 1 by 0.35 mV, and the carries near code 16 step by 1.25 mV, while code 63 reaches only 16.7 mV (trim_dac bench, tt). The charge that the legs of both sides draw at release, which is not in proportion to the code, is the likely cause. The legs need a rework (unit cells, and the inner-node charge taken out of the trim) together with the bias cell. Rows trim_step, trim_range_up and trim_range_down stay pending.
 
 ## 3 Output latch
 
@@ -80,30 +80,57 @@ Each design failure met so far is kept here with its cause and its fix, in the o
 
 ## 6 Corners and mismatch, second cut
 
-The notes below were met while the corners were closed. Unless a note says otherwise, the figures come from `signoff sim signoff/tomet.toml BENCH --corner C` on the tile with the extracted core, or from scratch copies of those decks under /tmp, on one nominal part.
+These notes were met while the corners were closed. Figures are from `signoff sim signoff/tomet.toml BENCH --corner C` with the extracted core, or from scratch copies of those decks under /tmp, on one nominal part, unless a note says otherwise.
 
-**6.1 Memory of the last bit at ss_cold (closes 1.5).** The resolve deck at ss_cold still held -21 mV of the previous decision at the end of pre-charge, decaying with a time constant of about 1.5 ns. The NMOS equaliser's gate drive there is below threshold once body effect is counted, and the bias cell (6.4) lifted the pre-charge level from about 0.50 V to 0.55 V, which doubled the memory to -40 mV. A 10 um NMOS alone gave 0.73 ns with the bias cell. Fix: a 14 um NMOS and a 10 um PMOS in the equaliser, 0.45 ns at ss_cold (scratch copy of the resolve deck, schematic). The resolve deck now prints the imprint of a 0 and of a 1 on A - B when PCH falls, 0.004 mV at every corner.
+**6.1 Memory of the last bit at ss_cold (closes 1.5).** The resolve deck held -21 mV of the last decision at the end of pre-charge at ss_cold (time constant about 1.5 ns), and -40 mV after the bias cell (6.4) raised the pre-charge level from about 0.50 V to 0.55 V, where the NMOS equaliser is below threshold. A 10 um NMOS alone gave 0.73 ns, and the 14 um NMOS with a 10 um PMOS now used gives 0.45 ns (scratch resolve deck, schematic). The resolve deck now prints the imprint of a 0 and of a 1, 0.004 mV at every corner.
 
-**6.2 A large equaliser turned the trim transfer around.** With the 14 um NMOS equaliser on the first-cut legs, code +1 moved the offset by +0.54 mV the wrong way, and the first codes did so up to code 16 (trim_dac, tt). The equaliser's channel charge drops the common mode by about 50 mV when PCH falls, and the legs that a code enables give one node more gate capacitance than the other, so the drop splits into a differential of up to 3 mV before EVA (scratch copy of the offset deck at codes 0 and +8). The PMOS half of the equaliser injects charge of the other sign and halved the drop. The reworked legs (6.6) keep both nodes' loads alike at every code.
+**6.2 A large equaliser turned the trim transfer around.** With the 14 um NMOS equaliser on the first-cut legs, the codes up to 16 moved the offset the wrong way, +0.54 mV at code +1 (trim_dac, tt). Its channel charge drops the common mode by about 50 mV when PCH falls, and the enabled legs' gate load on one node turns that into up to 3 mV of differential before EVA (scratch offset deck, codes 0 and +8). The PMOS half halved the drop, and the legs of 6.6 load both nodes alike.
 
-**6.3 The clock generator drove three times its bench load.** With the tile's own blocks as its load, CLK to EVA was 0.558 ns and EVA to HDRB 0.315 ns at ss_cold (clkgen bench). Fix: EVA driver of 10 um PMOS and 3 um NMOS, a 3 um NAND, a 3 um PCH driver for the 14 um equaliser and a wider gap inverter PMOS. CLK to EVA is now 0.485 ns at ss_cold, the gap 0.154 ns at ff and -40 C with 1.32 V, and EVA to HDRB 0.108 ns there, against limits of 0.5, 0.15 and 0.1 ns. The clkgen bench now loads the phases with the core, load, bias, trim and output latch cells themselves.
+**6.3 The clock generator drove three times its bench load.** With the tile's blocks as load, CLK to EVA was 0.558 ns and EVA to HDRB 0.315 ns at ss_cold (clkgen). An EVA driver of 10 um PMOS and 3 um NMOS, a 3 um NAND, a 3 um PCH driver and a wider gap-inverter PMOS give 0.485 ns at ss_cold, and a gap of 0.154 ns and EVA to HDRB of 0.108 ns at ff with -40 C and 1.32 V (limits 0.5, 0.15 and 0.1 ns). The bench now loads the phases with the tile's own cells.
 
-**6.4 Bias cell.** The feeds mirrored a resistor from VBP, so their current followed VDD (143 %/V) and the corner (-44 % at ss_cold, +88 % at ff_hot). tomet_bias forces the current of an rhigh resistor to the gate-source voltage of a moderate-inversion NMOS over its resistance, whose drifts cancel to first order. The feed current is 9.20 uA at tt and stays within -13.3 % and +14.2 % over the three corners and six crossings, with 5.3 %/V at tt and 4.81 uW in the cell (startup bench and scratch decks, schematic). A start-up that pulled VBP to ground held the cell off at tt. The start-up device now draws current from the diode into the resistor node. With the start-up device removed the cell still started from leakage within 2 us at tt and ss_cold, so the startup bench alone cannot show that the device is needed. It stays, because a leakage start is not assured for every part.
+**6.4 Bias cell.** Feeds mirrored from a resistor followed VDD (143 %/V) and the corner (-44 % at ss_cold, +88 % at ff_hot). tomet_bias sets an rhigh's current to a moderate-inversion NMOS's gate-source voltage over its resistance, so the drifts cancel to first order, and gives 9.20 uA at tt, -13.3 % to +14.2 % over the corners and six crossings, 5.3 %/V and 4.81 uW (startup bench and scratch decks, schematic). A start-up pulling VBP to ground held it off at tt, so the start-up device now feeds the resistor node from the diode, and it stays although the cell also started from leakage within 2 us at tt and ss_cold.
 
-**6.5 EVA to BIT at ss_cold.** With the memory gone the resolve deck gave 2.63 ns at ss_cold (limit 2.5 ns). The core regenerated with a time constant of 0.37 ns around a common mode of 0.42 V, and the output latch took 0.8 ns after SAE because the winning node rose slowly through the 2 um PMOS pair. Fix: a 4 um PMOS pair in two fingers and an 8 um header. EVA to BIT is 2.0 ns at ss_cold and CLK to BIT 2.49 ns. The 4 um pair also divides the legs' current by a larger gm, so the first reworked legs lost half their range with it (14.3 mV at tt, trim_dac), which set the next trim attempt.
+**6.5 EVA to BIT at ss_cold.** The resolve deck gave 2.63 ns at ss_cold (limit 2.5 ns), with regeneration at 0.37 ns around 0.42 V and 0.8 ns in the output latch after SAE, because the winning node rose slowly through the 2 um PMOS pair. A 4 um pair in two fingers and an 8 um header give EVA to BIT 2.0 ns and CLK to BIT 2.49 ns, but halved the range of the first reworked legs (14.3 mV at tt, trim_dac).
 
-**6.6 Trim legs, three attempts.** The legs of the first cut gave 16.7 mV of range at tt, kappa +0.80 at ss_cold and -0.27 at ff_hot, and a code-0 shift of -8.08 mV at ss_cold. Each attempt was run with trim_dac at tt, ss_cold and ff_hot.
-- Attempt 1, units of two 0.15 um by 0.3 um devices in series, the weight below the units and the side bit decoded into each weight, so that no inner node sits between two off devices and both sides are in the same state at code 0. On the first-cut core the step was 0.92, 0.63 and 1.02 mV and the range 28.8, 14.8 and 33.6 mV, with kappa -0.26 at ss_cold and -0.10 at ff_hot. A weight above the units made the step charge rather than current (three stacked units 2.58 mV, six 2.55 mV). With the repaired core of 6.1 and 6.5 the range fell to 14.3, 12.6 and 11.1 mV and kappa became +0.16 and -0.39.
-- Attempt 2, one device a unit. A DC sweep of a 0.15 um device against the pull-down showed that units longer than 0.18 um have a lower threshold (reverse short-channel effect), so their share of current falls with temperature while Id/gm rises. Single units of 0.25, 0.32 and 0.4 um gave kappa of -0.09, +0.04 and +0.07 at ss_cold and 0.00, -0.11 and -0.23 at ff_hot (scratch probe at codes 0, +-8 and +-16), but about 1.1 mV a code at tt, too strong for the 1 mV step.
-- Attempt 3, single units of 0.27 um against pull-down fingers of 20 um, which halves the unit's share, with each unit's junctions given as if drawn apart. With the kit's shared-diffusion junctions each larger bit stepped further a unit (0.58 to 0.88 mV at ff_hot from bit 0 to bit 5), and the 31 to 32 carry reached 1.37 mV. With per-unit junctions the largest step is 0.93 mV at tt, 0.70 mV at ss_cold and 1.18 mV at ff_hot, the range 41.9, 30.9 and 52.0 mV, and kappa -0.037 at ss_cold and -0.031 at ff_hot. The spread of the step between ss and ff is the process's own, about 1.7 to 1, and the per-unit step still grows by 40 % from bit 0 to bit 5 at ff_hot, so a step of at most 1 mV at ff_hot and 30 mV of range at ss_cold do not fit together. A wider evaluate switch (48 um) removed the top-code compression but raised the ss_cold step to 1.62 mV. Row trim_step stays pending at ff_hot with 1.18 mV.
+**6.6 Trim legs, three attempts.** The legs tried are listed below (trim_dac at tt, ss_cold and ff_hot unless stated).
 
-**6.7 Code-0 shift at ss_cold.** With no trim legs, the nominal code-0 offset moves from -0.016 mV at the trim point to -0.203 mV at ss, -40 C and 1.08 V, and a plain symmetric 40 fF on each node moves it to -1.17 mV (scratch copies of the offset deck, first-cut core). A symmetric load cannot make an offset, so it exposes an asymmetry that the slower decision at ss_cold lets through, most likely the output latch's, whose sense enable fires before the core has split far at that corner. With the repaired core and attempt 3 the shift is -0.375 mV at ss_cold and 0.000 mV at ff_hot (trim_dac), down from -8.08 mV, against the row's 0.05 mV. The source was then located on a nominal ss part with the offset bench's own code, bisected to 0.01 mV at code 0 (scratch script on the injection bench, extracted core). Swapping A and B at the output latch's inputs turned the shift from -0.369 mV to +0.363 mV, and the schematic core gave -0.387 mV, so the shift is the output latch's and not the drawn core's. Every bench decision starts from an operating point in which the set-reset latch holds 1. With the latch forced to hold 0 by an initial condition, the ss_cold offset is +0.220 mV instead of -0.337 mV, while at the trim point both give +0.032 mV. The latch and output PMOS on setb and resetb present a gate charge that depends on the level of their drains, that is on the bit held, and at ss_cold the sense stage fires while the core has split little, so that load difference reaches the decision. This is also a dependence of each bit on the previous one at ss_cold, about 0.56 mV against a noise estimate of 0.18 mV. Isolating setb and resetb from the latch with a matched pair of inverters would remove it, at the cost of two gate delays on BIT, and CLK to BIT is already 2.49 ns at ss_cold against the project row's 2.5 ns. The held bit is now cleared at the start of every evaluate phase (6.15), which removes the dependence on the previous bit and leaves a shift of +0.19 mV at ss_cold.
+| Attempt | Legs | Largest step (mV) | Range (mV) | Kappa, ss_cold / ff_hot | Kept |
+|---|---|---|---|---|---|
+| first cut | first-cut legs, code-0 shift -8.08 mV at ss_cold | | 16.7 at tt | +0.80 / -0.27 | no |
+| 1 | two 0.15 um by 0.3 um devices in series a unit, weight below, side bit decoded into each weight | 0.92, 0.63, 1.02 | 28.8, 14.8, 33.6 | -0.26 / -0.10 | no |
+| 1 | weight above the units | 2.58 with three stacked units, 2.55 with six, a charge step | | | no |
+| 1 | on the core of 6.1 and 6.5 | | 14.3, 12.6, 11.1 | +0.16 / -0.39 | no |
+| 2 | one device a unit, 0.25, 0.32 or 0.4 um long, with a lower threshold (DC sweep), scratch probe at codes 0, +-8, +-16 | about 1.1 a code at tt | | -0.09, +0.04, +0.07 / 0.00, -0.11, -0.23 | no |
+| 3 | single 0.27 um units, 20 um pull-down fingers, shared-diffusion junctions | 1.37 at the 31 to 32 carry, 0.58 to 0.88 a unit from bit 0 to bit 5 at ff_hot | | | no |
+| 3 | junctions per unit | 0.93, 0.70, 1.18 | 41.9, 30.9, 52.0 | -0.037 / -0.031 | yes, second cut |
+| 3 | 48 um evaluate switch | 1.62 at ss_cold | top codes no longer compressed | | no |
 
-**6.8 Noise at the metastable point.** The noise bench now holds CLK high, so its operating point is the released latch's balanced point with footer and header on (common mode 0.39 V at tt). The differential mode has a negative conductance there, and .noise integrates the node noise through it to a kT/C-like figure. The estimate leaves out the noise added while the common mode falls from the pre-charge level, and it is taken at code 0 only, because a trimmed latch has no balanced point. With the 20 um fingers and the 24 um equaliser the node is about 240 fF (coupling ratio 0.057 at tt), and the estimate is 0.20, 0.18 and 0.24 mV at tt, ss_cold and ff_hot, below the 0.35 mV that the entropy budget asks for. The pre-charge figure, kept as noise_precharge_mv, is 0.21 to 0.24 mV. With the mean step of trim_dac (range over 63 codes) q over sigma_n is 3.3 at tt, 2.7 at ss_cold and 3.4 at ff_hot, against 1.7 in the entropy budget. Not closed.
+The process spreads the step about 1.7 to 1 between ff and ss, and the unit step grows by 40 % from bit 0 to bit 5 at ff_hot, so 1 mV at ff_hot and 30 mV of range at ss_cold do not fit together. Row trim_step stays pending with 1.18 mV.
 
-**6.9 Layout.** The core is drawn by layout/tomet_core.py as a cross-quad of the four pull-down fingers with dummies, mirrored about its axis. The first clean GDS coupled A to B by 14.5 fF because the trunks of a half ran 0.26 um apart, and PCH coupled 0.18 fF to A against 0.69 fF to B, which is an offset because the nodes float when PCH falls. The outer trunks were moved out to 3.3 um and PCH is taken out at the top of the equaliser, giving 4.7 fF between the nodes and PCH within 0.01 fF of balance (signoff extract). That 4.7 fF was read before the last changes of the 20 um core, whose final extraction coupled A to B by 9.9 fF. The redrawn 6 um core of section 10 couples them by 5.05 fF, and PCH by 0.165 fF to A against 0.177 fF to B (extracted netlist of the whole run of 2026-12-24). Minimum Metal1 area under lone vias, pSD spacing inside the PMOS rows, a lone Metal2 in the TAIL stack and off-grid rows were DRC faults of the first GDS. A 4 um PMOS pair of one finger shorted A to HDRB in the floor plan, so the pair is two fingers with the node on the middle strip.
+**6.7 Code-0 shift at ss_cold.** With the core of 6.1 and 6.5 and attempt 3 of 6.6 the nominal code-0 offset moved by -0.375 mV to ss_cold and 0.000 mV to ff_hot (trim_dac, row 0.05 mV). The probes below trace it to the output latch, whose latch and output PMOS give setb and resetb a gate charge that depends on the bit held, which reaches the decision at ss_cold because the sense stage fires before the core has split far, so each bit there depended on the last by about 0.56 mV against 0.18 mV of noise. Buffering setb and resetb would cost two gate delays with CLK to BIT at 2.49 ns against 2.5 ns, so the held bit is cleared each cycle instead (6.15), which leaves +0.19 mV.
 
-**6.10 Residual against correction (make fit).** The fit of the 40 residuals after a frozen trim against each seed's trim correction, from the whole sign-off run of 2026-12-23 (extracted core), is listed below. Kappa is the fitted slope, and the scatter is what remains about the line, the part's own drift that no trim at the trim point can follow.
+| Probe, nominal part | Figure (mV) | Run |
+|---|---|---|
+| first-cut core, no legs | offset -0.016 at the trim point, -0.203 at ss, -40 C, 1.08 V | scratch offset deck, first-cut core |
+| the same with 40 fF on each node | offset -1.17 at ss, -40 C, 1.08 V | scratch offset deck, first-cut core |
+| ss part, code 0 to 0.01 mV | shift -0.369 | scratch injection-bench script, extracted core |
+| the same, A and B swapped at the output latch | shift +0.363 | the same |
+| the same, schematic core | shift -0.387 | the same, schematic core |
+| latch holding 1, as in every bench's operating point | offset +0.032 at the trim point, -0.337 at ss_cold | not named |
+| latch forced to 0 by an initial condition | offset +0.032 at the trim point, +0.220 at ss_cold | not named |
+
+**6.8 Noise at the metastable point.** With CLK held high, .noise integrates the node noise through the released latch's negative conductance at its balanced point (0.39 V at tt) to a kT/C-like figure, at code 0 only and without the noise of the common-mode fall. With 20 um fingers and the 24 um equaliser (about 240 fF, coupling ratio 0.057 at tt) it is 0.20, 0.18 and 0.24 mV at tt, ss_cold and ff_hot against 0.35 mV budgeted (noise_precharge_mv 0.21 to 0.24 mV), so q over sigma_n from trim_dac's mean step (range over 63 codes) is 3.3, 2.7 and 3.4 against 1.7. Not closed.
+
+**6.9 Layout.** layout/tomet_core.py draws a mirrored cross-quad of the four pull-down fingers with dummies. The first GDS failed DRC on Metal1 area under lone vias, pSD spacing in the PMOS rows, a lone Metal2 in the TAIL stack and off-grid rows, and a one-finger 4 um PMOS pair shorted A to HDRB, so the pair has two fingers with the node on the middle strip. Unequal PCH coupling is an offset, since the nodes float when PCH falls, and the couplings are listed below.
+
+| Layout | A to B (fF) | PCH to A / B (fF) | Run |
+|---|---|---|---|
+| first clean GDS, trunks 0.26 um apart | 14.5 | 0.18 / 0.69 | signoff extract |
+| outer trunks at 3.3 um, PCH out at the top of the equaliser | 4.7 | within 0.01 | signoff extract, before the 20 um core's last changes |
+| final 20 um core | 9.9 | | final extraction |
+| 6 um core of section 10 | 5.05 | 0.165 / 0.177 | whole run of 2026-12-24 |
+
+**6.10 Residual against correction (make fit).** The fit of the 40 frozen-trim residuals against each seed's correction (whole run of 2026-12-23, extracted core) is listed below, kappa being the slope and the scatter the part's own drift, which no trim can follow.
 
 | Corner | Parts | Kappa | Shift (mV) | Scatter rms (mV) | Residual rms (mV) | Worst residual (mV) | Drift of the untrimmed offset, sigma (mV) |
 |---|---|---|---|---|---|---|---|
@@ -111,11 +138,22 @@ The notes below were met while the corners were closed. Unless a note says other
 | ss_cold | 32 | +0.053 | -0.255 | 0.757 | 0.835 | 1.581 | 0.781 |
 | ff_hot | 40 | -0.101 | +0.148 | 0.697 | 0.791 | 1.930 | 0.695 |
 
-The scatter meets the 0.8 mV rms budget of the 2.5 mV row at both corners, against the first cut's 1.9 mV at ff_hot, and is three times the 0.25 mV that the worst-corner entropy budget asks for. Its source was not split further into the current-factor terms and the PMOS pair's share.
+The scatter meets the 0.8 mV rms budget of the 2.5 mV row (1.9 mV at ff_hot in the first cut) but is three times the 0.25 mV of the worst-corner entropy budget, and was not split further.
 
-**6.11 Operating points that still did not converge.** Seeds 8, 12, 28, 29, 30, 32, 33 and 37 at ss_cold failed their first operating point at -40 C and 1.08 V in every stepping (whole run of 2026-12-23), while the trim point of the same process had converged. A shunt of 1 Tohm on every node let all of them converge, so scratch operating points at ss_cold were compared with shunts of 10 Gohm to 10 Tohm to find the nodes that only leakage defines. Two were in the clock generator, each between two off devices of a stack in pre-charge: hdr_mid (the header-enable NOR) and eva_mid (the evaluate NAND). A 1 Tohm shunt on hdr_mid alone let seven of the eight seeds converge. Fix: a 0.15 um PMOS holds hdr_mid at VDD while PCHB is low, and a 0.15 um NMOS holds eva_mid at VSS while PCH is high, both at the level that the node already has when its stack next conducts. Seed 12 still failed, and a 1 Tohm shunt on any one of nine clock-generator nodes that a gate drives hard let it converge, which is a Newton path rather than a missing DC state. ngspice starts gmin stepping from the point where its first plain Newton attempt ended, and the option noopiter, which skips that attempt, let every one of the eight seeds converge with the old and the new clock generator alike (scratch copies of the offset bench). The offset bench now sets noopiter as well. With both changes all 40 seeds at ss_cold simulate, with an untrimmed sigma of 3.23 mV and a worst residual of 1.74 mV (`signoff sim ... offset --corner ss_cold`, 45 CPU minutes on 6 cores, extracted core).
+**6.11 Operating points that still did not converge.** Seeds 8, 12, 28, 29, 30, 32, 33 and 37 failed their first operating point at ss_cold in every stepping (whole run of 2026-12-23), though the trim point had converged, and the changes tried are listed below (scratch operating points and scratch copies of the offset bench).
 
-**6.12 The sub-VDD setting lost its advantage.** Over the same 40 seeds at tt the untrimmed sigma is 2.98 mV in the sub-VDD setting and 2.87 mV in the VDD baseline (whole run of 2026-12-23, extracted core), a ratio of 1.04 against the 0.9 goal, where the first cut gave 0.68. Both sigmas fell from 4.8 and 7.1 mV, because the 20 um fingers halve the pair's threshold term and the 4 um PMOS pair divides every current term by a larger gm, so the pair's current-factor term that the sub-VDD pre-charge suppresses no longer dominates the baseline. The contributors were then split by runs in which only one group of devices kept its mismatch (mm_ok=0 on every other instance), 12 seeds a group and setting, the untrimmed offset bisected to 0.05 mV at the trim point (scratch script on the offset bench's own code, tt, extracted core, clock generator of 6.11). The rms offsets are listed below.
+| Change | Result | Kept |
+|---|---|---|
+| 1 Tohm on every node | all eight converge | probe |
+| shunts of 10 Gohm to 10 Tohm compared | only leakage defines hdr_mid (header-enable NOR) and eva_mid (evaluate NAND), between two off devices in pre-charge | probe |
+| 1 Tohm on hdr_mid alone | seven converge | probe |
+| 0.15 um PMOS holding hdr_mid at VDD while PCHB is low, 0.15 um NMOS holding eva_mid at VSS while PCH is high | seed 12 still fails | yes |
+| 1 Tohm on any one of nine hard-driven clock-generator nodes | seed 12 converges, a Newton path and no missing DC state | probe |
+| option noopiter, skipping the plain Newton attempt whose end seeds gmin stepping | all eight converge, with either clock generator | yes |
+
+With both kept, all 40 seeds simulate at ss_cold, with an untrimmed sigma of 3.23 mV and a worst residual of 1.74 mV (`signoff sim ... offset --corner ss_cold`, 45 CPU minutes on 6 cores, extracted core).
+
+**6.12 The sub-VDD setting lost its advantage.** Over 40 seeds at tt the untrimmed sigma is 2.98 mV sub-VDD and 2.87 mV in the baseline (whole run of 2026-12-23, extracted core), a ratio of 1.04 against 0.9 where the first cut gave 0.68 (4.8 and 7.1 mV), since the 20 um fingers halve the threshold term and the 4 um PMOS pair's gm divides every current term. The split below keeps mismatch on one group at a time (mm_ok=0 elsewhere, 12 seeds a group and setting, offset to 0.05 mV, scratch script on the offset bench's code, tt, extracted core, clock generator of 6.11).
 
 | Devices with mismatch | Sub-VDD (mV) | VDD baseline (mV) |
 |---|---|---|
@@ -128,111 +166,125 @@ The scatter meets the 0.8 mV rms budget of the 2.5 mV row at both corners, again
 | output latch | 0.04 | 0.06 |
 | clock generator | 0.04 | 0.06 |
 
-The pull-down fingers give 2.08 mV in the sub-VDD setting, their threshold term alone (3.9 mV um over the root of 20 um by 0.18 um is 2.06 mV), and only 2.23 mV in the baseline, so the current-factor term that the sub-VDD pre-charge suppresses is about 0.8 mV where the plan expected 4.8 mV. Both settings decide at the same metastable common mode once the header is on (review item C2), and the baseline's descent from VDD to that point lasts too short a time to build much of a current-factor differential. The sub-VDD setting also carries the loads and a larger share of the PMOS pair. Even with no trim mismatch at all the ratio would be about 0.94, so no sizing of the trim or the loads reaches 0.9. The goal needs the decision to be taken at the pre-charge level, for example a longer NMOS-only phase before the header, which costs resolve time that ss at 125 C and 1.08 V does not have (CLK to BIT 2.545 ns). No such change was tried. The goal stands pending.
+The sub-VDD fingers give their threshold term alone (3.9 mV um over the root of 20 um by 0.18 um is 2.06 mV), so the suppressed current-factor term is about 0.8 mV, not the plan's 4.8 mV, because both settings decide at the same metastable common mode once the header is on (review item C2), and with no trim mismatch the ratio would still be about 0.94. Deciding at the pre-charge level, for example by a longer NMOS-only phase, costs resolve time that ss at 125 C and 1.08 V lacks (CLK to BIT 2.545 ns), and was not tried.
 
-**6.13 Crossings.** The command of `make crossings`, run once with two cores and a scratch output folder, ran its five benches at each crossing (extracted core). The step, ranges and kappa are listed below. The three corners are the ones where temperature and supply pull kappa in opposite directions: a higher supply weakens the legs (larger gm of the 4 um PMOS pair at a higher common mode) and a higher temperature strengthens them, so at ss with -40 C and 1.32 V the range falls to 19.1 mV, and at ss with 125 C and 1.08 V kappa is +0.39. The kappa budget of 0.05 is missed at the crossings.
+**6.13 Crossings.** `make crossings`, run once on two cores with a scratch output folder, gave the figures below (five benches at each crossing, extracted core).
 
-| Crossing | Largest step (mV) | Range up, down (mV) | Kappa | Code-0 shift (mV) |
+| Crossing | Largest step (mV) | Range up, down (mV) | Kappa | Code-0 shift (mV) | CLK to EVA (ns) | Gap (ns) | EVA to HDRB (ns) | EVA to BIT (ns) | CLK to BIT (ns) | Feed (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sf, 27 C, 1.2 V | 0.93 | 38.3, 38.3 | 0 | 0 | 0.329 | 0.220 | 0.166 | 1.186 | 1.511 | 9.88 |
+| fs, 27 C, 1.2 V | 1.03 | 45.5, 45.5 | 0 | 0 | 0.338 | 0.233 | 0.165 | 1.156 | 1.491 | 8.50 |
+| ss, 125 C, 1.08 V | 0.99 | 44.4, 44.4 | +0.385 | -0.094 | 0.515 | 0.348 | 0.263 | 2.036 | 2.545 | 8.49 |
+| ff, 125 C, 1.08 V | 1.33 | 59.1, 59.1 | +0.102 | 0 | 0.355 | 0.244 | 0.166 | 1.201 | 1.553 | 10.35 |
+| ss, -40 C, 1.32 V | 0.51 | 19.1, 19.1 | -0.403 | 0 | 0.302 | 0.199 | 0.159 | 1.120 | 1.418 | 8.09 |
+| ff, -40 C, 1.32 V | 1.06 | 44.4, 44.4 | -0.173 | 0 | 0.228 | 0.155 | 0.109 | 0.707 | 0.933 | 10.43 |
+| ss, -40 C, 1.08 V, fast passives | 1.39 | 45.9, 45.9 | -0.159 | -0.281 | 0.489 | 0.323 | 0.269 | 1.953 | 2.437 | 11.81 |
+| ff, 125 C, 1.32 V, slow passives | 0.86 | 34.1, 34.1 | -0.091 | 0 | 0.260 | 0.178 | 0.119 | 0.882 | 1.139 | 4.64 |
+
+Kappa misses its 0.05 budget because a higher supply weakens the legs (larger gm of the 4 um PMOS pair) while heat strengthens them, and the feed current (-50 % and +28 % from tt with the passives against the MOS corner) leaves the corners' +-15 %. CLK to EVA, CLK to BIT and the output latch's own bench (2.015 ns against 2.0 ns) missed their project rows at ss with 125 C and 1.08 V, where the locked EVA to BIT read 2.04 ns, and were mended (6.15, 6.16), while the imprint stays at most 0.0055 mV and the start-up error 0.0006 %, and the other misses stand in the pending list under crossings.
+
+**6.14 Uneven carries from the trim units' own mismatch.** After the clock generator of 6.11 put two devices ahead of the core in the netlist every seed drew another part, and seed 19 at tt kept 0.727 mV after trim against 0.6 mV, the other 39 at most 0.47 mV (`signoff sim ... offset --corner tt`, 2026-12-23, extracted core). Its 4.66 mV offset lies between codes 7 and 8, where code 8 reads beyond -0.73 mV (a carry over 1.45 mV), and bisection gives a 1.5 mV carry against a 0.66 mV unit and the nominal part's 0.78 mV (codes 0, +-2^k, +-63, 7 and 8 to 0.05 mV, scratch injection-bench script), as a 0.15 um by 0.27 um unit has a threshold sigma of about 19 mV. A carry from 2^k - 1 to 2^k units errs by about r q times the root of 2^(k+1) - 1 for a unit sigma r, and the residual passes 0.6 mV where a carry passes 1.2 mV, but halving r takes four times the area, about 100 fF more on 240 fF nodes (13 fF per square micron) with 0.08 ns left at ss_cold, and a smaller q needs more than the 31 mV of range at ss_cold against 30 mV. Not fixed, so the model check of section 9 misses such parts by up to 0.72 mV (6 of 40 beyond 0.4 mV), the tt residuals spread 1.38 times the entropy bench's even spread, and residual_typ, model_agreement and the tt spread goal stay pending.
+
+**6.15 The held bit cleared each cycle (closes C10).** BIT is sampled on CLK's rising edge, 0.26 to 0.49 ns before EVA rises (clkgen), so the output latch now sets q to 0 and qb to 1 for three gate delays from EVA, well before SAE at 0.65 to 1.32 ns (outlatch). A NAND of EVA and its delayed inverse drives a 0.8 um PMOS on qb and two 0.6 um NMOS in series pull q down, with a long-channel 0.6 um PMOS middle stage for a pulse of about 275 ps at tt (q to 0 V, qb to 1.2 V), where three minimum inverters and the NMOS alone gave about 110 ps and left q at 0.29 V against the 0.3 um hold PMOS (scratch outlatch deck). Every decision now starts from the same latch state and a 0 is read where resetb falls, with the figures below (work tree, extracted core, 2026-12-23).
+
+| Figure | tt | ss_cold | ff_hot | Crossings | Bench |
+|---|---|---|---|---|---|
+| BIT's fall after EVA when a 1 is cleared (ns) | 0.16 | 0.26 | 0.12 | | outlatch |
+| q and qb at SAE after a 1 against after a 0 (mV), a full supply before | at most 0.016 | at most 0.016 | at most 0.016 | at most 0.029 | resolve, new row held_state, and `signoff sim benches/crossings.toml resolve outlatch` |
+| CLK to BIT (ns) | 1.455 | 2.418 | 1.110 | 2.483 at ss, 125 C, 1.08 V, was 2.545 | resolve |
+| Output latch's sense time (ns) | | | | 1.971 at ss, 125 C, 1.08 V, was 2.015 | outlatch |
+| Code-0 offset of the nominal ss part (mV) | | +0.223, -0.332 without the clear | | | scratch injection-bench script, to 0.01 mV |
+| Power (uW) | 105.8, was 103.2 | | | | power |
+| Bits right of 128 | 128 | 128 | 128 | | tile |
+
+A 0 no longer flips the latch and is read one gate early, the +0.223 mV equals what 6.7 found with 0 held, and the trim ranges and step hold within 0.05 mV (trim_dac). The attempts at the remaining shift at ss_cold are listed below.
+
+| Attempt | Change | Figure at ss_cold (mV) | Run | Kept |
 |---|---|---|---|---|
-| sf, 27 C, 1.2 V | 0.93 | 38.3, 38.3 | 0 | 0 |
-| fs, 27 C, 1.2 V | 1.03 | 45.5, 45.5 | 0 | 0 |
-| ss, 125 C, 1.08 V | 0.99 | 44.4, 44.4 | +0.385 | -0.094 |
-| ff, 125 C, 1.08 V | 1.33 | 59.1, 59.1 | +0.102 | 0 |
-| ss, -40 C, 1.32 V | 0.51 | 19.1, 19.1 | -0.403 | 0 |
-| ff, -40 C, 1.32 V | 1.06 | 44.4, 44.4 | -0.173 | 0 |
+| 1 | the clear itself | shift from -0.375 to +0.1875 | trim_dac | yes |
+| 2 | copies of setb's pull-ups (0.8 um set PMOS, BIT's 0.6 um PMOS), whose drains start low where resetb's start high, on resetb onto a node held low in pre-charge, in place of the reset PMOS | shift +0.1875, 2.9 uW more at tt | work tree | no |
+| probe | output latch's inputs swapped | shift -0.195 against +0.188 | scratch script, nominal ss part | |
+| 3 | resetb's lower latch NMOS drained to VSS, since setb's sits on q through the on upper device, and qb pulled down by the q-gated NMOS alone | offset +0.2227, to 0.01 mV | scratch injection bench, nominal ss part | no |
+| 4 | decision-detect NAND made symmetric with a second stack | moved by +0.008 | scratch injection bench, nominal ss part | no |
 
-| ss, -40 C, 1.08 V, fast passives | 1.39 | 45.9, 45.9 | -0.159 | -0.281 |
-| ff, 125 C, 1.32 V, slow passives | 0.86 | 34.1, 34.1 | -0.091 | 0 |
+The swap shows the latch's own asymmetry in its cleared state, but what tells setb from resetb at the decision was not found, and the row stays pending.
 
-The other benches of `make crossings` gave the figures below. The feed current follows the resistor corner against the MOS corner: 4.64 uA (-50 % from tt) with ff MOS and slow passives and 11.8 uA (+28 %) with ss MOS and fast passives, out of the +-15 % that the bias cell holds at the corners. At ss, 125 C and 1.08 V, CLK to EVA is 0.515 ns (project row 0.5 ns), CLK to BIT 2.545 ns (project row 2.5 ns) and the output latch's own bench 2.015 ns (project row 2.0 ns), while EVA to BIT, the locked row, is 2.04 ns. The imprint of the last bit is at most 0.0055 mV at every crossing and the start-up error at most 0.0006 %.
+**6.16 CLK to EVA at ss with 125 C and 1.08 V.** The clear's gates made CLK to EVA 0.518 ns there against 0.5 ns (`signoff sim benches/crossings.toml clkgen --corner ss_hot_low`), and the gap, 0.351 ns there, had no room, being 0.155 ns at ff with -40 C and 1.32 V against 0.15 ns. A wider clkb NMOS (1.8 to 2.4 um), pchb_lead PMOS (2.4 to 3.2 um) and PCH NMOS (3 to 4 um) put PCHB 10 ps behind PCH, which a 3.6 um pull-up from clkb_tg in place of 2.8 um brought to 2.4 ps. CLK to EVA is now 0.483 ns there and 0.458 ns at ss_cold, the gap 0.152 ns at ff with -40 C and 1.32 V and CLK to BIT 2.450 and 2.388 ns (clkgen and resolve, eight crossings and three corners, work tree), with 106.4 uW at tt (0.6 uW more) and 128 of 128 bits at the corners.
 
-| Crossing | CLK to EVA (ns) | Gap (ns) | EVA to HDRB (ns) | EVA to BIT (ns) | CLK to BIT (ns) | Feed (uA) |
-|---|---|---|---|---|---|---|
-| sf, 27 C, 1.2 V | 0.329 | 0.220 | 0.166 | 1.186 | 1.511 | 9.88 |
-| fs, 27 C, 1.2 V | 0.338 | 0.233 | 0.165 | 1.156 | 1.491 | 8.50 |
-| ss, 125 C, 1.08 V | 0.515 | 0.348 | 0.263 | 2.036 | 2.545 | 8.49 |
-| ff, 125 C, 1.08 V | 0.355 | 0.244 | 0.166 | 1.201 | 1.553 | 10.35 |
-| ss, -40 C, 1.32 V | 0.302 | 0.199 | 0.159 | 1.120 | 1.418 | 8.09 |
-| ff, -40 C, 1.32 V | 0.228 | 0.155 | 0.109 | 0.707 | 0.933 | 10.43 |
-| ss, -40 C, 1.08 V, fast passives | 0.489 | 0.323 | 0.269 | 1.953 | 2.437 | 11.81 |
-| ff, 125 C, 1.32 V, slow passives | 0.260 | 0.178 | 0.119 | 0.882 | 1.139 | 4.64 |
+**6.17 Larger trim units, three attempts for residual_typ.** Every unit of the twelve legs was redrawn at one larger size, with junctions per unit, to cut the scatter of 6.14 (trim_dac and resolve, `signoff sim ... --corner tt,ss_cold,ff_hot` in scratch work trees, extracted core, 2026-12-23), as listed below.
 
-These misses are not yet rows of their own, and are listed in signoff/pending under crossings. The CLK to EVA, CLK to BIT and sense-time misses at ss, 125 C and 1.08 V were mended since (6.15 and 6.16), and the others stand.
-**6.14 Uneven carries from the trim units' own mismatch.** The clock-generator change of 6.11 added two devices ahead of the core in the netlist, so every seed draws another part. In the new draws seed 19 at tt keeps 0.727 mV after trim against the 0.6 mV row, while the other 39 keep at most 0.47 mV (`signoff sim ... offset --corner tt`, 2026-12-23, extracted core). Its offset of 4.66 mV falls between codes 7 and 8, and code 8 reads beyond -0.73 mV, so the 7 to 8 carry steps by more than 1.45 mV where the nominal part steps by 0.78 mV. A 0.15 um by 0.27 um unit has a threshold sigma of about 19 mV, so the eight units of bit 3 and the seven of bits 0 to 2 differ by a large share of a step on some parts. The model check of section 9 interpolates between the codes +-2^k and misses such parts by up to 0.72 mV (6 of 40 beyond 0.4 mV), and the spread of the tt residuals is 1.38 times the even spread that the entropy bench predicts. Larger units lower this scatter but raise the step, which trim_step already misses at ff_hot (6.6). The sizes trade as follows. If one unit's strength has a relative sigma r, a carry from 2^k - 1 to 2^k units steps by the nominal unit q plus an error of about r q times the root of 2^(k+1) - 1, and the residual after trim exceeds 0.6 mV where a carry's step exceeds 1.2 mV. On seed 19 the 7 to 8 carry is 1.5 mV against a unit of 0.66 mV (offsets bisected to 0.05 mV at codes 0, +-2^k, +-63, 7 and 8, scratch script on the injection bench). Halving r takes four times the unit's gate area, and the units' gates load A and B, so with 63 units of 0.15 um by 0.27 um on each node (about 13 fF per square micron of gate) that adds about 100 fF to nodes of about 240 fF and slows a decision that has 0.08 ns left at ss_cold. A smaller unit q with the same r needs more range per code at ss_cold, which has 31 mV against the 30 mV row, the trade that the three attempts of 6.6 met for trim_step. Not fixed, and rows residual_typ and model_agreement and the tt spread goal stand pending.
+| Attempt | Unit (area against 0.15 um by 0.27 um) | Largest step (mV) | Range (mV) | Kappa, ss_cold / ff_hot | CLK to BIT, ss_cold (ns) | Other | Kept |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.15, 0.18 or 0.21 um by 0.33 or 0.38 um (1.2 to 2 times) | 1.008 at ff_hot | 36.4 to 38.6 at tt against 41.8, at least 33.3 | +0.043 / -0.131 | 2.418 | step, kappa, CLK to BIT and the 33.3 mV with 0.18 um by 0.33 um | no |
+| 2 | 0.24 um by 0.38 um (2.25 times) | at most 0.891, 0.879 at tt, 0.861 at ss_cold | at least 33.4 | +0.105 / -0.213 | 2.474 | worst of 40 after trim 0.305 mV at tt, frozen trim up to 4.13 mV at ss_cold and 3.37 mV at ff_hot against 2.5 mV (offset bench, 40 seeds a corner), code-0 shift +0.31 mV | no |
+| 3 | 0.27 um by 0.43 um (2.9 times) | | 27.0 at ff_hot | | 2.515 | | no |
 
-**6.15 The held bit cleared each cycle (closes C10).** The flip-flop samples BIT on the rising CLK edge, and EVA rises 0.26 to 0.49 ns later at the corners (clkgen bench), so the bit latch need only hold its bit until then. The output latch now clears q to 0 and qb to 1 for a pulse that starts when EVA rises and ends three gate delays later, the middle one a 0.6 um PMOS: a NAND of EVA and the delayed inverse of EVA drives a 0.8 um PMOS that lifts qb, and a stack of two 0.6 um NMOS gated by EVA and the delayed inverse pulls q down. The pulse ends well before SAE fires (0.65 to 1.32 ns after EVA at the corners, outlatch bench). Every decision then meets the same latch state, and BIT returns to 0 after each EVA edge, so a 1 is a rising BIT and a 0 is read where resetb falls and commits the latch. The runs below are `signoff sim signoff/tomet.toml BENCH --corner C` in a work tree with the change (extracted core, 2026-12-23).
-- A first pulse of three minimum inverters with the NMOS stack alone lasted about 110 ps at tt and moved q only to 0.29 V against the 0.3 um hold PMOS, so the latch held its 1 (scratch copy of the outlatch deck). The long-channel middle stage and the PMOS on qb gave a pulse of about 275 ps at tt that takes q to 0 V and qb to 1.2 V.
-- BIT falls 0.16, 0.26 and 0.12 ns after EVA at tt, ss_cold and ff_hot when a 1 is cleared (outlatch bench, BIT's fall before the bench read a 0 at resetb).
-- The q and qb levels when SAE fires differ by at most 0.016 mV after a 1 and after a 0 at the corners and 0.029 mV at the eight crossings (new row held_state, resolve deck; `signoff sim benches/crossings.toml resolve outlatch`), where the old latch held them a full supply apart.
-- On the nominal ss part at -40 C and 1.08 V, whose operating point holds a 1, the code-0 offset is +0.223 mV with the clear (bisected to 0.01 mV, scratch script on the injection bench), the value that 6.7 found with 0 held, against -0.332 mV without it.
-- CLK to BIT is 1.455, 2.418 and 1.110 ns (resolve deck), and 2.483 ns at ss with 125 C and 1.08 V where it was 2.545 ns, because a 0 no longer has to flip the latch and is read one gate ahead of where BIT would fall. The output latch's own sense time there is 1.971 ns (was 2.015 ns). Power is 105.8 uW at tt (power deck, 103.2 uW before). The tile returns 128 of 128 bits at every corner, and the trim ranges and step are unchanged within 0.05 mV (tile and trim_dac benches).
-- Code-0 shift, attempt 1: the clear itself, which moved the ss_cold shift from -0.375 to +0.1875 mV (trim_dac). Attempt 2: in the cleared state setb's pull-ups (the 0.8 um set PMOS and BIT's 0.6 um PMOS) start each decision with their drains low, while resetb's reset PMOS and dummy have theirs high. Copies of both on resetb, onto a node held low in pre-charge, in place of the reset PMOS that the clear makes redundant, left the shift at +0.1875 mV and cost 2.9 uW more at tt, so they were removed. With the output latch's inputs swapped the shift is -0.195 mV, against +0.188 mV (scratch script, nominal ss part), so the rest is still the latch's own asymmetry in its cleared state. Attempt 3: setb's lower latch NMOS has its drain tied through the on upper device to q, while resetb's sits on an isolated node, so resetb's NMOS was given its drain on VSS and qb's pull-down became the q-gated NMOS alone; the ss_cold offset stayed at +0.2227 mV to 0.01 mV. A fourth probe made the decision-detect NAND symmetric with a second stack in the other order, and moved it by +0.008 mV. Neither was kept (scratch copies of the injection bench, nominal ss part). What distinguishes setb from resetb at the moment the sense stage decides is therefore not found, and the row stays pending.
-
-**6.16 CLK to EVA at ss with 125 C and 1.08 V.** After the clear of 6.15 added its gates to EVA, CLK to EVA there was 0.518 ns against the 0.5 ns row (clkgen bench, `signoff sim benches/crossings.toml clkgen --corner ss_hot_low`). The gap from PCH falling to EVA rising is 0.351 ns there and only 0.155 ns at ff with -40 C and 1.32 V, where the gap row needs 0.15 ns, so the gap itself had no room. The path ahead of it did: the clkb NMOS went from 1.8 to 2.4 um, the pchb_lead PMOS from 2.4 to 3.2 um and the PCH NMOS from 3 to 4 um. That moved PCHB 10 ps behind PCH at ss with 125 C, and PCHB's pull-up from clkb_tg went from 2.8 to 3.6 um to bring it back to 2.4 ps. CLK to EVA is now 0.483 ns at ss with 125 C and 1.08 V and 0.458 ns at ss_cold, the gap 0.152 ns at ff with -40 C and 1.32 V, and CLK to BIT 2.450 and 2.388 ns (clkgen and resolve at the eight crossings and the three corners, work tree). Power at tt rose by 0.6 uW to 106.4 uW, and the tile returns 128 of 128 bits at the three corners.
-
-**6.17 Larger trim units, three attempts for residual_typ.** Units of more gate area lower the mismatch that makes the carries uneven (6.14). Every unit of the twelve legs was redrawn at one size, with junctions per unit as before, and run with trim_dac and resolve (`signoff sim ... --corner tt,ss_cold,ff_hot` in scratch work trees, extracted core, 2026-12-23).
-- Attempt 1, 0.15, 0.18 or 0.21 um wide and 0.33 or 0.38 um long (1.2 to 2 times the area). The longer units are weaker at tt, 36.4 to 38.6 mV of range against 41.8 mV. At 0.18 um by 0.33 um the ranges are at least 33.3 mV, CLK to BIT 2.418 ns at ss_cold and kappa -0.131 at ff_hot and +0.043 at ss_cold, but the largest step is 1.008 mV at ff_hot.
-- Attempt 2, 0.24 um by 0.38 um (2.25 times the area). The step is flat over the corners, at most 0.891 mV (0.861 at ss_cold, 0.879 at tt), with at least 33.4 mV of range, and over the 40 seeds at tt the worst residual after trim is 0.305 mV, so trim_step and residual_typ would both be met. But kappa is -0.213 at ff_hot and +0.105 at ss_cold, and the frozen trim leaves up to 4.13 mV at ss_cold and 3.37 mV at ff_hot against the 2.5 mV of the main row (offset bench, 40 seeds at each corner). CLK to BIT is 2.474 ns at ss_cold and the code-0 shift +0.31 mV. Not kept.
-- Attempt 3, 0.27 um by 0.43 um (2.9 times the area): 27.0 mV of range at ff_hot and CLK to BIT 2.515 ns at ss_cold, both missed.
-Longer units move kappa as in 6.6, where the step at ff_hot and the range at ss_cold need them short. A unit between attempts 1 and 2 with kappa held near zero by another means, for example a leg length that tracks the pull-down's, is the direction left open.
+Attempt 2 would meet trim_step and residual_typ, but longer units move kappa as in 6.6, while the step at ff_hot and the range at ss_cold need them short. A unit between attempts 1 and 2 with kappa held by other means, such as a leg length that tracks the pull-down's, is left open.
 
 ## 7 CPU time
 
-The CPU time of each bench in the .ci/run of 2026-12-23 on a clean clone with an empty HOME (8 cores, extracted core, commit "Searches step out from each guess") is listed below, from the benches' own transient counts and CPU figures. That run took 29.3 minutes of wall time and 162.8 CPU minutes (user and system time of the whole script), and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. A decision transient of the whole tile took 1.16 to 1.52 s of CPU (mean per bench and corner), of which the operating point is about 0.3 s.
+The CI budget is 180 CPU minutes, with at most 100 in the offset bench. The whole runs are listed in the following table, with the wall time, the user and system time of the whole script and the offset bench's own CPU figure. Clean-clone runs are .ci/run on a clean clone with an empty HOME on 8 cores, with the extracted core.
 
-| Bench | Runs | Transients | CPU (min) |
-|---|---|---|---|
-| offset | 40 seeds at tt, ss_cold, ff_hot | 25.4, 38.7 and 34.8 a part (20 to 50) | 21.9, 34.5 and 33.7, 90.1 in all |
-| offset_vdd | 40 seeds at tt | 9.2 a part (7 to 14) | 9.4 |
-| trim_dac | tt, ss_cold, ff_hot | 148, 252 and 206 | 3.4, 6.1 and 4.3 |
-| entropy | tt, ss_cold, ff_hot | 159, 240 and 266 | 3.7, 5.4 and 5.1 |
-| tile | tt, ss_cold, ff_hot | one 128-cycle run each | about 2 each |
-| resolve, noise, power, clkgen, outlatch, startup | 3 each (power 1) | | under 0.4 each |
-| tomet_core.toml (DRC, LVS, extraction, core deck, fault) | 1 | | about 0.5 |
-| logic (Icarus Verilog, both testbenches) | 1 | | about 0.5 |
-| flow (Yosys and the stock OpenROAD flow, two threads) | 1 | | about 1.6 |
+| Run | Tile and benches | Wall (min) | CPU (min) | Offset bench (min) |
+|---|---|---|---|---|
+| whole run, every search bisecting a fixed bracket | second cut | | 224 | 131 |
+| clean clone, 2026-12-23, commit "Searches step out from each guess", SIGNOFF OPEN for the tile and SIGNOFF PASS for the core | second cut | 29.3 | 162.8 | 90.1 |
+| work tree, `make signoff` with both configurations, after the clear of 6.15 | second cut | 23.9 | 142 | |
+| work tree, after the clock-generator change of 6.16 | second cut | 23.4 | 140 | |
+| clean clone, commit 8222b30, 2026-12-24 | section 10 and the bench changes of 10.10 | 26.7 | 163 | 94.9 |
+| clean clone, commit 55269c1 | same circuits and benches | 32.1 | 202 (201.2 user and 1.0 system) | 117.9 |
+| clean clone, commit d8d69e7 | same, only the Makefile's print of the pending list and documents changed | 32.8 | 198.7 | 108.5 |
+| clean clone, commit 0e97dc4 | same | 31.2 | 192 | 109.6 |
+| clean clone, commit 669ebe0 | same | 28.5 | 173 | 95.5 |
+| clean clone, commit db1aa81 | trim evaluate switches of 10.17 | 31.4 | 194 (192.9 user and 1.0 system) | 109.3 |
+| clean clone, commit 8eba9ba | same, only documents, plots and the pending list changed | 31.5 | 199 | 118.6 |
+| clean clone, commit 1cbae6d | same, only comments in the trim cell changed | 31.3 | 189 | 102.7 |
 
-The whole run before, with every search bisecting a fixed bracket, took 224 CPU minutes, 131 of them in the offset bench at 36 transients a part at tt and 54 to 57 at the corners. Each search now starts from the best guess that the part already gives and steps out by 1, 2, 4 ... times a first step until BIT flips, then bisects that last step. The untrimmed offset starts from zero with 1 mV steps, the trim code from the code that the untrimmed offset and a 0.66 mV unit predict, the corner's residual from the trim point's with 0.4 mV steps, the corner's untrimmed offset from the moved residual with 0.25 mV, and the repeat from the first reading with 0.05 mV. The bench also keeps each decision for its conditions, code and input, so the decision at zero that the gap run already made, or that the code search made, is not run again, and a change of conditions forgets them. On seeds 1 to 4 at ss_cold the new searches took 33 to 41 transients against 55 to 60, with the same trim codes and trim-point residuals and the corner figures within the 0.1 mV resolution (`signoff sim ... offset --corner ss_cold --samples 4`, before and after). The trim transfer and the entropy bench's bisections step out from their guesses the same way: trim_dac at ss_cold read every code within 0.05 mV of the old search in 5.1 against 7.2 minutes, and the entropy bench at ss_cold took 240 against 320 transients with the same median entropy to 1e-4.
+The five runs from 8222b30 to 669ebe0 gave the same 452 figures with the same transient count in every bench, and 8eba9ba and 1cbae6d gave the same figures as db1aa81. The CPU time of the main benches is listed below from their own figures (minutes, at tt, ss_cold and ff_hot where three are given).
 
-The whole sign-off in the work tree after the output latch's clear (6.15), `make signoff` with both configurations, took 23.9 minutes of wall time and 142 CPU minutes on 8 cores, with 25 to 39 offset transients a part on average as above, and after the clock-generator change of 6.16 23.4 minutes and 140 CPU minutes.
+| Run | offset | offset_vdd | trim_dac | entropy |
+|---|---|---|---|---|
+| 2026-12-23 | 21.9, 34.5, 33.7 | 9.4 | 3.4, 6.1, 4.3 | 3.7, 5.4, 5.1 |
+| 8222b30 | 30.7, 37.5, 26.7 | 8.5 | 3.1, 5.5, 4.0 | 3.7, 6.2, 5.4 |
+| 55269c1 | 34.4, 45.5, 38.0 | 11.9 | 4.2, 6.6, 5.1 | 4.5, 7.1, 5.8 |
+| d8d69e7 | 33.9, 41.0, 33.5 | 9.5 | 16.3 | 21.2 |
+| 669ebe0 | 28.7, 36.1, 30.6 | 9.8 | 14.0 | 17.6 |
+| db1aa81 | 28.4, 42.6, 38.2 | 9.8 | 15.4 | 19.1 |
+| 8eba9ba | 35.0, 47.4, 36.1 | | | |
+| 1cbae6d | 31.3, 39.9, 31.5 | | | |
 
-The clean-clone .ci/run of 2026-12-24 (commit 8222b30, empty HOME, 8 cores) took 26.7 minutes of wall time and 163 CPU minutes, with the redesigned tile of section 10 and the bench changes of 10.10. Its benches are listed below, from their own transient counts and CPU figures.
+In the run of 2026-12-23 the tile bench took about 2 minutes a corner (one 128-cycle run each), the resolve, noise, power, clkgen, outlatch and startup benches under 0.4 each (3 runs each, power 1), tomet_core.toml (DRC, LVS, extraction, core deck, fault) and logic (Icarus Verilog, both testbenches) about 0.5 each, and flow (Yosys and the stock OpenROAD flow, two threads) about 1.6. A decision transient of the whole tile took 1.16 to 1.52 s of CPU there (mean per bench and corner), of which the operating point is about 0.3 s. The transients of each bench are listed below (at tt, ss_cold and ff_hot, a part for offset and offset_vdd).
 
-| Bench | Runs | Transients | CPU (min) |
-|---|---|---|---|
-| offset | 40 seeds at tt, ss_cold, ff_hot | 27.6, 35.9 and 33.0 a part | 30.7, 37.5 and 26.7, 94.9 in all |
-| offset_vdd | 40 seeds at tt | 9.5 a part | 8.5 |
-| trim_dac | tt, ss_cold, ff_hot | 150, 243 and 199 | 3.1, 5.5 and 4.0 |
-| entropy | tt, ss_cold, ff_hot | 175, 285 and 279 | 3.7, 6.2 and 5.4 |
+| Run | offset | offset_vdd | trim_dac | entropy |
+|---|---|---|---|---|
+| fixed bracket | 36 at tt, 54 to 57 at the corners | | | |
+| 2026-12-23 | 25.4, 38.7, 34.8 (20 to 50) | 9.2 (7 to 14) | 148, 252, 206 | 159, 240, 266 |
+| work tree after 6.15 | 25 to 39 on average | | | |
+| 8222b30 to 669ebe0 | 27.6, 35.9, 33.0 | 9.5 | 150, 243, 199 | 175, 285, 279 |
+| db1aa81 | 27.1, 35.8, 33.4, within 2 % of the earlier trim | | | |
 
-The clean-clone .ci/run of commit 55269c1 later on 2026-12-24 (empty HOME, 8 cores) ran the same circuits and benches. Its 452 figures and every bench's transient count were the same as in that run, but it took 32.1 minutes of wall time and 202 CPU minutes (201.2 user and 1.0 system), so it missed the 180 CPU minutes budgeted for CI and the 100 for the offset bench. Its benches are listed below.
+Each search now steps out from the part's best guess by 1, 2, 4 ... times a first step until BIT flips and bisects the last step, from zero in 1 mV steps for the untrimmed offset, from the code that it and a 0.66 mV unit predict for the trim code, from the trim point's residual in 0.4 mV steps for the corner's, from the moved residual in 0.25 mV steps for the corner's untrimmed offset, and from the first reading in 0.05 mV steps for the repeat. Decisions are kept by conditions, code and input, so the gap run's or code search's decision at zero is not run again, and a change of conditions forgets them. The checks against the fixed bracket are listed below.
 
-| Bench | Runs | Transients | CPU (min) |
-|---|---|---|---|
-| offset | 40 seeds at tt, ss_cold, ff_hot | 27.6, 35.9 and 33.0 a part | 34.4, 45.5 and 38.0, 117.9 in all |
-| offset_vdd | 40 seeds at tt | 9.5 a part | 11.9 |
-| trim_dac | tt, ss_cold, ff_hot | 150, 243 and 199 | 4.2, 6.6 and 5.1 |
-| entropy | tt, ss_cold, ff_hot | 175, 285 and 279 | 4.5, 7.1 and 5.8 |
+| Check | Fixed bracket | Stepping out |
+|---|---|---|
+| offset, seeds 1 to 4 at ss_cold (`signoff sim ... offset --corner ss_cold --samples 4`) | 55 to 60 transients | 33 to 41, same trim codes and trim-point residuals, corner figures within the 0.1 mV resolution |
+| trim_dac at ss_cold | 7.2 minutes | 5.1 minutes, every code within 0.05 mV |
+| entropy at ss_cold | 320 transients | 240, same median entropy to 1e-4 |
 
-The CPU time of a transient was 7 to 42 % higher per bench and corner with the same work, and no other job of this project ran during the run. Seed 1 at tt gave 2.12 s a transient in the earlier run, 1.84 s in this one and 1.44 to 1.57 s when run alone afterwards (`signoff sim ... offset --corner tt --samples 2`). The clean-clone .ci/run of the next commit, d8d69e7, which changed only the Makefile's print of the pending list and documents, gave the same 452 figures in 32.8 minutes and 198.7 CPU minutes, 108.5 of them in the offset bench (33.9, 41.0 and 33.5 at tt, ss_cold and ff_hot), 9.5 in offset_vdd, 16.3 in trim_dac and 21.2 in entropy. The CPU time of the same work therefore varies by about a quarter between runs on this machine, for a cause that was not found in the project, and the earlier run's 163 minutes left too little margin for that. The budget stays open in the pending list; what would bring it back with margin, and has not been tried, is fewer transients a part in the offset bench or a shorter decision transient that leaves every figure where it is.
+The same work varies in CPU time by about a quarter between runs on this machine, for a cause not found in the project. A transient took 7 to 42 % more CPU per bench and corner in the run of 55269c1 than in that of 8222b30, with no other job of this project running, and seed 1 at tt took 2.12 s a transient in the run of 8222b30, 1.84 s in that of 55269c1 and 1.44 to 1.57 s alone afterwards (`signoff sim ... offset --corner tt --samples 2`). The 163 minutes of 8222b30 left too little margin, two of the five runs of the earlier trim met both budgets while their mean of 186 CPU minutes does not, and db1aa81 missed both, so the budget stays open in the pending list. Fewer transients a part in the offset bench, or a shorter decision transient that leaves every figure in place, has not been tried.
 
-Two more clean-clone runs of the same work followed on 2026-12-24, and all five gave the same 452 figures with the same transient count in every bench. Their times are listed in the following table (wall time and user plus system time of the whole script, offset bench from its own CPU figures).
+By rusage on one part at tt the operating point takes 278 of the about 1030 Newton iterations of a decision (27 %), and the matrix load 94 % of the analysis time. The bench already skips the plain Newton attempt (6.11) and goes straight to dynamic gmin stepping. The cuts tried are listed below (scratch scripts on the injection bench).
 
-| Commit | Wall (min) | CPU (min) | Offset bench (min) |
-|---|---|---|---|
-| 8222b30 | 26.7 | 163 | 94.9 |
-| 55269c1 | 32.1 | 202 | 117.9 |
-| d8d69e7 | 32.8 | 199 | 108.5 |
-| 0e97dc4 | 31.2 | 192 | 109.6 |
-| 669ebe0 | 28.5 | 173 | 95.5 |
+| Change | Part | Figure |
+|---|---|---|
+| gmin factor of 100 or 1000 | seed 1 at tt | 398 and 598 iterations |
+| source stepping alone | seed 1 at tt | 784 iterations |
+| reltol = 1e-3 | nominal tt part | transient from 1.03 to 0.73 s, but the offset at codes +20 and -40 moved by 0.38 and 1.4 mV |
+| reltol = 5e-4 | nominal tt part | offset at codes +20 and -40 still moved by 0.19 and 0.37 mV |
+| KLU or the sparse solver | nominal tt part | same time |
+| stop 0.7 ns earlier | nominal tt part | 4 % saved |
 
-The run of 669ebe0 took 28.7, 36.1 and 30.6 CPU minutes in the offset bench at tt, ss_cold and ff_hot, 9.8 in offset_vdd, 14.0 in trim_dac and 17.6 in entropy. Two of the five runs met both budgets, and their mean of 186 CPU minutes does not, so the budget stays open in the pending list.
-
-The clean-clone .ci/run of commit db1aa81, with the trim's evaluate switches of 10.17, took 31.4 minutes of wall time and 194 CPU minutes (192.9 user and 1.0 system). Its offset bench took 27.1, 35.8 and 33.4 transients a part and 28.4, 42.6 and 38.2 CPU minutes at tt, ss_cold and ff_hot, 109.3 in all, offset_vdd 9.8, trim_dac 15.4 and entropy 19.1 CPU minutes. The transient counts are within 2 % of those of the earlier trim, and the run missed both budgets. The clean-clone .ci/run of the next commit, 8eba9ba, which changed only documents, plots and the pending list, gave the same 452 figures in 31.5 minutes and 199 CPU minutes, 118.6 of them in the offset bench (35.0, 47.4 and 36.1 at tt, ss_cold and ff_hot). That of commit 1cbae6d, which changed only comments in the trim cell, gave the same figures in 31.3 minutes and 189 CPU minutes, 102.7 of them in the offset bench (31.3, 39.9 and 31.5).
-
-The operating point of each decision was looked at as a cut that would leave the figures in place. rusage on one part at tt gives 278 of the about 1030 Newton iterations of a decision to the operating point (27 %), and the matrix load takes 94 % of the analysis time. The bench skips the plain Newton attempt (6.11) and goes straight to dynamic gmin stepping. A gmin factor of 100 or 1000 took 398 and 598 iterations, and source stepping alone 784 (scratch script on the injection bench, seed 1 at tt). No way was found to start a transient in a running session from a stored operating point, so this part of the time stays.
-
-A lower ngspice tolerance was tried first. reltol = 1e-3 cut a transient from 1.03 to 0.73 s but moved the offset at codes +20 and -40 of the nominal part by 0.38 and 1.4 mV, and 5e-4 still by 0.19 and 0.37 mV, so reltol stays at 1e-4. KLU and the sparse solver gave the same time, and stopping 0.7 ns earlier saved 4 % (scratch scripts on the injection bench, nominal tt part).
+The tolerance stays at reltol = 1e-4. No way was found to start a transient in a running session from a stored operating point, so the operating point's share of the time stays.
 
 ## 8 Health test and its flow
 
@@ -260,9 +312,7 @@ The notes below cover the Python model (tomet/model.py), the entropy bench (benc
 
 ### 9.1 Model
 
-The model draws 500 parts (fixed seed) with an untrimmed offset from N(0, sigma_offset) about the nominal code-0 offset. Each part's code is the one that minimises its residual on the model's own transfer at the trim point. The residual at the corner is the untrimmed offset plus the nominal shift, plus the part's drift (drift_gain times its offset plus an independent scatter), plus (1 + kappa) times the frozen correction. The bit probability is p = Phi(V_res / sigma_n) and the entropy H(p). The bench returns the median over the 500 parts and the sigma of the residuals.
-
-The entropy bench takes every parameter from its own simulations at the corner, on one part (nominal unless the run has samples) held in one ngspice process. The parameters are listed below.
+The model draws 500 parts (fixed seed) with an untrimmed offset from N(0, sigma_offset) about the nominal code-0 offset and trims each to the code with the least residual on the model's transfer at the trim point. At the corner the residual is the untrimmed offset plus the nominal shift, the part's drift (drift_gain times its offset plus an independent scatter) and (1 + kappa) times the frozen correction, the bit probability is p = Phi(V_res / sigma_n), and the bench returns the median of H(p) and the sigma of the residuals. The parameters come from the entropy bench's own simulations at the corner on one part (nominal unless the run has samples) in one ngspice process, as listed below.
 
 | Parameter | Source |
 |---|---|
@@ -270,23 +320,31 @@ The entropy bench takes every parameter from its own simulations at the corner, 
 | trim transfer | offsets at codes 0, +-1, +-2, ..., +-32 and +-63 at 27 C and 1.2 V, each bisected to 0.05 mV in a 0.2 mV bracket centred on a linear read |
 | kappa, shift | offsets at 0 and +-63 at the corner against the trim point, same process |
 | sigma_offset | one-sigma moves of threshold, current factor (with the width error) and length of every kit MOS device with a drain or source on A or B, each read at the trim point |
-| drift_gain, drift_scatter | the same moves read again at the corner; the drift of each term is its corner move less its trim-point move |
+| drift_gain, drift_scatter | the same moves read again at the corner, the drift of each term being its corner move less its trim-point move |
 
 ### 9.2 Failures met
 
-**9.2.1 The trim transfer is not additive in bits.** On the nominal part at tt the offset change at code 31 is 21.97 mV, while the single-bit changes of bits 0 to 4 add up to 20.07 mV. Code 15 is 1.14 mV and code 7 0.33 mV above their bit sums, and code 63 is 1.03 mV below (trim_dac bench, tt, extracted core, whole run of 2026-12-23). A bit-additive model puts a 2 mV step at the 15 to 16 carry that the transistors do not have. Fix: the model's change at code c is c times the strength per unit, interpolated in log2 |c| between the measured codes +-2^k and +-63. It reproduces codes 3, 7, 15, 31 and 62 of the same run within 0.2 mV.
+**9.2.1 The trim transfer is not additive in bits.** On the nominal part at tt code 31 changes the offset by 21.97 mV against 20.07 mV for the sum of bits 0 to 4, codes 15 and 7 lie 1.14 and 0.33 mV above their bit sums and code 63 1.03 mV below (trim_dac, tt, extracted core, whole run of 2026-12-23), so a bit-additive model puts a 2 mV step at the 15 to 16 carry that the transistors lack. The model's change at code c is c times the strength per unit, interpolated in log2 |c| between the measured codes +-2^k and +-63, which reproduces codes 3, 7, 15, 31 and 62 of that run within 0.2 mV.
 
-**9.2.2 Linear reads broke on unequal time steps.** The two calibration releases at +1 and -1 mV returned 161 and 163 time points, and the gain could not be formed (entropy bench, tt). Fix: the second release is interpolated onto the first one's times.
+**9.2.2 Linear reads broke on unequal time steps.** The calibration releases at +1 and -1 mV returned 161 and 163 time points, so the gain could not be formed (entropy bench, tt), and the second is now interpolated onto the first one's times.
 
-**9.2.3 A read at the corner started 7 mV off.** At ss_cold the read at code +-63 was guessed from a 0.6 mV unit, while the corner's full scale is about 31 mV, and the split was past its linear range. The read had not settled after three releases (entropy bench, ss_cold). Fix: the corner's reads start from the trim point's offsets of the same codes, and a read that does not settle falls back to a bisection in a 4 mV bracket.
+**9.2.3 A read at the corner started 7 mV off.** At ss_cold the read at code +-63 was guessed from a 0.6 mV unit against a full scale of about 31 mV, past the split's linear range, and had not settled after three releases (entropy bench). The corner's reads now start from the trim point's offsets of the same codes and fall back to a bisection in a 4 mV bracket.
 
 ### 9.3 Linear read
 
-A release is linear in its input while the split is small: V(A) - V(B) = G (x - V_os). The read time is where G reaches 20, set from two releases at +-1 mV (333 ps after EVA at tt, nominal). One release then gives the offset. On the nominal part at tt a 2 % current-factor move of one pull-down finger read 0.823 mV by this method and 0.847 mV by bisection at 0.02 mV resolution, and a 2 nm length move 0.735 mV against 0.759 mV (scratch script on the injection bench). A 10 mV threshold move read 5.17 mV against 5.54 mV, so the perturbations are kept at one sigma, where the split stays within its linear range.
+A release is linear in its input while the split is small, V(A) - V(B) = G (x - V_os), so one release at the time where G reaches 20 (333 ps after EVA at tt, nominal, set from two releases at +-1 mV) gives the offset. Against bisection on the nominal part at tt it reads as listed below (scratch script on the injection bench).
+
+| Move | Linear read (mV) | Bisection at 0.02 mV (mV) |
+|---|---|---|
+| 2 % current factor of one pull-down finger | 0.823 | 0.847 |
+| 2 nm length | 0.735 | 0.759 |
+| 10 mV threshold | 5.17 | 5.54 |
+
+The perturbations are therefore kept at one sigma, within the split's linear range.
 
 ### 9.4 Offset spread from sensitivities
 
-The sensitivity runs at tt (nominal, extracted core) found 18 devices with a drain or source on A or B and gave sigma_offset = 2.76 mV, against 2.98 mV measured by bisection over 40 seeds in the last whole run. Their largest terms are listed below (move of the offset for one sigma, mV).
+The sensitivity runs at tt (nominal, extracted core) found 18 devices with a drain or source on A or B and gave sigma_offset = 2.76 mV, against 2.98 mV over 40 seeds by bisection in the last whole run, with the largest terms below (offset for one sigma, mV).
 
 | Device | Threshold | Current factor | Length |
 |---|---|---|---|
@@ -300,15 +358,15 @@ Devices with only a gate on A or B (the output latch's inputs, the trim units) a
 
 ### 9.5 Model check in the offset bench
 
-At the trim point the offset bench reads, on the part itself, the offsets at the one or two measured codes that bracket the chosen code, by linear reads about the part's code-0 offset. The model's residual is the code-0 offset plus the interpolated change, and model_error_mv is its distance from the bisected residual at the chosen code. This tests the model's transfer law and its residual sum on every part, but not its offset spread or its choice of code. Over seeds 1 to 4 at tt the error was 0.021 to 0.175 mV (limit 0.4 mV), and the check added 3 to 5 transients a part (37 to 41 in all). It runs at the trim point only, so the corners get no extra work.
+At the trim point the offset bench reads the part's own offsets at the one or two measured codes that bracket the chosen code, by linear reads about its code-0 offset, and model_error_mv is the distance of the model's residual (code-0 offset plus interpolated change) from the bisected one. This tests the transfer law and the residual sum on every part, but not the offset spread or the choice of code. Over seeds 1 to 4 at tt the error was 0.021 to 0.175 mV (limit 0.4 mV), for 3 to 5 more transients a part (37 to 41 in all) at the trim point only.
 
 ### 9.6 Model spread against the transistors
 
-Signoff rows can only be judged at their own corner, and a goal can combine rows. Each corner therefore has two unbounded rows, residual_spread_CORNER (sigma of offset.residual_signed_mv over the 40 seeds) and model_spread_CORNER (entropy.residual_sigma_mv), and a goal model_spread_ratio_CORNER that holds their ratio within 0.78 to 1.22. The offset rows share the runs of the existing 40-seed offset rows, so they cost nothing.
+Rows are judged at their own corner and a goal can combine rows, so each corner has two unbounded rows, residual_spread_CORNER (sigma of offset.residual_signed_mv over the 40 seeds) and model_spread_CORNER (entropy.residual_sigma_mv), and a goal model_spread_ratio_CORNER that holds their ratio within 0.78 to 1.22. The offset rows reuse the 40-seed runs, at no cost.
 
 ### 9.7 Results
 
-The entropy bench gave the figures below (`signoff sim signoff/tomet.toml entropy --corner CORNER`, model, with parameters from the extracted core and schematic blocks). The transistor column is the rms residual of the 40 seeds of the last whole run (extracted core), which is close to their sigma because the mean residual is small.
+The entropy bench gave the figures below (`signoff sim signoff/tomet.toml entropy --corner CORNER`, model, parameters from the extracted core and schematic blocks), with the rms residual of the last whole run's 40 seeds (extracted core) for the transistors, close to their sigma as the mean is small.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -323,92 +381,139 @@ The entropy bench gave the figures below (`signoff sim signoff/tomet.toml entrop
 | largest step of the model's transfer (mV) | 0.770 | 0.575 | 1.009 |
 | transients, CPU | 219, 229 s | 320, 304 s | 347, about 320 s |
 
-The entropy rows miss at every corner. At tt the step is about 3.3 sigma_n, and at the corners the part's own drift of about 0.7 mV rms is four times the noise, as the plan's budget of 0.25 mV rms foresaw. The predicted residual spread agrees with the transistors within the sampling band at all three corners on these figures, but the goals have not been run against a 40-seed offset run made with this code.
+The entropy rows miss at every corner, with a step of about 3.3 sigma_n at tt and, at the corners, the part's own drift of about 0.7 mV rms, four times the noise, as the plan's budget of 0.25 mV rms foresaw. The predicted spread agrees with the transistors within the sampling band at all three corners, but the goals were not yet run against a 40-seed offset run of this code.
 
 ### 9.8 Planted fault
 
-tests/faults/short_trim_bit.patch draws the latch-side device of trim bit 3 on side B with the width, fingers and junctions of bit 2. Row model_step (largest step between adjacent codes of the model's transfer at the trim point, at most 1.0 mV, tt only) catches it. On a patched scratch copy the entropy bench at tt gave a bit 3 weight of -2.30 mV on side B (-5.10 mV clean), a largest model step of 1.32 mV (0.770 mV clean), a median entropy of 0.590 (0.755 clean) and a nominal code-0 offset of +4.64 mV (+0.009 mV clean), from the unbalanced junctions at code 0. The fault reruns the entropy bench at tt only, 231 transients.
+tests/faults/short_trim_bit.patch draws the latch-side device of trim bit 3 on side B with the width, fingers and junctions of bit 2, and row model_step (largest adjacent step of the model's transfer at the trim point, at most 1.0 mV, tt only) catches it. A patched scratch copy of the entropy bench at tt gave a bit 3 weight of -2.30 mV on side B (-5.10 mV clean), a largest model step of 1.32 mV (0.770 mV), a median entropy of 0.590 (0.755) and a nominal code-0 offset of +4.64 mV (+0.009 mV) from the unbalanced junctions. The fault reruns the entropy bench at tt only, 231 transients.
 
 ### 9.9 Model against the transistors on each seed, three attempts
 
-Row model_agreement holds the model's residual at the chosen code within 0.4 mV of the transistor bisection on each of the 40 seeds at tt. Three transfer laws were tried.
-- Attempt 1, the sum of the single-bit changes of the code's bits (9.2.1). It misses the nominal part's code 31 by 1.9 mV, because each unit's share grows with the number of units switched on.
-- Attempt 2, the change per unit interpolated in log2 |c| between the codes +-2^k and +-63, the law in use. It reproduces the nominal part within 0.2 mV, but it takes a code's strength from the bracketing single-bit codes, whose units are other devices than the code's own. In the whole runs of 2026-12-23, 6 of 40 seeds at tt lay beyond 0.4 mV, worst 0.72 mV, all at carries such as 7 to 8 (6.14).
-- Attempt 3, the sum of the code's own single-bit changes, each scaled by a smooth per-unit growth from the bit's own unit count to the code's (a line or a parabola in log2 of the unit count, fitted to the six single-bit strengths weighted by their unit counts, and the growth to 63 above 32). It was judged offline on transistor offsets bisected to 0.05 mV at codes 0, +-2^k and +-63 and at both codes of each part's trim pair, for seeds 1, 2, 3, 5, 7, 11, 19 and 23 at tt (scratch script on the injection bench), and on the nominal part's codes 3, 7, 15, 31 and 62 on both sides (trim_dac at tt). With the line, seeds 19 and 7 fell from -0.60 and +0.61 mV to +0.03 and +0.20 mV, but the nominal part's code 31 missed by 0.42 and 0.51 mV, because the smooth line cannot follow the growth's own bend near 16 units. With the parabola the nominal part stayed within 0.32 mV and the worst seed missed by 0.40 mV. Neither was adopted: the per-bit mismatch of the units and the bend of the growth cannot both be taken from the six single-bit codes of one part.
+Row model_agreement holds the model's residual at the chosen code within 0.4 mV of the transistor bisection on each of the 40 seeds at tt, and the transfer laws tried are listed below.
 
-The row stays pending with its best figure from the whole run. Reading more codes of each part would test the model less, and smaller unit mismatch needs larger units, which raise the step that trim_step already misses (6.6).
+| Attempt | Transfer law | Figures | Run | Kept |
+|---|---|---|---|---|
+| 1 | sum of the single-bit changes of the code's bits (9.2.1) | code 31 of the nominal part missed by 1.9 mV, as a unit's share grows with the units on | trim_dac, tt (9.2.1) | no |
+| 2 | change per unit interpolated in log2 abs(c) between the codes +-2^k and +-63, taken from single-bit codes whose units are not the code's own | nominal part within 0.2 mV, 6 of 40 seeds at tt beyond 0.4 mV, worst 0.72 mV, all at carries such as 7 to 8 (6.14) | whole runs of 2026-12-23 | yes, in use |
+| 3 | the code's own single-bit changes, each scaled by a smooth per-unit growth from the bit's unit count to the code's, a line in log2 of the count fitted to the six single-bit strengths weighted by unit count, growth to 63 above 32 | seeds 19 and 7 from -0.60 and +0.61 mV to +0.03 and +0.20 mV, but the nominal code 31 missed by 0.42 and 0.51 mV, the line missing the growth's bend near 16 units | offline, offsets to 0.05 mV at codes 0, +-2^k, +-63 and each trim pair of seeds 1, 2, 3, 5, 7, 11, 19 and 23 at tt (scratch injection-bench script), and nominal codes 3, 7, 15, 31 and 62 both sides (trim_dac, tt) | no |
+| 3 | the same with a parabola | nominal part within 0.32 mV, worst seed 0.40 mV | as above | no |
+
+The units' per-bit mismatch and the growth's bend cannot both come from one part's six single-bit codes, so the row stays pending with its best figure from the whole run. Reading more codes would test the model less, and less unit mismatch needs larger units, which raise the step that trim_step already misses (6.6).
 
 ## 10 Decision in the NMOS phase, third cut
 
-The review of the drawn core found that the bit was decided at the latch's own metastable point after the PMOS pair came on, on nodes of about 225 fF, and that each part's drift came from devices outside the pair's thresholds (review items D1 to D4). The notes below record the redesign that moves the decision to the NMOS pair at the gate drive that the pre-charge level sets. Figures marked scratch come from copies of the named deck in /tmp on the schematic core, the others from `signoff sim signoff/tomet.toml BENCH --corner C` in the work tree on the extracted core, as each note says.
+The review of the drawn core (items D1 to D4) found the bit decided at the latch's metastable point after the PMOS pair came on, on nodes of about 225 fF, and each part's drift outside the pair's thresholds, so the third cut decides in the NMOS pair at the gate drive that the pre-charge level sets. Scratch figures are from copies of the named deck under /tmp on the schematic core, the others from `signoff sim signoff/tomet.toml BENCH --corner C` in the work tree on the extracted core, unless a note says otherwise.
 
-**10.1 TAIL at release.** With the 24 um footer against 80 um of pull-down, TAIL stayed near its pre-charge level while the pair drew the footer's current. With the pull-down cut to two 6 um fingers a side (10.3) the same footer is twice the pair, and TAIL is within 16 mV of VSS 50 ps after EVA crosses half the supply at every corner in the sub-VDD setting, and within 55 mV in the baseline (resolve deck, extracted core, rows tail_release and tail_release_vdd). The pair therefore starts at the pre-charge level less one threshold, with no pre-charge current through it. TAIL still falls from about 0.4 V at the EVA edge, and its fall pulls both nodes down through the pair's gate-source capacitance, which costs common mode but no differential.
+**10.1 TAIL at release.** With the 24 um footer against 80 um of pull-down, TAIL stayed near its pre-charge level. With two 6 um fingers a side (10.3) the footer is twice the pair, and TAIL is within 16 mV of VSS 50 ps after EVA's mid-swing at every corner sub-VDD and within 55 mV in the baseline (resolve deck, rows tail_release and tail_release_vdd), so the pair starts one threshold below the pre-charge level with no pre-charge current. TAIL's fall from about 0.4 V still pulls both nodes down, in common mode only.
 
-**10.2 The NMOS phase gains linearly in time.** Once the common mode is below threshold the pair's current falls as n UT C over the time since release, so the split grows in proportion to time whatever the pair's width. With the header held off by a large capacitor on its enable, the split from a 1 mV input grew 2.0, 3.4, 5.6, 8.1 and 10.3 times at 0.1, 0.2, 0.4, 0.6 and 0.8 ns after EVA with 8 um fingers, and 9.2 and 8.2 times at 0.8 ns with 12 um and 16 um fingers (scratch resolve deck, tt, light trim). A 2 um PMOS pair, 1 um pre-charge switches or a 48 um footer changed it by less than 0.2. What sets the rate is the starting overdrive: loads of 0.6 um in place of 1 um raised the pre-charge level from 0.48 to 0.53 V and the gain at 0.8 ns from 8.3 to 10.8 at tt and from 7.4 to 10.2 at ss_cold (same deck). A gain of 10 within the timing budget therefore needs both a pre-charge level near 0.6 V and a header that comes on 0.5 to 0.8 ns after EVA.
+**10.2 The NMOS phase gains linearly in time.** Below threshold the pair's current falls as n UT C over the time since release, so the split grows linearly in time at a rate set by the starting overdrive, whatever the width, as listed below (gain from 1 mV, header held off by a large capacitor, scratch resolve deck, tt, light trim).
 
-**10.3 Node capacitance and noise.** The node was about 225 fF, of which the four 20 um fingers gave about 100 fF and the trim's far gates and 32 um switches about 60 fF. With 8 um fingers, the new trim (10.6) and a 6 um NMOS and 4 um PMOS equaliser the noise estimate was 0.338 mV at tt, and with 6 um fingers 0.376 mV (scratch noise deck, schematic core). The fingers stay two a side at 0.18 um, as the ratio goal needs, and are 6 um wide. The coupling ratio of the 13.5 fF bench capacitor is 0.148 at tt, about 78 fF on each node, and the equaliser still clears the last bit to under 0.03 mV at every corner (resolve deck, extracted core).
+| Case | Gain |
+|---|---|
+| 8 um fingers, at 0.1, 0.2, 0.4, 0.6 and 0.8 ns after EVA | 2.0, 3.4, 5.6, 8.1, 10.3 |
+| 12 um and 16 um fingers, at 0.8 ns | 9.2, 8.2 |
+| 2 um PMOS pair, 1 um pre-charge switches or 48 um footer | change under 0.2 |
+| loads of 1 um (0.48 V), at 0.8 ns, tt and ss_cold | 8.3, 7.4 |
+| loads of 0.6 um (0.53 V), at 0.8 ns, tt and ss_cold | 10.8, 10.2 |
 
-**10.4 Header enable from a current ramp, three attempts.** HDRB must fall once the NMOS pair has gained 10, and CLK to BIT must stay within 2.5 ns at ss_cold and at ss with 125 C and 1.08 V.
-- Attempt 1, capacitance on the enable node (40 to 100 fF). It gave the gain at tt (8.8 at 0.58 ns with 100 fF) but 1.0 ns at ss_cold, where CLK to BIT reached 2.48 ns, because an RC delay spreads 1.7 times from tt to ss_cold while the NMOS phase spreads about 1.2 times (scratch resolve deck).
-- Attempt 2, a PMOS copy of the feed current from VBP below the enable stack. Its source node dropped to ground through pre-charge, and the first charge it drew at EVA set most of the delay, so a wider source gave no shorter delay. Its gate charge also kicked VBP once a cycle, and the pre-charge level rose from 0.54 to 0.59 V through the feeds. The enable node itself was kicked 0.33 V below ground by the gate charge of the 0.3 um pull-down on evab_fb.
-- Attempt 3, the current source at VDD above the stack, a 1 um by 0.5 um PMOS capacitor on the ramp, a minimum pull-down on evab_fb and two inverters ahead of the HDRB driver to sharpen the edge. EVA to HDRB is 0.50, 0.76 and 0.36 ns at tt, ss_cold and ff_hot, and 0.73 ns at ss with 125 C and 1.08 V, and the gain 16.5, 16.6 and 17.0 (clkgen and resolve decks, extracted core). HDRB still rises before EVA falls. Row header_delay takes the window of the revised timing budget, 0.1 to 0.8 ns, in place of 0.1 to 0.3 ns, because the header may now only come on after the NMOS phase.
+A gain of 10 therefore needs a pre-charge level near 0.6 V and a header 0.5 to 0.8 ns after EVA.
 
-**10.5 Loads and feeds set VPC only, three attempts.** The loads and feeds left their mismatch current across the equaliser, whose two halves sit near threshold at 0.5 V with 1.08 V and -40 C (1.1 kOhm at 0.50 V against 170 Ohm at tt, DC sweep on the schematic core). The loads' group drifted by 0.51 mV and the feeds' by 0.29 mV from the trim point to ss_cold (entropy bench, extracted core, before the change).
-- Attempt 1, a clock phase LDEN that opens the loads two gates ahead of PCH. The loads' drift stayed at 0.44 to 0.48 mV at ss_cold. With an ideal edge on the loads it fell to 0.28, 0.18, 0.08 and 0.01 mV for a lead of 0.25, 0.5, 1 and 2 ns, so about 1.3 ns of lead would be needed, where PCH falls 0.15 ns after CLK (scratch copies of the entropy bench). A window that closes the loads inside pre-charge would leave them off in the operating point from which every injection bench releases.
-- Attempt 2, the feeds' switch on the node side, opened by CLK. The feeds' drift fell from 0.26 to 0.019 mV at ss_cold, but a load switch on the node side sits in the same dead zone and left the node at 0.61 V (2 um) or 0.975 V (4 um) at ss_cold.
-- Attempt 3, the loads and feeds on VPC alone, with two 4 um NMOS switches on LDEN joining VPC to A and B. Once the common mode has settled no current flows between VPC and either node, so the mismatch of the loads and feeds moves only the common mode. The loads' group, switches included, drifted by 0.010 mV at ss_cold and 0.009 mV at ff_hot, and the feeds have no device on A or B (entropy bench, extracted core, loads of 1 um). This is the design. The loads are 0.7 um by 2 um, which sets VPC near 0.6 V (10.2), and row drift_loads holds their drift to 0.05 mV.
+**10.3 Node capacitance and noise.** Of a node's 225 fF the four 20 um fingers gave about 100 fF and the trim's far gates and 32 um switches about 60 fF. With 8 um fingers, the trim of 10.6 and a 6 um NMOS and 4 um PMOS equaliser the noise estimate was 0.338 mV at tt, and 0.376 mV with 6 um fingers (scratch noise deck). The fingers are 6 um by 0.18 um, two a side as the ratio goal needs, the 13.5 fF bench capacitor's coupling ratio is 0.148 at tt (about 78 fF a node), and the last bit is cleared to under 0.03 mV at every corner (resolve deck).
 
-**10.6 Trim legs as current units.** Each unit is a 0.15 um by 1.5 um NMOS whose gate line is switched between a static reference VG and VSS, so only the units' drains meet an inner node, and an evaluate switch on each node (2 um NMOS on EVA with a 0.5 um PMOS on its inverse) joins the inner node at EVA. The inner nodes are held at VDD until EVA, so an enabled unit is already in saturation at release. The trim then puts about 15 fF on each node after EVA and 2 fF before it, against about 60 fF for the old legs. Bit k is one instance of 2^k fingers. The findings below were made on the 8 um core (trim_dac and scratch probes, schematic core).
-- With the inner node emptied to VSS in pre-charge, an enabled unit sat in triode and gave part of its channel charge to the node at EVA: a 1 um unit stepped 1.19 mV and a 2 um unit 1.29 mV at half the current, so about 0.46 mV a unit was charge.
-- With the inner node at VDD and an NMOS switch alone, the switch hardly conducted from 1.08 V towards 0.5 V at ss_cold, and code 16 gave 2.1 mV against 15.4 mV at code 63. The PMOS half fixed it.
-- A unit's relative strength sigma r is 7.4 % at 0.8 uA (threshold 6.8 %, width 2.7 %, current factor 1.1 %), within the 10 % that the 15 to 16 carry allows.
-- Enabled units draw their current through the reset PMOS throughout pre-charge, so the power grows with the code (10.8).
+**10.4 Header enable from a current ramp, three attempts.** HDRB must fall once the pair has gained 10, with CLK to BIT within 2.5 ns at ss_cold and at ss with 125 C and 1.08 V, and the attempts are listed below.
 
-**10.7 Kappa of current legs, two knobs.** A flat leg current drifts against the latch's trim gain: at tt with a flat current alone kappa was +0.066 at -40 C, -0.104 at 125 C, +0.070 at 1.08 V and -0.096 at 1.32 V (scratch probes, 8 um core). VG is therefore the drain of a four-unit diode that takes a flat current from VBP and a current through an rhigh from VDD, which rises with VDD and temperature. On the 6 um core with VPC loads, trim_dac at ss_cold and ff_hot gave the kappa listed below (work-tree copies, extracted core). The pre-charge level moves both corners the same way and the rhigh's share of the diode current moves them apart, so the two together reach both budgets.
-
-| Loads | rhigh share | kappa ss_cold | kappa ff_hot | Range ss_cold (mV) |
+| Attempt | Change | Figures | Run | Kept |
 |---|---|---|---|---|
-| 0.4 um | 0.67 | +0.058 | -0.113 | 32.3 |
-| 1 um | 0.67 | +0.138 | -0.076 | 39.5 |
-| 0.7 um | 0.67 | +0.103 | -0.087 | 35.2 |
-| 0.7 um | 1.0 | -0.065 | +0.046 | 28.8 |
-| 0.55 um | 1.0 | -0.084 | +0.029 | 28.9 |
-| 0.7 um | 0.83 | +0.029 | -0.032 | 35.8 |
-| 0.7 um | 0.88 | +0.003 | -0.010 | 33.5 |
+| 1 | 40 to 100 fF on the enable node | gain 8.8 at 0.58 ns with 100 fF at tt, but 1.0 ns and CLK to BIT 2.48 ns at ss_cold (an RC spreads 1.7 times from tt to ss_cold, the NMOS phase 1.2) | scratch resolve deck | no |
+| 2 | PMOS copy of the feed current from VBP below the enable stack | delay set by the first charge from its grounded source whatever its width, VBP kicked and the pre-charge level raised from 0.54 to 0.59 V, enable node kicked 0.33 V below ground by the 0.3 um pull-down on evab_fb | not named | no |
+| 3 | source at VDD above the stack, 1 um by 0.5 um PMOS ramp capacitor, minimum pull-down on evab_fb, two inverters before the HDRB driver | EVA to HDRB 0.50, 0.76, 0.36 ns at tt, ss_cold, ff_hot and 0.73 ns at ss, 125 C, 1.08 V, gain 16.5, 16.6, 17.0 | clkgen and resolve decks | yes |
 
-The design takes the last row, an rhigh of 0.5 um by 147 um and a 0.15 um by 3.7 um PMOS from VBP. With the header of 10.4 the largest step is 0.75, 0.67 and 0.84 mV, the range 38.7, 32.2 and 45.0 mV and kappa +0.007 and -0.011 at ss_cold and ff_hot (trim_dac, extracted core).
+HDRB still rises before EVA falls. Row header_delay takes the revised window of 0.1 to 0.8 ns (was 0.1 to 0.3 ns), as the header may only come on after the NMOS phase.
 
-**10.8 Model check bisects its codes.** The offset bench's model check read the bracketing codes by a linear read of the early split. On seed 3 at tt (code -29) the model's residual was -2.41 mV against +0.26 mV bisected, because the legs' current acts through the whole decision and the split at a gain of 20 held only about 0.8 of its effect. The bracketing codes are now bisected to 0.05 mV, out from the chosen code's own per-unit step, at the cost of about 8 decisions a part at tt.
+**10.5 Loads and feeds set VPC only, three attempts.** The loads' and feeds' mismatch current crossed the equaliser, whose halves sit near threshold at 0.5 V with 1.08 V and -40 C (1.1 kOhm against 170 Ohm at tt, DC sweep, schematic core), and drifted by 0.51 and 0.29 mV to ss_cold (entropy bench, before the change), so the attempts below were made.
 
-**10.9 Reads moved for what they measure.** The imprint of the last bit is now read where PCH starts to fall (90 % of the supply) rather than at its half swing. On the extracted 8 um core the half-swing read gave 0.076 mV after a 0 and after a 1 alike, which is the charge that the PCH edge was already injecting, and 30 ps earlier the same deck read 0.007 mV (scratch resolve deck, tt). The trim transfer's code-0 offset is bisected to 0.0125 mV, four times finer than the other codes, because row code0_shift holds its move to 0.05 mV and the 0.05 mV resolution gave only 0, 0.031 or 0.062 mV.
-
-**10.10 CPU time of a decision.** The new core, trim, loads and header enable added 55 MOS devices to the 195 of the tile, and a decision transient took about 1.8 s of CPU against 1.35 s, with the same number of Newton iterations (ngspice rusage on the resolve deck: 4860 against 5088 transient iterations, 6.2 s against 5.3 s of matrix load). The whole sign-off took 211 CPU minutes, 122 of them in the offset bench, against the 180 and 100 allowed. Three changes were made to the benches, none to the circuits:
-- The injection bench starts the clock 0.15 ns into each transient instead of 0.3 ns and limits the time step to 100 ps instead of 50 ps. On seeds 1 to 8 at tt every untrimmed offset, code and residual agreed with the old settings to the 0.1 mV and 0.05 mV resolution of their bisections, at 1.43 s a decision against 1.74 s (offset bench, work tree).
-- The offset bench steps out from its guesses by the present unit (0.61 mV), drift (0.3 and 0.15 mV) and untrimmed spread (2 mV), and repeats the trim point only after a corner, since at tt no other conditions are visited. That took 31.8 decisions a part at tt to 27.0 (8 seeds).
-- A decision whose read time was set from the part's own decision at zero input, with 0.6 ns to spare, was tried and not kept: the decisions near the flip point took longer, and 23 to 37 of the 40 to 78 decisions of a part were run again to the long read (seeds 1 to 8, tt and ff_hot).
-Because BIT is cleared at each EVA edge, a latch still deciding at the read also showed a low BIT, which the bench took as a 0. The bench now reads a 0 only where resetb has fallen, and otherwise runs the decision again to the long read. On seeds 1 to 8 at tt and ff_hot no decision needed that (slow_decisions 0). In the first clean-clone .ci/run with these changes one decision of seed 26 at ss_cold still read BIT at 0.148 V at the long read, so the bench failed there. An input at the flip point to far within the bisection's resolution can hold the latch open through evaluate, so such a tie is now decided 1 uV above it, far below the 0.05 mV resolution, and only a BIT that is mid-rail after that fails.
-
-**10.11 The ratio goal.** Over the same 40 seeds at tt the untrimmed sigma is 5.46 mV in the sub-VDD setting and 4.69 mV in the VDD baseline, a ratio of 1.16 against 1.04 before (whole run of 2026-12-24, extracted core). The entropy bench's split of the sub-VDD setting at tt gives 4.35 mV for the pull-down thresholds, 1.49 mV for their lengths, 1.15 mV for the trim's evaluate switches and 0.42 mV for their current factor. The four 6 um by 0.18 um fingers alone draw 3.75 mV of threshold offset, so a release near threshold weighs threshold mismatch by about 1.16, and the sub-VDD threshold term is already 0.93 of the baseline's whole sigma. Even without the trim switches and the length term the ratio would be about 0.93. The baseline keeps every device and timing of the sub-VDD setting and decides from VDD at full gate drive, as the plan asks, and was not made worse. A 16-seed scratch run of the 8 um core with the first trim and the loads still on the nodes gave 4.86 against 4.26 mV (1.14). Three attempts aimed at it followed (10.16).
-
-**10.12 Planted trim fault.** With the new legs, bit 3 of side B drawn at four units moves its single-bit change from about -4.3 to -2.12 mV and the model's largest step from 0.697 to 0.930 mV (fault run of the whole run of 2026-12-24), under row model_step's 1.0 mV, because the model interpolates each code's change in log2 between the codes +-2^k and spreads a short bit over the codes around it. Bit 4 at eight units gave 0.997 mV (scratch copy, entropy bench, tt). The case stays as a listed miss.
-
-**10.13 Trim evaluate switches, three attempts, not kept.** The entropy bench's split put 0.47 mV of the drift to ss_cold and 1.15 mV of the untrimmed spread at tt in the evaluate switches of the trim (whole run of 2026-12-24, extracted core). Scratch copies of the entropy bench's sensitivity method on the extracted core, with the inner nodes' reset switches listed as well, split it by device: at ss_cold the NMOS switches' thresholds drifted by 0.29 mV a side and the PMOS halves' by 0.13 mV. A transient with the NMOS switch's threshold 10 mV higher showed the cause. The inner node, held at VDD, empties into the node through the NMOS switch as a source follower for about 150 ps into the NMOS phase, so the switch's threshold sets when and how much of that charge reaches the node. The move was about 0.07 mV for each mV of threshold whatever the switch's width (0.64 mV a sigma at 2 um and 0.73 mV at 1 um).
-- Attempt 1, the inner node held at an ideal 0.6 V or 0.8 V with the same switches, the switches closed at the start of the gap by PCHB, or the units switched at their sources. The NMOS switch's threshold still moved the offset by 0.47, 0.63 and 0.55 mV a sigma at tt. Closing at the gap made the trim 2.2 times stronger, with kappa +0.16 at ss_cold. With the units switched at their sources their 1.5 um channels did not form within the NMOS phase, and code 63 moved the offset by 0.2 mV at tt.
-- Attempt 2, the inner node held below the node and released by an NMOS switch on a new clock EVAB, one gate before EVA, with an NMOS evaluate switch alone. With the switch's source on the lower side it closes fully whatever its threshold. With an ideal level of 0.3, 0.4 and 0.45 V the group's move at tt was 0.14, 0.08 and 0.05 mV and its drift to ss_cold 0.10, 0.12 and 0.05 mV. The node then gives charge to its inner node at EVA instead of taking it, and the NMOS gain fell from 16.5 to 6.3 at tt; loads of 0.3 um in place of 0.7 um raised the pre-charge level from 0.60 to 0.77 V and brought it back.
-- Attempt 3, the level VX made in the trim cell by a follower that copies a level-shift diode on a load replica, with the whole diode current through the rhigh and a unit at a fifth of the diode. VX sat 0.13 V below the nodes at tt and 0.27 V below them at 1.08 V and -40 C, where the replica's PMOS has too little headroom. Work-tree runs of the entropy bench gave a trim-switch drift of 0.082 and 0.023 mV to ss_cold and ff_hot, and a model entropy of 0.944, 0.857 and 0.613 at tt, ss_cold and ff_hot.
-
-A clean-clone .ci/run of attempt 3 (2026-12-24, extracted core) did not pass, and the change was not kept; it stays on the side branch trimswitch. Row model_agreement read 0.659 mV on seed 28 at tt (code 15), against 0.287 mV on this design. The residual's spread over the 40 seeds was 0.555 mV at ss_cold and 0.954 mV at ff_hot, against 0.277 and 0.702 mV in the model (goal model_spread_ratio 2.00 and 1.36 against 1.22), and the sign-off took 180.6 CPU minutes against the 180 allowed. The untrimmed drift did fall, from 0.565 to 0.282 mV sigma at ss_cold, but the correction itself moved: the offset bench's 40 parts fit a kappa of -0.111 at ss_cold and +0.096 at ff_hot (scratch fit of the slope of the correction's change on the trim-point correction, from the bench's printed figures), against -0.007 and +0.020 on this design. The trim_dac bench reads kappa from codes -63 and +63 only, where it was -0.014 and -0.009. A scratch bisection of the nominal part's span at several codes (extracted core of that run) showed why:
-
-| Code pair | ss_cold, attempt 3 | ff_hot, attempt 3 | ss_cold, this design | ff_hot, this design |
+| Attempt | Change | Figures at ss_cold | Run | Kept |
 |---|---|---|---|---|
-| +-2 | -0.155 | +0.127 | -0.021 | +0.039 |
-| +-8 | -0.149 | +0.113 | -0.016 | +0.033 |
-| +-32 | -0.071 | +0.072 | -0.014 | +0.013 |
-| +-63 | -0.014 | -0.009 | +0.006 | -0.010 |
+| 1 | clock phase LDEN opens the loads two gates ahead of PCH | loads' drift 0.44 to 0.48 mV, and with an ideal edge 0.28, 0.18, 0.08, 0.01 mV for 0.25, 0.5, 1, 2 ns of lead, so about 1.3 ns needed where PCH falls 0.15 ns after CLK | scratch entropy bench | no |
+| 2 | feeds' switch on the node side, on CLK | feeds' drift 0.26 to 0.019 mV, but a node-side load switch sits in the same dead zone and left the node at 0.61 V (2 um) or 0.975 V (4 um) | not named | no |
+| 3 | loads and feeds on VPC alone, joined to A and B by two 4 um NMOS on LDEN, so that their mismatch moves only the common mode | loads and switches 0.010 mV, 0.009 mV at ff_hot, feeds off the nodes | entropy bench, loads of 1 um | yes |
 
-The variant's transfer rose by 42 % per unit from code 2 to code 63 at the ss trim point, against 14 % on this design. A part of the correction grows faster than the code, and it drifts in the other direction from the part that follows the unit current. More capacitance on the inner nodes shrank it, which fits the enabled units pulling their inner node below VX in the gap between EVAB and EVA; no run went further to prove that. The rhigh share had been set to null kappa at code 63, where both parts add, so at the codes where parts land (a sigma of about 8 codes) kappa was 0.11 to 0.16. Adding 20 fF and 40 fF on each inner node shrank the faster-growing part (per-unit rise 21 % and 16 %) and made kappa at +-8 worse, -0.155 and -0.191 at ss_cold, so the unit current's own share is the one to flatten. A next attempt of this kind needs the leg current's drift set at the codes where parts land, the gap's charge removed or made proportional to the code, and the carry from 15 to 16 read on the new units. On this design too the nominal kappa at +-2 to +-8 (0.033 to 0.039 at ff_hot) is larger than at +-63, while the same fit over the 40 parts gives +0.020.
+Closing the loads inside pre-charge would leave them off in the injection benches' operating point. The loads are 0.7 um by 2 um for VPC near 0.6 V (10.2), and row drift_loads holds their drift to 0.05 mV.
 
-**10.14 Crossings of the third cut.** `make crossings` ran on a fresh clone of commit c5f13f8 (2026-12-24, 8 cores, 8.6 minutes and 55 CPU minutes, extracted core). Its figures at the eight crossings are listed in the following table (rows of the clkgen, resolve, outlatch, trim_dac and startup benches; the trim gain change is the trim_dac bench's kappa at codes -63 and +63).
+**10.6 Trim legs as current units.** Each unit is a 0.15 um by 1.5 um NMOS with its gate switched between a static reference VG and VSS, bit k is one instance of 2^k fingers, and an evaluate switch on each node (2 um NMOS on EVA, 0.5 um PMOS on its inverse) joins the inner node, held at VDD until EVA so that enabled units start in saturation. The trim puts about 15 fF on a node after EVA and 2 fF before (about 60 fF for the old legs), and its power grows with the code through the reset PMOS in pre-charge. The inner-node variants are listed below (8 um core, trim_dac and scratch probes, schematic core).
+
+| Inner node and switch | Figures | Kept |
+|---|---|---|
+| emptied to VSS in pre-charge | units in triode gave channel charge at EVA, 1.19 mV for a 1 um unit and 1.29 mV for a 2 um unit at half the current, about 0.46 mV a unit | no |
+| at VDD, NMOS switch alone | hardly conducts from 1.08 V towards 0.5 V at ss_cold, code 16 2.1 mV against 15.4 mV at code 63 | no |
+| at VDD, NMOS and PMOS | unit sigma r 7.4 % at 0.8 uA (threshold 6.8 %, width 2.7 %, current factor 1.1 %), within the 10 % that the 15 to 16 carry allows | yes |
+
+**10.7 Kappa of current legs, two knobs.** A flat leg current gave kappa +0.066 at -40 C, -0.104 at 125 C, +0.070 at 1.08 V and -0.096 at 1.32 V from tt (scratch probes, 8 um core), so VG is a four-unit diode fed a flat current from VBP plus an rhigh's current from VDD. The pre-charge level moves both corners alike and the rhigh's share moves them apart, as listed below (trim_dac, 6 um core, VPC loads, work-tree copies).
+
+| Loads | rhigh share | kappa ss_cold | kappa ff_hot | Range ss_cold (mV) | Kept |
+|---|---|---|---|---|---|
+| 0.4 um | 0.67 | +0.058 | -0.113 | 32.3 | no |
+| 1 um | 0.67 | +0.138 | -0.076 | 39.5 | no |
+| 0.7 um | 0.67 | +0.103 | -0.087 | 35.2 | no |
+| 0.7 um | 1.0 | -0.065 | +0.046 | 28.8 | no |
+| 0.55 um | 1.0 | -0.084 | +0.029 | 28.9 | no |
+| 0.7 um | 0.83 | +0.029 | -0.032 | 35.8 | no |
+| 0.7 um | 0.88 | +0.003 | -0.010 | 33.5 | yes |
+
+The kept row is an rhigh of 0.5 um by 147 um with a 0.15 um by 3.7 um PMOS from VBP, and with the header of 10.4 it gives steps of 0.75, 0.67 and 0.84 mV, ranges of 38.7, 32.2 and 45.0 mV and kappa +0.007 and -0.011 (trim_dac).
+
+**10.8 Model check bisects its codes.** On seed 3 at tt (code -29) the model check's linear read of the bracketing codes gave a residual of -2.41 mV against +0.26 mV bisected, because the legs act through the whole decision and the split at a gain of 20 held only about 0.8 of their effect. The bracketing codes are now bisected to 0.05 mV from the chosen code's own per-unit step, for about 8 decisions a part at tt.
+
+**10.9 Reads moved for what they measure.** The imprint read at PCH's half swing gave 0.076 mV after a 0 and a 1 alike, the PCH edge's own charge, against 0.007 mV 30 ps earlier (scratch resolve deck on the extracted 8 um core, tt), so it is now read where PCH starts to fall (90 % of the supply). The code-0 offset is bisected to 0.0125 mV, because at 0.05 mV code0_shift could read only 0, 0.031 or 0.062 mV against its 0.05 mV row.
+
+**10.10 CPU time of a decision.** The third cut's 55 extra MOS devices (195 before) raised a decision to about 1.8 s of CPU from 1.35 s at the same Newton iterations (rusage on the resolve deck, 4860 against 5088 transient iterations, 6.2 s against 5.3 s of matrix load), and the sign-off to 211 CPU minutes, 122 in the offset bench, against 180 and 100. The bench changes are listed below, none to the circuits.
+
+| Change | Figures | Run | Kept |
+|---|---|---|---|
+| clock started 0.15 ns into a transient instead of 0.3 ns, step limit 100 ps instead of 50 ps | seeds 1 to 8 at tt agree in every untrimmed offset, code and residual to 0.1 and 0.05 mV, at 1.43 s a decision against 1.74 s | offset bench, work tree | yes |
+| steps out by the present unit (0.61 mV), drift (0.3, 0.15 mV) and spread (2 mV), trim point repeated only after a corner | 31.8 to 27.0 decisions a part at tt, 8 seeds | not named | yes |
+| read time from the part's own decision at zero, 0.6 ns to spare | decisions near the flip point took longer, and 23 to 37 of a part's 40 to 78 decisions reran to the long read | seeds 1 to 8, tt and ff_hot | no |
+
+A latch still deciding at the read showed the cleared 0, so a 0 is now read only where resetb has fallen and the decision otherwise reruns to the long read (slow_decisions 0, seeds 1 to 8, tt and ff_hot). In the first clean-clone .ci/run one decision of seed 26 at ss_cold still read BIT at 0.148 V at the long read, because an input at the flip point far within the bisection's resolution can hold the latch open through evaluate, so such a tie is now decided 1 uV above it and only a BIT still mid-rail after that fails.
+
+**10.11 The ratio goal.** Over 40 seeds at tt the untrimmed sigma is 5.46 mV sub-VDD and 4.69 mV in the baseline (whole run of 2026-12-24, extracted core), a ratio of 1.16 against 1.04 before, and a 16-seed scratch run of the 8 um core with the first trim and the loads on the nodes gave 4.86 against 4.26 mV (1.14). The four fingers alone draw 3.75 mV of threshold offset, so a release near threshold weighs threshold mismatch by about 1.16, and the sub-VDD threshold term is already 0.93 of the baseline's whole sigma, the ratio left without the trim switches and length term (split in 10.16). The baseline keeps every device and timing and decides from VDD at full gate drive, as the plan asks.
+
+**10.12 Planted trim fault.** Bit 3 of side B drawn at four units moves its single-bit change from about -4.3 to -2.12 mV and the model's largest step from 0.697 to 0.930 mV (fault run of the whole run of 2026-12-24), and bit 4 at eight units gives 0.997 mV (scratch entropy bench, tt), under model_step's 1.0 mV because the model's log2 interpolation between the codes +-2^k spreads a short bit over its neighbours. The case stays a listed miss.
+
+**10.13 Trim evaluate switches, three attempts, not kept.** The evaluate switches held 0.47 mV of the drift to ss_cold and 1.15 mV of the spread at tt (entropy bench, whole run of 2026-12-24, extracted core), with 0.29 mV a side from the NMOS switches' thresholds and 0.13 mV from the PMOS halves at ss_cold (scratch sensitivity method with the reset switches, extracted core). A transient with that threshold 10 mV higher showed the inner node, at VDD, emptying through the NMOS switch as a source follower for about 150 ps, so the threshold sets that charge, about 0.07 mV a mV at any width (0.64 mV a sigma at 2 um, 0.73 mV at 1 um), and the attempts below aimed at it.
+
+| Attempt | Change | Figures | Run | Kept |
+|---|---|---|---|---|
+| 1 | inner node at an ideal 0.6 or 0.8 V, same switches | NMOS threshold still 0.47 mV a sigma at tt | not named | no |
+| 1 | switches closed at the gap's start by PCHB | 0.63 mV a sigma, trim 2.2 times stronger, kappa +0.16 at ss_cold | not named | no |
+| 1 | units switched at their sources | 0.55 mV a sigma, the 1.5 um channels not formed in the NMOS phase, code 63 0.2 mV at tt | not named | no |
+| 2 | inner node below the node at an ideal 0.3, 0.4 or 0.45 V, released on a new clock EVAB one gate before EVA, NMOS switch alone, which closes fully with its source low | group 0.14, 0.08, 0.05 mV at tt and drift 0.10, 0.12, 0.05 mV to ss_cold, but the node now charges its inner node and the NMOS gain fell from 16.5 to 6.3 | not named | no |
+| 2, loads of 0.3 um in place of 0.7 um | | pre-charge level 0.60 to 0.77 V, gain restored | not named | no |
+| 3 | VX from a follower copying a level-shift diode on a load replica, whole diode current through the rhigh, a unit at a fifth of the diode | VX 0.13 V below the nodes at tt and 0.27 V at 1.08 V and -40 C (replica PMOS short of headroom), switch drift 0.082 and 0.023 mV to ss_cold and ff_hot, model entropy 0.944, 0.857, 0.613 | entropy bench, work tree | no, side branch trimswitch |
+
+Attempt 3's clean-clone .ci/run (2026-12-24, extracted core) did not pass, and its figures are listed below against this design's.
+
+| Figure | Attempt 3 | This design |
+|---|---|---|
+| row model_agreement at tt (mV, at most 0.4) | 0.659, seed 28, code 15 | 0.287 |
+| residual spread of the 40 seeds, and the model's, ss_cold / ff_hot (mV) | 0.555 / 0.954, model 0.277 / 0.702 | |
+| goal model_spread_ratio, ss_cold / ff_hot (at most 1.22) | 2.00 / 1.36 | |
+| CPU minutes of the sign-off (at most 180) | 180.6 | |
+| untrimmed drift sigma at ss_cold (mV) | 0.282 | 0.565 |
+| kappa of the 40 corrections, ss_cold / ff_hot (scratch fit on the bench's printed figures) | -0.111 / +0.096 | -0.007 / +0.020 |
+
+trim_dac reads kappa at codes -63 and +63 only, and a scratch bisection of the nominal part's span (extracted core of that run) gave the kappa below, with the transfer's rise a unit from code 2 to 63 at the ss trim point.
+
+| Trim | ss_cold, +-2 | ss_cold, +-8 | ss_cold, +-32 | ss_cold, +-63 | ff_hot, +-2 | ff_hot, +-8 | ff_hot, +-32 | ff_hot, +-63 | Rise a unit |
+|---|---|---|---|---|---|---|---|---|---|
+| attempt 3 | -0.155 | -0.149 | -0.071 | -0.014 | +0.127 | +0.113 | +0.072 | -0.009 | 42 % |
+| attempt 3, 20 fF on each inner node (run not named) | | -0.155 | | | | | | | 21 % |
+| attempt 3, 40 fF on each inner node (run not named) | | -0.191 | | | | | | | 16 % |
+| this design | -0.021 | -0.016 | -0.014 | +0.006 | +0.039 | +0.033 | +0.013 | -0.010 | 14 % |
+
+Part of attempt 3's correction grows faster than the code and drifts against the part that follows the unit current, and with the rhigh share nulling kappa at code 63, where both add, kappa was 0.11 to 0.16 where parts land (a sigma of about 8 codes). More inner-node capacitance shrank that part, which fits enabled units pulling their inner node below VX between EVAB and EVA, but worsened kappa at +-8, so a next attempt must flatten the unit current's own drift where parts land, remove the gap's charge or scale it with the code, and read the 15 to 16 carry on the new units.
+
+**10.14 Crossings of the third cut.** `make crossings` on a fresh clone of commit c5f13f8 (2026-12-24, 8 cores, 8.6 minutes and 55 CPU minutes, extracted core) gave the figures below, the trim gain change being trim_dac's kappa at codes -63 and +63.
 
 | Figure | Limit | sf | fs | ss_hot_low | ff_hot_low | ss_cold_high | ff_cold_high | ss_passives_fast | ff_passives_slow |
 |---|---|---|---|---|---|---|---|---|---|
@@ -425,24 +530,26 @@ The variant's transfer rose by 42 % per unit from code 2 to code 63 at the ss tr
 | Last decision left (mV) | at most 0.05 | 0.0282 | 0.0281 | 0.0242 | 0.0230 | 0.0328 | 0.0283 | 0.0242 | 0.0231 |
 | Bias start-up error (%) | at most 5 | 0.0002 | 0.0006 | 0.0004 | 0.0003 | 0.0006 | 0.0004 | 0.0002 | 0.0002 |
 
-Three figures miss, and one stretch row. The gap is 0.139 ns at ff with -40 C and 1.32 V. The largest trim step is 1.042 mV at ss with -40 C, 1.08 V and fast passives, from code -62 to -63, where the lower rhigh sheet (1020 against 1360 Ohm a square) gives more unit current (range 43.1 mV against 32.3 mV at ss_cold) and the transfer's rise per unit at the top codes adds to it. The baseline's TAIL is 0.074 V at ss with 125 C and 1.08 V (a stretch row). The trim gain moves by up to +0.167 with the passives against the MOS corner and +0.094 at ss with 125 C and 1.08 V, outside the 0.02 budget; no run has yet split why the passives' corner moves kappa at fixed MOS corner, since the rhigh's share alone would move it the other way at ss with -40 C. The header, CLK to BIT, sense time, imprint and start-up rows hold at every crossing.
+The gap, the largest step and the trim gain change miss, and the baseline's TAIL misses its stretch row. The step falls from code -62 to -63 with fast passives, whose lower rhigh sheet (1020 against 1360 Ohm a square) gives more unit current (range 43.1 against 32.3 mV at ss_cold), and the rhigh's share alone would move kappa the other way at ss with -40 C. Three tries at the gap are listed below (scratch copies, schematic clock generator, extracted core, clkgen at the corners and crossings, resolve at the crossings for the last two and at the corners for the last).
 
-Three tries at the gap, none kept (clkgen bench at the three corners and eight crossings for each, resolve at the eight crossings for the last two and at the three corners for the last, schematic clock generator, extracted core, scratch copies):
-- The gap inverter's PMOS at 0.5 um in place of 0.6 um gave 0.149 ns there and pushed CLK to EVA at ss with 125 C and 1.08 V to 0.463 ns.
-- An rppd of about 3 kOhm in series with that PMOS gave 0.156 ns there, CLK to EVA 0.467 ns and CLK to BIT 2.372 ns at ss with 125 C and 1.08 V, but the NMOS gain fell from 25.6 to 17.9 at ff with -40 C and 1.32 V and from 15.2 to 11.8 with ff MOS and slow passives, and the trim_dac bench at ss with fast passives stopped on a decision still running at its long read. An rhigh on the gap inverter's input (about 9 kOhm) gave 0.181 ns and a gain of 9.8 with ff MOS and slow passives, and 12.8 at ff_hot against 17.0.
+| Try | Gap at ff, -40 C, 1.32 V (ns) | Other figures | Kept |
+|---|---|---|---|
+| gap inverter's PMOS 0.5 um in place of 0.6 um | 0.149 | CLK to EVA 0.463 ns at ss, 125 C, 1.08 V | no |
+| rppd of about 3 kOhm in series with that PMOS | 0.156 | CLK to EVA 0.467 ns and CLK to BIT 2.372 ns at ss, 125 C, 1.08 V, NMOS gain 25.6 to 17.9 at ff, -40 C, 1.32 V and 15.2 to 11.8 with ff MOS and slow passives, trim_dac with fast passives stopped on a decision still running at the long read | no |
+| rhigh of about 9 kOhm on the gap inverter's input | 0.181 | NMOS gain 9.8 with ff MOS and slow passives, 12.8 at ff_hot against 17.0 | no |
 
-The NMOS gain falls steeply as the gap grows at the fast corners. A likely cause, which no run has checked, is that the nodes float for the gap and their common mode, which sets the pair's overdrive at release, falls with it. The gap's lower limit and the gain's are therefore at odds at the fast corners with this clock generator; a gap that lengthens only at the cold fast corner would be needed. The clock generator stays as it was.
+The gain falls steeply as the gap grows at the fast corners, likely because the floating nodes' common mode, which sets the overdrive at release, falls during the gap (not checked). The clock generator stays as it was, and a gap that lengthens only at the cold fast corner would be needed.
 
-The trim gain's move with the passives was split afterwards by corners that change one passive's corner at a time (trim_dac bench, a scratch configuration that includes signoff/tomet.toml, work-tree copy of commit 669ebe0, extracted core). The kappa of each run is listed below, against +0.006 at ss_cold and -0.009 at ff_hot with typical passives in the clean-clone .ci/run of 669ebe0.
+The trim gain's move with the passives was split by moving one passive's corner at a time (trim_dac, a scratch configuration including signoff/tomet.toml, work-tree copy of 669ebe0, extracted core), against +0.006 at ss_cold and -0.009 at ff_hot with typical passives in the clean-clone .ci/run of 669ebe0, as listed below.
 
 | MOS corner and conditions | Resistors moved | Capacitors moved | Both (make crossings) |
 |---|---|---|---|
-| ss, -40 C, 1.08 V, fast passives | no result | +0.043 | +0.154 |
+| ss, -40 C, 1.08 V, fast passives | no result, BIT at 0.857 V at the long read | +0.043 | +0.154 |
 | ff, 125 C, 1.32 V, slow passives | +0.168 | +0.084 | +0.167 |
 
-The resistors' corner makes the move at ff with 125 C, and the capacitors' corner adds a smaller one that does not sum with it. The run with fast resistors alone at ss with -40 C and 1.08 V stopped on a decision whose BIT was still at 0.857 V at the long read, so that corner gave no figure. The bias cell's feed current is Vgs/R, so a slower rhigh lowers it and with it the pre-charge level, and a lower pre-charge level raised kappa at ss_cold in 10.15 (+0.006 to +0.047 with 1.0 um loads). That fits the resistors' share; no run has yet tested it by holding the feed current while the resistors move.
+The resistors make the move at ff with 125 C, and the capacitors add a smaller one that does not sum with it. A slower rhigh lowers the feed current (Vgs/R) and the pre-charge level, and a lower level raised kappa at ss_cold in 10.15 (+0.006 to +0.047 with 1.0 um loads), which fits, though no run has yet held the feed current while the resistors move.
 
-**10.15 Drift at ff_hot split by condition.** The pull-down lengths are the largest drift term at ff_hot (0.49 mV of 0.57 mV in the entropy bench of the clean-clone .ci/run of 2026-12-24). Scratch copies of the entropy bench's sensitivity method (ff process, extracted core of that run) moved the temperature and the supply one at a time from the trim point:
+**10.15 Drift at ff_hot split by condition.** The pull-down lengths make 0.49 mV of the 0.57 mV drift at ff_hot (entropy bench of the clean-clone .ci/run of 2026-12-24), and scratch copies of the sensitivity method (ff, extracted core of that run) moved temperature and supply one at a time, as listed below.
 
 | Conditions | Length term a finger (mV) | Its drift a finger (mV) | Current-factor term a finger (mV) | Drift of the four pull-downs, all terms (mV) |
 |---|---|---|---|---|
@@ -451,27 +558,20 @@ The resistors' corner makes the move at ff with 125 C, and the capacitors' corne
 | 125 C, 1.2 V | -0.467 | +0.204 | -0.296 | 0.432 |
 | 125 C, 1.32 V | -0.427 | +0.244 | | 0.514 |
 
-Temperature makes nearly all of it. The length term is a threshold part and a current-factor part of opposite sign. With sigma(L) of 2 nm on a 0.18 um finger (1.11 %) against a current-factor sigma of 0.48 % on a 6 um by 0.18 um finger, the current-factor term of -0.226 mV puts the length's current-factor part at about +0.52 mV and its threshold part at about -1.19 mV at the trim point. At 125 C the current-factor weight grows by 31 % (-0.296 mV, so about +0.68 mV), while the threshold part stays within 0.04 mV. The weight, about half the pair's effective overdrive at release, goes from about 47 to 62 mV. The feeds carry a flat current, so the loads' overdrive, and with it VPC less the pair's threshold, rises as the mobility falls. A next attempt at the ff_hot entropy would hold that overdrive over temperature, for example with a feed current that follows the mobility, and would set kappa again afterwards, because the trim's gain follows the same overdrive.
+Temperature makes nearly all of it. With sigma(L) of 2 nm on 0.18 um (1.11 %) against 0.48 % of current factor on a 6 um by 0.18 um finger, the -0.226 mV term puts the length's current-factor part at about +0.52 mV and its threshold part at about -1.19 mV, and at 125 C the current-factor weight, about half the overdrive at release, grows by 31 % from about 47 to 62 mV (-0.296 mV, about +0.68 mV) while the threshold part moves under 0.04 mV. The feeds' flat current lets the loads' overdrive, and VPC less the pair's threshold, rise as mobility falls, and a fix that holds it, such as a feed current that follows the mobility, must set kappa again.
 
-A lower pre-charge level was tried for it in a scratch copy (loads of 1.0 um in place of 0.7 um, nothing else changed; resolve and entropy benches, extracted core). At ff_hot the length drift fell from 0.49 to 0.42 mV and the drift sigma from 0.57 to 0.54 mV, and the model's entropy rose from 0.664 to 0.727. But the NMOS gain fell to 12.5 to 13.4 at the three corners and to 10.7 at ff with 125 C and 1.08 V, the entropy at tt fell from 0.945 to 0.917, and at ss_cold kappa rose from +0.006 to +0.047, the drift sigma from 0.56 to 0.65 mV and the entropy from 0.451 to 0.204. With a 1.4 um load the gain was 9.7 at tt. The loads stay at 0.7 um; the overdrive's growth with temperature, not its level, is the term to remove.
+The attempts are listed below, a lower level (loads only, scratch copy, resolve and entropy, extracted core) and, as the fifth attempt at the entropy, loads that hold the overdrive over temperature (work-tree copy, entropy and resolve at the corners, extracted core, with a scratch DC deck of the bias cell, feeds and loads probed by a 6 um by 0.18 um finger on VPC).
 
-A fifth attempt at the entropy held that overdrive. Each load got an rhigh of 0.5 um by 8 um in series on its drain side, and the loads were widened to 3 um by 2 um, so the pre-charge level is the load's gate-source voltage at a low current density plus the rhigh's drop, and both fall with temperature. A DC deck of the bias cell, two feeds and the two loads, with a 6 um by 0.18 um finger biased from VPC as a probe, puts the finger's 2Id/gm at 125 C at 1.01 times its value at 27 C with ff models, against 1.34 with the present loads, with VPC at 0.651 V against 0.629 V at tt and 27 C (scratch deck). The entropy and resolve benches were run at the three corners in a work-tree copy (extracted core), and the figures are listed below.
+| Loads | Length drift ff_hot (mV) | Drift sigma ss_cold / ff_hot (mV) | PMOS pair drift ff_hot (mV) | Loads' drift ff_hot (mV) | Kappa ss_cold / ff_hot | NMOS gain | Model entropy tt / ss_cold / ff_hot | DC deck, 2Id/gm at 125 C over 27 C (ff), VPC at tt | Kept |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.7 um | 0.487 | 0.562 / 0.569 | 0.165 | 0.014 | +0.006 / -0.009 | 17.0 at ff_hot | 0.945 / 0.451 / 0.664 | 1.34, 0.629 V | yes |
+| 1.0 um | 0.42 | 0.65 / 0.54 | | | +0.047 at ss_cold | 12.5 to 13.4 at the corners, 10.7 at ff, 125 C, 1.08 V | 0.917 / 0.204 / 0.727 | | no |
+| 1.4 um | | | | | | 9.7 at tt | | | no |
+| 3 um by 2 um with a 0.5 um by 8 um rhigh in series on the drain | 0.325 | 0.572 / 0.522 | 0.344 | 0.056 | -0.275 / +0.289 | 11.4 at ff_hot | 0.063 at ff_hot | 1.01, 0.651 V | no |
 
-| Figure | Present loads | Loads with rhigh |
-|---|---|---|
-| Drift sigma at ff_hot (mV) | 0.569 | 0.522 |
-| Pull-down length drift at ff_hot (mV) | 0.487 | 0.325 |
-| PMOS pair drift at ff_hot (mV) | 0.165 | 0.344 |
-| Loads' drift at ff_hot (mV) | 0.014 | 0.056 |
-| Drift sigma at ss_cold (mV) | 0.562 | 0.572 |
-| Kappa at ss_cold and ff_hot | +0.006 and -0.009 | -0.275 and +0.289 |
-| NMOS gain before HDRB at ff_hot | 17.0 | 11.4 |
-| Median entropy at ff_hot (model) | 0.664 | 0.063 |
+A lower level costs gain and ss_cold entropy, and with the rhigh, whose drop and the load's low-density gate-source voltage both fall with temperature, VPC was 0.45 V at ff with 125 C, so the NMOS phase gained less, the PMOS pair's drift doubled and the ff_hot drift sigma fell by only 8 % for a third less length drift. The trim's gain did not follow, so kappa moved by 0.28 at both corners in opposite directions, which set the entropy and would need the rhigh share far below the range of 10.7, and the ss_cold drift, set by the trim's evaluate switches, did not move.
 
-The length term's drift fell by a third, but with VPC 0.45 V at ff and 125 C the NMOS phase gained less before the header came on, and the PMOS pair's drift doubled, so the drift sigma at ff_hot fell by only 8 %. The trim's gain did not follow the new pre-charge level, so kappa moved by 0.28 at both corners in opposite directions, which is what set the entropy. The rhigh share of the trim's reference would need to move far below the range of 10.7 to bring kappa back, and the drift at ss_cold, which the trim's evaluate switches set, did not move. The change was not kept.
-
-
-**10.16 The ratio goal, three attempts.** The entropy bench's sensitivity method was run on the nominal part at tt in both settings, by a scratch script that calls the bench's own functions (extracted core of the clean-clone .ci/run of commit 669ebe0; the sub-VDD column equals that run's entropy bench). The groups are listed in the following table, as rms offset moves for one sigma of each term.
+**10.16 The ratio goal, three attempts.** The sensitivity method run in both settings on the nominal part at tt, by a scratch script calling the entropy bench's own functions (extracted core of the clean-clone .ci/run of 669ebe0, whose entropy bench the sub-VDD column equals), gives the groups below as rms offset moves for one sigma of each term.
 
 | Group | Sub-VDD (mV) | Baseline (mV) |
 |---|---|---|
@@ -483,47 +583,59 @@ The length term's drift fell by a third, but with VPC 0.45 V at ff and 125 C the
 | PMOS pair | 0.10 | 0.12 |
 | All terms | 4.76 | 4.05 |
 
-The sensitivity ratio is 1.17, against 1.16 from the 40 seeds. The sub-VDD setting does lower the current-factor weight, to 43 mV a finger for a unit of relative current factor against 72 mV in the baseline. Three terms work against the goal. The thresholds weigh 1.16 against 1.04. The length term is larger, because its threshold part and its current-factor part have opposite sign (10.15) and the baseline, which weighs the current factor more, cancels more of it. The trim's evaluate switches give 1.15 against 0.35 mV.
+The sensitivity ratio is 1.17 against 1.16 from the 40 seeds. The sub-VDD setting lowers the current-factor weight to 43 mV a finger for a unit of relative current factor against 72 mV in the baseline, but the thresholds, the same devices in both settings, weigh 1.16 against 1.04, the baseline cancels more of the length term, whose threshold and current-factor parts have opposite sign (10.15), and the trim's evaluate switches give 1.15 against 0.35 mV. A ratio of 0.9 needs the baseline's other terms at 0.48 of its threshold term even with none left in the sub-VDD setting, while the kit's area coefficients give a finger 0.128 % of current-factor sigma for each mV of threshold sigma, so at 72 mV a unit that term is about 0.09 of the threshold term at any area, raised only by the absolute length and width errors of short or narrow fingers, which raise the threshold sigma too. The goal is therefore out of reach on this kit with the decision in the NMOS phase. The attempts changed the finger length at equal area, the trim's evaluate path, or both (scratch script as above, schematic core, nominal part at tt, attempt 3 with the trim of 10.13, attempt 3), as listed below.
 
-The attempts changed the pair's finger length at equal area, the trim's evaluate path, or both (scratch script as above, schematic core with the sizes changed, nominal part at tt). Attempt 3 reuses the trim of 10.13, attempt 3, with the inner nodes held below the nodes. Its results are listed below.
+| Case | Pair finger | Trim | Thresholds, sub-VDD / baseline (mV) | Lengths (mV) | Sub-VDD sigma (mV) | Baseline sigma (mV) | Ratio | Kept |
+|---|---|---|---|---|---|---|---|---|
+| Reference | 6 um by 0.18 um | this design | 4.40 / 3.92 | 1.51 / 0.60 | 4.85 | 4.06 | 1.19 | |
+| Attempt 1 | 4.32 um by 0.25 um | this design | 4.47 / 3.96 | 0.38 / 0.47 | 4.74 | 4.13 | 1.15 | no |
+| Attempt 2 | 3.09 um by 0.35 um | this design | 4.49 / 3.98 | 0.20 / 1.01 | 4.82 | 4.33 | 1.11 | no |
+| Attempt 3 | 6 um by 0.18 um | inner nodes held below | 3.94 / 3.83 | 1.23 / 0.63 | 4.18 | 3.96 | 1.06 | no |
+| Attempt 3, 40 seeds, clean-clone run of 7e46fea on the side branch, extracted core | 6 um by 0.18 um | inner nodes held below | | | 4.67 | 4.53 | 1.03 | no |
+| Attempt 3 with 0.35 um | 3.09 um by 0.35 um | inner nodes held below | 3.94 / 3.83 | 0.32 / 0.91 | 4.07 | 4.11 | 0.99 | no |
 
-| Case | Pair finger | Trim | Thresholds, sub-VDD / baseline (mV) | Lengths (mV) | Sub-VDD sigma (mV) | Baseline sigma (mV) | Ratio |
+Longer fingers turn the length term into a current-factor term that the sub-VDD setting suppresses, and the trim of attempt 3 lowers the threshold weight to 1.03 of the baseline's, but the best case reached 0.39 of the threshold term (1.49 against 3.83 mV) with 1.00 mV still on the sub-VDD side. No case was kept, because that trim failed row model_agreement and worsened the entropy at ff_hot (10.13) and the longer fingers were not carried through resolve, noise and entropy, so the goal stays pending with 0.99 as its best figure (sensitivity, schematic core).
+
+**10.17 Trim evaluate switches of equal halves, sixth attempt at the entropy.** The switches' drift to ss_cold (0.47 mV, 10.13) came from the 2 um NMOS half, whose threshold set how much inner-node charge reached the node. The variants below were run in work-tree copies of 9ba44fd (entropy, trim_dac and resolve at the named corners and the offset bench's 40 seeds for two, extracted core), the share being the rhigh's part of the reference diode's current at the trim point.
+
+| Switches, NMOS / PMOS | Reference | Drift sigma ss_cold (mV) | Switches' drift ss_cold (mV) | Kappa at +-63, ss_cold / ff_hot | Range ss_cold (mV) | Last bit left ss_cold (mV) | Model entropy ss_cold / ff_hot |
 |---|---|---|---|---|---|---|---|
-| Reference | 6 um by 0.18 um | this design | 4.40 / 3.92 | 1.51 / 0.60 | 4.85 | 4.06 | 1.19 |
-| Attempt 1 | 4.32 um by 0.25 um | this design | 4.47 / 3.96 | 0.38 / 0.47 | 4.74 | 4.13 | 1.15 |
-| Attempt 2 | 3.09 um by 0.35 um | this design | 4.49 / 3.98 | 0.20 / 1.01 | 4.82 | 4.33 | 1.11 |
-| Attempt 3 | 6 um by 0.18 um | inner nodes held below | 3.94 / 3.83 | 1.23 / 0.63 | 4.18 | 3.96 | 1.06 |
-| Attempt 3 with 0.35 um | 3.09 um by 0.35 um | inner nodes held below | 3.94 / 3.83 | 0.32 / 0.91 | 4.07 | 4.11 | 0.99 |
-
-Longer fingers turn the length term into a current-factor term that the sub-VDD setting suppresses, and the trim of attempt 3 brings the threshold weight down to 1.03 of the baseline's, which fits the inner nodes' charge at EVA acting against the input in the sub-VDD setting. Over 40 seeds the clean-clone run of attempt 3 (commit 7e46fea on the side branch, extracted core) gave 4.67 against 4.53 mV, a ratio of 1.03. No case was kept. The trim of attempt 3 failed row model_agreement and made the entropy at ff_hot worse (10.13), and the longer fingers were not carried through the resolve, noise and entropy benches.
-
-The pair's thresholds are the same devices in both settings, and no case weighed them less in the sub-VDD setting than in the baseline. A ratio of 0.9 therefore needs the baseline's other terms to reach at least 0.48 of its threshold term, even if the sub-VDD setting removed its own other terms entirely. The best case reached 0.39 (1.49 against 3.83 mV), while the sub-VDD setting still kept 1.00 mV of its own. With the kit's area coefficients a finger's current-factor sigma is 0.128 % for each mV of its threshold sigma, so at 72 mV a unit the current-factor term is about 0.09 of the threshold term at any area. Only the absolute length and width errors of short or narrow fingers raise it, and they raise the threshold sigma with it. The goal stays pending as out of reach on this kit with the decision in the NMOS phase, with its best figure of 0.99 (sensitivity, schematic core, not kept).
-
-**10.17 Trim evaluate switches of equal halves, sixth attempt at the entropy.** The evaluate switches' drift to ss_cold (0.47 mV, 10.13) came from the 2 um NMOS half, whose threshold set how much of the inner node's charge reached the node. Variants of the switch pair and the leg reference were run in work-tree copies of commit 9ba44fd (entropy, trim_dac and resolve benches at the named corners, and the offset bench's 40 seeds for two of them, extracted core). The share is the rhigh's part of the reference diode's current at the trim point. Their figures are listed in the following table.
-
-| Switches (NMOS / PMOS) | Reference | Drift sigma at ss_cold (mV) | Trim switches' drift at ss_cold (mV) | Kappa at +-63, ss_cold / ff_hot | Range at ss_cold (mV) | Last bit left at ss_cold (mV) | Model entropy, ss_cold / ff_hot |
-|---|---|---|---|---|---|---|---|
-| 2 um / 0.5 um (before) | share 0.875, 147 um | 0.562 | 0.470 | +0.006 / -0.009 | 32.3 | 0.024 | 0.451 / 0.664 |
-| none / 2 um | share 0.875, 147 um | 0.201 | 0.145 | +0.074 / -0.035 | 23.9 | 0.096 | 0.587 / 0.809 |
+| 2 um / 0.5 um, before | share 0.875, 147 um | 0.562 | 0.470 | +0.006 / -0.009 | 32.3 | 0.024 | 0.451 / 0.664 |
+| none / 2 um | share 0.875, 147 um | 0.201 | 0.145 | +0.074 / -0.035 | 23.9 | 0.096, gate inverter four times stronger, 0.100 with the present one | 0.587 / 0.809 |
 | none / 2 um | share 1.0, 95 um | | | +0.012 / +0.006 | 27.4 | | |
 | none / 1 um | share 1.0, 95 um | | | | | 0.052 | |
-| 0.5 um / 1 um | share 1.0, 95 um | 0.389 | 0.328 | -0.019 / no result | 47.5 | 0.039 | 0.724 / |
-| 1 um / 1 um | share 1.0, 95 um | 0.339 | 0.256 | -0.013 / no result | 47.8 | 0.031 | 0.755 / |
+| 0.5 um / 1 um | share 1.0, 95 um | 0.389 | 0.328 | -0.019 / code 63 beyond trim_dac's +-64 mV | 47.5 | 0.039 | 0.724 at ss_cold |
+| 1 um / 1 um | share 1.0, 95 um | 0.339 | 0.256 | -0.013 / code 63 beyond trim_dac's +-64 mV | 47.8 | 0.031 | 0.755 at ss_cold |
 | 1 um / 1 um | share 1.0, 125 um | 0.339 | 0.256 | -0.022 / -0.040 | 34.9 | | 0.756 / 0.768 |
 | 1 um / 1 um | share 1.0, 138 um | 0.339 | 0.256 | -0.025 / -0.023 | 31.4 | 0.031 | 0.802 / 0.742 |
 | 1 um / 1 um | share 1.0, 150 um | 0.339 | 0.256 | -0.027 / -0.011 | 28.7 | | 0.812 / 0.736 |
-| 1 um / 1 um (kept) | share 0.875, 157 um | 0.338 | 0.256 | +0.046 / -0.070 | 34.6 | 0.032 | 0.545 / 0.725 |
+| 1 um / 1 um, kept | share 0.875, 157 um | 0.338 | 0.256 | +0.046 / -0.070 | 34.6 | 0.032 | 0.545 / 0.725 |
 
-The PMOS alone cut the drift most, but the last bit left on the nodes grew with its width (0.096 mV at 2 um with an inverter four times stronger on its gate, 0.100 mV with the present one), which fits a kick at its turn-off that depends on the bit. Its transfer also compressed (0.8 mV a unit at the first codes and 0.4 mV at the last at ff_hot) and the range fell, which fits a PMOS that conducts less as the nodes fall. An NMOS half of equal width brought the last bit left down to 0.031 mV and the range back, and still halved the switches' drift. With 95 um the offset at code 63 at ff_hot lay outside the trim_dac bench's bracket of +-64 mV, so that corner gave no result.
-
-The kappa at +-63, which the trim_dac and entropy benches read, is not the kappa where the parts land. A scratch bisection of the nominal part's span at codes +-2 and +-8 (extracted core) gave the following.
+The PMOS alone cut the drift most, but the last bit left grew with its width, as a turn-off kick that depends on the bit would, and its transfer compressed (0.8 mV a unit at the first codes, 0.4 mV at the last at ff_hot) with less range, while an NMOS half of equal width restored both and still halved the drift. The kappa at +-63 that trim_dac and the entropy bench read is not the kappa where parts land, as a scratch bisection of the nominal part's span at +-2 and +-8 (extracted core) shows below.
 
 | Reference | ss_cold, +-2 | ss_cold, +-8 | ff_hot, +-2 | ff_hot, +-8 |
 |---|---|---|---|---|
 | share 1.0, 138 um | -0.092 | -0.077 | +0.053 | +0.039 |
-| share 0.875, 157 um (kept) | -0.040 | -0.023 | -0.008 | -0.009 |
+| share 0.875, 157 um, kept | -0.040 | -0.023 | -0.008 | -0.009 |
 | before (10.13) | -0.021 | -0.016 | +0.039 | +0.033 |
 
-With share 1.0 and 138 um the offset bench's 40 seeds spread by 0.356 mV at ss_cold and 0.711 mV at ff_hot, against 0.325 and 0.520 mV in the model, so goal model_spread_ratio read 1.37 at ff_hot, outside 0.78 to 1.22. With share 0.875 and 157 um, the design kept, they spread by 0.493 and 0.637 mV against 0.525 and 0.536 mV in the model (ratio 0.94 and 1.19), against 0.594 and 0.715 mV before. The model reads kappa at +-63, which is pessimistic at ss_cold and optimistic at ff_hot for this design. Applied to the offset bench's own spread with the same noise, the model's entropy formula gives about 0.60 at ss_cold and 0.65 at ff_hot, against about 0.48 and 0.58 before (median of a normal residual over the noise estimate, by hand). The clean-clone .ci/run of commit db1aa81 (2026-12-24, extracted core) gave the same figures as these work-tree runs. The entropy row still misses at ss_cold (0.545, model), with 0.929 at tt and 0.725 at ff_hot, and the row stays pending. At tt the untrimmed sigma fell from 5.46 to 5.16 mV and the baseline's from 4.69 to 4.63 mV, so the ratio goal reads 1.11 in place of 1.16. Row model_agreement reads 0.351 mV against 0.287 mV before (at most 0.4), the worst corner residual 1.734 mV at ss_cold against 1.547 mV, and the largest trim step 0.754 mV at ff_hot. The planted short of bit 3 now moves the model's largest step from 0.705 to 0.965 mV, still under row model_step's 1.0 mV, and stays a listed miss.
+The offset bench's 40 seeds and the model compare as listed below, with the entropy that the model's formula gives on the bench's own spread and noise (median of a normal residual over the noise estimate, by hand).
 
-`make crossings` on the clean clone of db1aa81 (8.8 minutes and 66 CPU minutes, extracted core) missed the same figures as in 10.14. The gap is 0.138 ns at ff with -40 C and 1.32 V, the largest trim step 1.038 mV at ss with -40 C, 1.08 V and fast passives, and the baseline's TAIL 0.066 V at ss with 125 C and 1.08 V (stretch row). The trim gain moves by +0.196 and +0.127 with fast and slow passives and by -0.095 at ff with 125 C and 1.08 V, against +0.154, +0.167 and -0.021 with the earlier trim. The trim range is at least 32.6 mV, the NMOS gain at least 13.1 and CLK to BIT at most 2.341 ns at every crossing.
+| Reference | Offset bench spread, ss_cold / ff_hot (mV) | Model spread (mV) | Goal model_spread_ratio | Entropy from the bench's spread |
+|---|---|---|---|---|
+| before | 0.594 / 0.715 | | | about 0.48 / 0.58 |
+| share 1.0, 138 um | 0.356 / 0.711 | 0.325 / 0.520 | 1.37 at ff_hot, outside 0.78 to 1.22 | |
+| share 0.875, 157 um, kept | 0.493 / 0.637 | 0.525 / 0.536 | 0.94 / 1.19 | about 0.60 / 0.65 |
+
+The model's kappa at +-63 is pessimistic at ss_cold and optimistic at ff_hot for this design. The clean-clone .ci/run of db1aa81 (2026-12-24, extracted core) gave the same figures as these work-tree runs, and its other changes from the trim before are listed below.
+
+| Figure | Before | db1aa81 |
+|---|---|---|
+| Median entropy at tt (model) | | 0.929 |
+| Untrimmed sigma at tt, sub-VDD / baseline (mV), and ratio | 5.46 / 4.69, 1.16 | 5.16 / 4.63, 1.11 |
+| Row model_agreement (mV, at most 0.4) | 0.287 | 0.351 |
+| Worst corner residual (mV) | 1.547 | 1.734 at ss_cold |
+| Largest trim step (mV) | | 0.754 at ff_hot |
+| Model's largest step, clean and with bit 3 of side B short (mV) | | 0.705, 0.965 |
+
+The entropy row still misses at ss_cold and stays pending, and the short stays a listed miss under model_step's 1.0 mV. `make crossings` on the clean clone of db1aa81 (8.8 minutes and 66 CPU minutes, extracted core) missed the figures of 10.14, now a gap of 0.138 ns at ff with -40 C and 1.32 V, a largest step of 1.038 mV at ss with -40 C, 1.08 V and fast passives, the baseline's TAIL at 0.066 V at ss with 125 C and 1.08 V (stretch row), and trim gain moves of +0.196 and +0.127 with fast and slow passives and -0.095 at ff with 125 C and 1.08 V. The trim range is at least 32.6 mV, the NMOS gain at least 13.1 and CLK to BIT at most 2.341 ns at every crossing.
