@@ -76,6 +76,8 @@ The results below come from the .ci/run of 2026-12-24 on a clean clone with an e
 | Setup slack, slow and fast, 5 % derate (ns) | at least 0 | 5.383 |  |  | routed netlist | met |
 | Hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.125 |  |  | routed netlist | met |
 
+The sub-VDD setting lowers the pull-downs' current-factor weight as intended, to 43 mV a finger for a unit of relative current factor against 72 mV in the VDD baseline (the entropy bench's sensitivity method on the nominal part at tt, extracted core of the clean-clone .ci/run of commit 669ebe0, design notes 10.16). The sigma ratio still misses, because with the PDK's area coefficients a finger's current-factor sigma is only about 0.09 of its threshold sigma at 72 mV, whatever the area, so the setting has little to remove. The pair's thresholds, the same devices in both settings, weigh 1.16 in the sub-VDD setting against 1.04 in the baseline, which leaves the ratio at 1.11 and the 0.9 goal out of reach with the decision in the NMOS phase.
+
 The drawn core is signed off on its own by `signoff run signoff/tomet_core.toml` (SIGNOFF PASS in the same run): zero KLayout DRC errors, an LVS match, 481 um2. Every row not met stands in signoff/pending with its reason, and doc/design_notes.md records each failure met and the attempts made.
 
 ## 3 Use

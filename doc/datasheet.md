@@ -98,6 +98,8 @@ The results below come from the .ci/run of 2026-12-24 on a clean clone with an e
 | Setup slack, slow and fast, 5 % derate (ns) | at least 0 | 5.383 |  |  | routed netlist | met |
 | Hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.125 |  |  | routed netlist | met |
 
+The sub-VDD pre-charge lowers the pull-downs' current-factor weight to 43 mV a finger for a unit of relative current factor, against 72 mV in the VDD baseline (sensitivity method of the entropy testbench on the nominal part at tt, extracted core of the clean-clone .ci/run of commit 669ebe0, design notes 10.16). With the PDK's area coefficients a finger's current-factor sigma is only about 0.09 of its threshold sigma at 72 mV, at any area, so the setting has little to remove. The pair's thresholds, the same devices in both settings, weigh 1.16 in the sub-VDD setting against 1.04 in the baseline, so the sigma ratio is 1.11 and the 0.9 goal is out of reach with the decision in the NMOS phase.
+
 The noise figure is an estimate from .noise at the released latch's balanced point and leaves out the noise added while the common mode falls. Every row that is not met stands in the project's pending list with its reason, and the design notes record each failure met and the attempts made. The crossings of the specified ranges are run outside CI by `make crossings`, and their misses are listed in the design notes.
 
 ## 5 Plots
