@@ -14,8 +14,10 @@ and simulated nothing. Each finding below has its failing case, its severity,
 the change made or the reason for none, and the test or run that covers it.
 No limit of the specification was eased. The second table holds the cases of
 a second reading of the plan, the third the faults found in the first
-transistor-level cut, the fourth the review of that cut over the corners, and
-the fifth the review of the drawn core and the model with its revised budgets.
+transistor-level cut, the fourth the review of that cut over the corners, the
+fifth the review of the drawn core and the model with its revised budgets, and
+the sixth the review of the decision in the NMOS phase with a reading of its
+revised trim, model and start-up plans.
 
 2 Findings of the plan review
 -----------------------------
@@ -458,3 +460,220 @@ its revised budgets, are listed in the following table.
      - The rhigh's share of the legs' reference and the pre-charge level
        together bring kappa to +0.007 and -0.011 (design notes 10.7).
      - trim_dac kappa at every corner; residual_move_mv.
+
+7 Review of the decision in the NMOS phase
+------------------------------------------
+
+The third cut, which decides in the NMOS phase, was read as netlists and
+waveforms with a clean-clone .ci/run of commit 1bb021b (28.4 minutes and
+179.8 CPU minutes on 8 cores, SIGNOFF OPEN for the tile and SIGNOFF PASS for
+the core). Its revised trim, model and start-up plans were then read by hand
+by a reviewer who had no part in them (G1 to G5). The ids are those of that
+review and are not the faults of section 4. The items are listed in the
+following table, each with the run or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - F1
+     - The trim's evaluate switches open at every EVA whatever the code and
+       pass a node near 0.5 V, which at 1.08 V and -40 C is close to both
+       halves' thresholds. Their mismatch sets 0.80 mV of offset at the trim
+       point, and at ss_cold they give 0.256 mV of the nominal part's
+       0.338 mV rms drift, ahead of the pull-down thresholds (0.186 mV) and
+       current factor (0.104 mV). The residual spreads by 0.525 mV against
+       0.315 mV of noise (1.67 sigma_n) and the median entropy is 0.545, where
+       0.7 needs about 1.3 sigma_n.
+     - serious
+     - Fix planned: no trim device switches or conducts on A or B at code 0,
+       for example an evaluate switch per bit gated by EVA and that bit's
+       enable, or steered always-on units, so that the trim's drift scales
+       with the code and the model's per-code transfer carries it. Budget:
+       the trim group's drift at most 0.1 mV at ss_cold.
+     - Group trim_switches of the entropy bench at every corner, and row
+       entropy.
+   * - F2
+     - With bit 3 of side B drawn at four units its single-bit change reads
+       -2.20 mV, but the model's largest step only rises from 0.705 to
+       0.965 mV, inside row model_step's 1.0 mV. The model interpolates each
+       code's strength per unit in log2 between the codes +-2^k and so
+       spreads a short bit over its neighbours, which leaves the planted
+       fault a listed miss.
+     - serious
+     - Fix planned: the transfer becomes the sum of the enabled bits'
+       measured weights, corrected by one smooth expansion fitted at full
+       scale and at least one midpoint (at ss_cold the weights sum to
+       29.96 mV against 33.02 mV measured at code -63), so that a short bit
+       shows as a step of about three units at the 7 to 8 carry. G2 sets how
+       the expansion is applied.
+     - Row model_step, which the planted fault short_trim_bit must fail; row
+       model_agreement; pytest known answers of the transfer.
+   * - F3
+     - Over the 40 seeds at ss_cold the frozen trim's residual moves by d =
+       0.447 mV rms against a sigma_n of 0.315 mV. By a fit over the seeds,
+       the untrimmed offset moves by 0.340 mV rms (-0.044 times the part's
+       offset and 0.256 mV apart from it) and the correction by 0.183 mV rms
+       (-0.013 times itself and 0.171 mV apart), so where the parts land the
+       trim gain shrinks by 1.3 % while the offset it cancels shrinks by
+       4.4 %. The gain's move also depends on the code (-0.040 at +-2,
+       -0.023 at +-8, +0.046 at +-63, design notes 10.17), and the entropy
+       bench reads it at +-63 only. A kappa of -0.03 would raise the model's
+       entropy at ss_cold from 0.545 to 0.80, but its residual spread would
+       fall to 0.32 mV against the transistors' 0.49 mV and fail
+       model_spread_ratio, because the full-scale kappa now stands in for
+       drift that the sensitivities miss. At ff_hot d is 0.548 mV, nearly
+       all of it the untrimmed offset's own move (0.554 mV, slope -0.027),
+       from the pull-down lengths.
+     - serious
+     - Fix planned: at each corner the trim gain follows the part's own
+       offset where the parts land (kappa equal to the offset's relative
+       move within 0.015, flat over those codes, not kappa zero), and the
+       model takes each corner's own bit weights. Budget: d at most sigma_n
+       at every corner.
+     - Offset bench residual_move and make fit (d and its fit on the
+       untrimmed offset and on the correction) at each corner; goals
+       model_spread_ratio at every corner.
+   * - F4
+     - The PDK draws a current-factor sigma of 0.5 % um against 3.9 mV um of
+       threshold, so at the baseline's measured weight of 72 mV for a unit of
+       relative current factor that term is about 0.09 of the threshold term
+       at any area. The length term reached 0.39 of it at best, where 0.48 is
+       needed even if the sub-VDD setting lost all of its own other terms.
+       The sub-VDD setting does lower the current-factor weight to 43 mV, but
+       the pair's thresholds, the same devices in both settings, weigh 1.16
+       against 1.04. The best figures are 0.99 by sensitivity on the
+       schematic core, 1.03 over 40 seeds on the side branch and 1.11 in the
+       design.
+     - out of reach
+     - Analysis accepted, with no fix within the specification. The ratio is
+       1.11 over 40 seeds at tt in the clean-clone run of db1aa81 (extracted
+       core). A goal takes no out_of_reach key, so the goal stays in the
+       pending list with a reason that starts with out of reach, and the
+       README and datasheet give the measured weights and why the ratio
+       misses (design notes 10.16).
+     - Row offset_vdd and goal precharge_sigma_ratio, pending as out of
+       reach.
+   * - F5
+     - make crossings gives kappa +0.196 at ss with fast passives, -40 C and
+       1.08 V, +0.127 at ff with slow passives and -0.095 at ff with 125 C and
+       1.08 V, against the 0.02 budgeted. A part with a 10 mV correction from
+       such a lot moves by about 2 mV from its trim point, so its bits are
+       nearly constant. The feed current is a gate-source voltage over an
+       rhigh, so the resistor corner moves the pre-charge level and with it
+       the trim gain's temperature coefficient.
+     - serious, outside CI
+     - Fix planned: the pre-charge level and the legs' reference keep their
+       relation over the resistor and capacitor corners. Budget: kappa within
+       +-0.05 at every crossing.
+     - make crossings, which prints kappa at every crossing.
+   * - F6
+     - The design notes had grown to 529 lines, mostly narrative, where the
+       field keeps each failure as a short note with its cause and fix and a
+       series of attempts as a table. The README's CI figure names an
+       earlier run than the last.
+     - minor
+     - Sections 6 to 10 of the design notes now hold each failure as a short
+       note and each series of attempts as a table, with every figure and its
+       run kept. The README still names the run of db1aa81 for CI.
+     - The design notes in this form; the README against the final CI run.
+   * - F7
+     - The entropy formula applied to the offset bench's own 40 residuals
+       after a frozen trim, with each corner's noise estimate, gives medians
+       of 0.937 at tt, 0.778 at ss_cold (90 % bootstrap 0.68 to 0.86) and
+       0.550 at ff_hot (0.44 to 0.61), against the model's 0.929, 0.545 and
+       0.725. The model is wrong by 0.23 and 0.17 in opposite directions
+       while the spread goals pass (0.94 and 1.19), because the residuals
+       are not normal. At ss_cold a few parts of 5 to 15 mV drift far (worst
+       1.73 mV, correlation with the offset -0.65) while the median part
+       moves little, and at ff_hot the median part moves by about sigma_n
+       (mean -0.118 mV, no correlation) from the pull-down lengths' drift
+       (0.41 mV), so there the transistors say the row misses. With no
+       mismatch on the four evaluate switches (mm_ok = 0, offset bench,
+       40 seeds, ss_cold) d fell from 0.447 to 0.271 mV and the
+       transistor-implied median rose to 0.882, which confirms F1.
+     - serious
+     - Fix planned: the offset bench prints the median entropy of its own
+       residuals with a noise estimate made in the same run, and the model
+       must agree with it within the 40-seed sampling error at every corner.
+       The length drift at ff_hot is to come down with the switches' drift
+       at ss_cold.
+     - The offset bench's entropy of its own residuals beside the model's at
+       every corner, as a project row beside row entropy.
+   * - G1
+     - Both shared inner nodes now join A and B at every EVA, so their
+       capacitance and charge are common mode. A switch opened only on the
+       enabled side would put four inner nodes of about 1.5 fF each on B at
+       code 15 and one at code 16, and at about 1.3 mV a fF of one-sided
+       capacitance (design notes 2.2) the 15 to 16 step would reach 1.6 mV
+       or more against 1.0 mV. Inner nodes held at VDD would also dump about
+       4 mV onto B through bit 0 alone, and removing the dump at code 0 also
+       removes the lift that it gives the release common mode, on which the
+       NMOS gain depends (16.5 to 6.3 when that charge changed sign, design
+       notes 10.13).
+     - serious
+     - Fix planned: bit k's switches open on A and B together whenever bit k
+       is set on either side, with identical inner nodes held at the node's
+       own level rather than VDD, so that the capacitance stays common mode
+       and only the enabled side's units conduct. The NMOS gain, step and
+       range rows are read at codes 0 and +-63.
+     - trim_dac at every corner, and the resolve deck at codes 0 and +-63.
+   * - G2
+     - At ss_cold the bit sum is 14.452 mV at code 31 and 15.513 mV at code
+       32, a step of 1.061 mV, because single bits are expanded too. One
+       expansion that lifts the full-scale sum from 29.965 to 33.02 mV makes
+       that step 1.1 to 1.2 mV where the transistors step about 0.5 mV, so
+       row model_step would fail on every landing and could not tell the
+       planted short from a healthy part.
+     - serious
+     - Fix planned: each bit's weight is normalised by the expansion at its
+       own unit count, T(c) = E(c) x (sum over the set bits of w_k / E(2^k)),
+       with E a smooth function of the units on, fitted at full scale and at
+       a multi-bit midpoint. The largest healthy step at ss_cold is then
+       about 0.58 mV, and bit 3 at half weight gives about 1.5 mV at the 7 to
+       8 carry. Row model_agreement's per-seed check bisects each seed's own
+       set bits.
+     - Row model_step; the planted fault short_trim_bit; row
+       model_agreement; pytest known answers of the transfer.
+   * - G3
+     - A successive approximation of the start-up trim mode that keeps a bit
+       only while the majority keeps the sign found at code 0 stops at the
+       largest magnitude that has not crossed, so every residual lies between
+       0 and q with the part's own sign. With q = 0.55 mV and sigma_n =
+       0.35 mV the median residual is 0.275 mV, p = 0.784 and the median
+       entropy 0.75, against 0.93 for the nearest code.
+     - serious
+     - Fix planned for the start-up trim mode: after T0 the search also takes
+       N decisions at the next code and keeps whichever code's count lies
+       nearer N/2.
+     - Not built yet; the Icarus bench's final-code error and the model's
+       entropy with the search.
+   * - G4
+     - A part with +2 mV of offset at tt overshoots at codes 32, 16 and 8 by
+       at least 2.3 mV (6.6 sigma_n), and the three trials of N = 64 return
+       192 equal bits in a row against the repetition cutoff of 161. About
+       half the parts, those under about 3.3 mV, do this, and the sticky
+       alarm comes back after each reset.
+     - serious
+     - Fix planned: no sample is valid or leaves the tile before DONE. The
+       health test is reset at DONE and must pass a start-up window of 1024
+       samples before the first output bit.
+     - Not built yet; the Icarus bench with a part under 3 mV.
+   * - G5
+     - Enabling bit 5 charges 32 unit gates to VG from the decoupling device
+       (about 0.8 pF) and a diode of about 1.7 uA, so VG dips by tens of mV
+       and recovers with a C/gm of about 16 ns, several cycles, while a
+       pre-charge lasts 4 ns. The first sample after each change is also
+       decided under the old code, and with a small N these samples decide
+       the vote. A transistor run of the search costs a few CPU minutes a
+       corner, with CI already at 179.8 of 180.
+     - moderate
+     - Fix planned: after each change of code the search discards the stale
+       sample and a settling count set from VG's recovery at ss_cold. CPU for
+       the transistor runs is freed elsewhere in CI.
+     - Not built yet; the transistor-in-the-loop bench at every corner.
