@@ -324,8 +324,8 @@ following table, each with the run that covers it.
    * - C9
      - At ss, 1.08 V and 125 C EVA to BIT is 2.504 ns.
      - moderate
-     - The 4 um PMOS pair (design notes 6.5). EVA to BIT there is 1.97 ns,
-       and CLK to BIT 2.450 ns and CLK to EVA 0.483 ns since the held bit is
+     - The 4 um PMOS pair (design notes 6.5). The output latch's sense time
+       there is 1.971 ns, and CLK to BIT 2.450 ns and CLK to EVA 0.483 ns since the held bit is
        cleared and the clock generator's turn-off path was widened (design
        notes 6.15 and 6.16).
      - make crossings, recorded in the design notes.
@@ -447,7 +447,7 @@ its revised budgets, are listed in the following table.
      - serious
      - The pair keeps two 0.18 um instances a side. Its length drift is 0.41 mV
        at ff_hot, over the 0.3 mV budget, and the ratio is 1.11, limited by the
-       sub-VDD threshold term (design notes 10.11). With 0.35 um fingers the
+       sub-VDD threshold term (design notes 10.11 and 10.17). With 0.35 um fingers the
        length term does act as a current factor that the sub-VDD setting
        suppresses, but three attempts reached 0.99 at best, because the
        current-factor terms are about 0.09 of the threshold term on this kit
