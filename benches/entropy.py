@@ -11,8 +11,8 @@ import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from tomet.model import (BITS, CODE_MAX, TRANSFER_CODES, ModelError, Parameters, Transfer, landing_step,
-                         median_entropy)
+from tomet.model import (BITS, CODE_MAX, MIDPOINT, TRANSFER_CODES, ModelError, Parameters, Transfer, draw,
+                         landing_kappa, landing_step)
 from tomet.ngspice import SimulationError
 from tomet.search import MeasurementError, bisect_from
 from tomet.sensitivity import (LinearRead, decision_noise, group_figures, latch_devices,
@@ -79,44 +79,46 @@ def measure(folder, header, netlist, corner):
         if corner != TRIM_POINT:
             bench.set_code(0)
             bench.set_conditions(*corner)
-            corner_moves, corner_offsets = characterise(bench, devices, [-CODE_MAX, CODE_MAX],
-                                                         offsets)
+            corner_moves, corner_offsets = characterise(bench, devices, CODES, offsets)
     finally:
         bench.close()
         figures["transients"] = bench.transients
         figures["transient_cpu_ms"] = 1e3 * bench.cpu / max(bench.transients, 1)
 
-    span = offsets[-CODE_MAX] - offsets[CODE_MAX]
-    corner_span = corner_offsets[-CODE_MAX] - corner_offsets[CODE_MAX]
     drift = corner_moves - moves
     variance = float(numpy.sum(moves ** 2))
     covariance = float(numpy.sum(moves * drift))
     drift_variance = float(numpy.sum(drift ** 2))
 
+    transfer = Transfer(offsets)
     parameters = Parameters(
-        transfer=Transfer(offsets),
+        transfer=transfer,
+        corner=Transfer(corner_offsets),
         sigma_offset=variance ** 0.5,
         noise=noise,
-        kappa=corner_span / span - 1.0,
         shift=corner_offsets[0] - offsets[0],
         drift_gain=covariance / variance,
         drift_scatter=max(drift_variance - covariance ** 2 / variance, 0.0) ** 0.5,
     )
-    entropy, residual_sigma = median_entropy(parameters)
+    _, residuals, entropies = draw(parameters)
     step = landing_step(parameters)
 
     figures.update({
-        "median_entropy": entropy,
-        "residual_sigma_mv": residual_sigma * 1e3,
+        "median_entropy": float(numpy.median(entropies)),
+        "mean_entropy": float(numpy.mean(entropies)),
+        "residual_sigma_mv": float(numpy.std(residuals)) * 1e3,
         "sigma_offset_mv": parameters.sigma_offset * 1e3,
         "noise_mv": noise * 1e3,
-        "kappa": parameters.kappa,
+        "kappa": transfer.gain_move(parameters.corner, CODE_MAX),
+        "kappa_2": transfer.gain_move(parameters.corner, 2),
+        "kappa_8": transfer.gain_move(parameters.corner, 8),
+        "kappa_landing": landing_kappa(parameters),
         "shift_mv": parameters.shift * 1e3,
         "drift_gain": parameters.drift_gain,
         "drift_scatter_mv": parameters.drift_scatter * 1e3,
         "drift_sigma_mv": drift_variance ** 0.5 * 1e3,
         "offset_code0_mv": offsets[0] * 1e3,
-        "model_step_mv": float(numpy.max(numpy.abs(numpy.diff(parameters.transfer.changes())))) * 1e3,
+        "model_step_mv": float(numpy.max(numpy.abs(numpy.diff(transfer.changes())))) * 1e3,
         "devices": len(devices),
         "q_step_mv": step * 1e3,
         "q_over_noise": step / noise,
@@ -125,9 +127,11 @@ def measure(folder, header, netlist, corner):
     figures.update(group_figures(term_groups(devices), moves, corner_moves))
     for side, name in ((1, "b"), (-1, "a")):
         for bit in range(BITS):
-            figures[f"weight_{name}{bit}_mv"] = parameters.transfer.weight(side, bit) * 1e3
+            figures[f"weight_{name}{bit}_mv"] = transfer.weight(side, bit) * 1e3
+            figures[f"corner_weight_{name}{bit}_mv"] = parameters.corner.weight(side, bit) * 1e3
+        figures[f"middle_{name}_mv"] = (offsets[side * MIDPOINT] - offsets[0]) * 1e3
         figures[f"full_{name}_mv"] = (offsets[side * CODE_MAX] - offsets[0]) * 1e3
-        figures[f"compression_{name}"] = parameters.transfer.compression(side)
+        figures[f"compression_{name}"] = transfer.compression(side)
     return figures
 
 

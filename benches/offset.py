@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from tomet.model import Transfer, change_between
+from tomet.model import BITS, CODE_MAX, MIDPOINT, POWERS, TRANSFER_CODES, SideTransfer, set_bits
 from tomet.ngspice import SimulationError
 from tomet.search import (MeasurementError, TrimRangeError, bisect_from, bisect_near,
                           find_trim_code, nearer_residual, smaller_residual)
@@ -20,13 +20,19 @@ RESIDUAL_WINDOW  = 1.0e-3
 # First steps out from each guess, about the scatter expected about it: the
 # untrimmed offset about zero (sigma about 5 mV), the corner's residual
 # about the trim point's (drift under 1 mV), the corner's untrimmed offset
-# about the moved residual (kappa times the correction), the repeat, and
-# the model check's codes about the chosen code's own step.
+# about the moved residual (kappa times the correction), and the repeat.
 UNTRIMMED_STEP   = 2e-3
 CORNER_STEP      = 0.3e-3
 DRIFT_STEP       = 0.15e-3
 REPEAT_STEP      = 0.05e-3
-BRACKET_STEP     = 0.25e-3
+
+# Model check. The code's own bits set its change one for one. The
+# midpoint and the other bits below 32 reach it only through the fit of E,
+# at up to half their error for codes below 32, and bit 5 and full scale
+# at under a thirtieth, so those are bisected coarser.
+MODEL_FINE       = 0.1e-3
+MODEL_OTHER      = 0.2e-3
+MODEL_TOP        = 1.0e-3
 
 # Offset change per trim code at the trim point (trim_dac, about 39 mV over
 # 63 codes at tt), which only picks the code that the search starts from.
@@ -52,28 +58,46 @@ def trimmed(bench, untrimmed):
 
 
 def model_residual(bench, untrimmed, code, residual):
-    """The model's residual at the chosen code, from the part's own transfer.
+    """The model's residual at the chosen code, from the part's own bit weights.
 
-    The model interpolates the change at a code from the changes at the
-    single-bit or full codes that bracket it, so only those are measured, on
-    this part, each bisected to 0.1 mV out from the code-0 offset plus the
-    change that the chosen code's own per-unit step predicts. A linear read
-    of the early split is not used here, because the legs' current acts
+    The change at the code is the law of the model's transfer, taken from
+    this part's own bits, midpoint and full scale on the code's side. Each
+    is bisected out from a guess that the part's changes so far give, and
+    the chosen code's own change is the residual already bisected. A code
+    that is itself a bit, the midpoint or full scale is exact by the law,
+    so no decision is made for it, nor at code 0. This tests the law and
+    the residual sum on every part, not the offset spread or the choice of
+    code. A linear read is not used, because the legs' current acts
     through the whole decision and an early read saw only about 0.8 of it.
-    This tests the model's transfer law and residual sum on every part, not
-    its offset spread or its choice of code. At code 0 the model's residual
-    is the untrimmed offset itself, so no decision is made.
     """
-    if code == 0:
-        return untrimmed
-    per_unit = (residual - untrimmed) / code
-    changes = {}
-    for known in Transfer.bracket(code):
-        bench.set_code(known)
-        guess = untrimmed + per_unit * known
-        changes[known] = bisect_from(bench.decide, guess, BRACKET_STEP) - untrimmed
-    bench.set_code(code)
-    return untrimmed + change_between(code, changes)
+    magnitude = abs(code)
+    if magnitude in (0,) + TRANSFER_CODES:
+        return residual
+    side = 1 if code > 0 else -1
+    own = set_bits(magnitude)
+    changes = {magnitude: residual - untrimmed}
+
+    def bisect(known, guess, resolution):
+        bench.set_code(side * known)
+        changes[known] = bisect_from(bench.decide, untrimmed + guess, resolution, resolution) - untrimmed
+
+    # ---- bits ----
+    unit = (residual - untrimmed) / magnitude
+    for bit in own + [bit for bit in range(BITS) if bit not in own]:
+        resolution = MODEL_FINE if bit in own else MODEL_TOP if bit == BITS - 1 else MODEL_OTHER
+        bisect(1 << bit, unit * (1 << bit), resolution)
+        measured = [power for power in POWERS[:-1] if power in changes]
+        if measured:
+            unit = sum(changes[power] for power in measured) / sum(measured)
+
+    # ---- midpoint and full scale ----
+    # Both are guessed with the chosen code's own growth over its bit sum.
+    growth = changes[magnitude] / sum(changes[1 << bit] for bit in own)
+    bisect(MIDPOINT, growth * sum(changes[1 << bit] for bit in set_bits(MIDPOINT)), MODEL_OTHER)
+    bisect(CODE_MAX, changes[MIDPOINT] + growth * changes[1 << (BITS - 1)], MODEL_TOP)
+
+    law = SideTransfer(side, {known: changes[known] for known in TRANSFER_CODES})
+    return untrimmed + law.change(magnitude)
 
 
 def measure(bench, corner, baseline):

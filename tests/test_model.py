@@ -7,10 +7,10 @@ import math
 import numpy
 import pytest
 
-from tomet.model import (CODE_MAX, TRANSFER_CODES, ModelError, Parameters, Transfer, change_between,
-                         landing_step,
-                         bit_probability, choose_code, draw, median_entropy,
-                         residual_at_corner, shannon_entropy)
+from tomet.model import (CODE_MAX, MIDPOINT, TRANSFER_CODES, ModelError, Parameters, SideTransfer,
+                         Transfer, bit_probability, choose_code, draw, expansion,
+                         landing_kappa, landing_step, median_entropy, residual_at_corner,
+                         shannon_entropy)
 
 STEP = 0.6e-3
 
@@ -72,21 +72,89 @@ def test_a_noise_that_is_not_positive_raises(sigma):
 
 # ---- transfer and trim choice ----
 
-def test_linear_transfer_is_exact_between_its_codes():
+def expanded_offsets(shape, step=STEP, short=None):
+    """Offsets of equal units whose share grows as E(n), optionally with one bit short.
+
+    short is (side, bit, fraction): that bit's weight is scaled by fraction.
+    """
+    offsets = {0: 0.0}
+    for side in (1, -1):
+        weights = [step * (1 << bit) * expansion(shape, 1 << bit) for bit in range(6)]
+        if short and short[0] == side:
+            weights[short[1]] *= short[2]
+        for magnitude in range(1, CODE_MAX + 1):
+            bits = [bit for bit in range(6) if magnitude >> bit & 1]
+            total = sum(weights[bit] / expansion(shape, 1 << bit) for bit in bits)
+            offsets[side * magnitude] = -side * expansion(shape, magnitude) * total
+    return offsets
+
+
+def transfer_steps(transfer):
+    return numpy.diff(transfer.changes())
+
+
+def test_linear_transfer_is_exact_at_every_code():
     transfer = Transfer(linear_offsets())
     for code in (3, 5, 12, 31, 48, -7, -40):
         assert transfer.change(code) == pytest.approx(-STEP * code, rel=1e-12)
     assert transfer.compression(1) == pytest.approx(0.0, abs=1e-12)
+    assert transfer.sides[1].shape == pytest.approx((0.0, 0.0), abs=1e-12)
 
 
-def test_transfer_holds_its_measured_codes_and_interpolates_per_unit():
+def test_single_bits_midpoint_and_full_scale_are_exact():
     offsets = linear_offsets()
-    offsets[32] = -32 * 0.7e-3
+    offsets[8] = -8 * 0.55e-3
+    offsets[-CODE_MAX] = CODE_MAX * 0.65e-3
     transfer = Transfer(offsets)
-    assert transfer.change(32) == pytest.approx(-32 * 0.7e-3, rel=1e-12)
-    assert transfer.change(16) == pytest.approx(-16 * STEP, rel=1e-12)
-    share = math.log2(24) - 4
-    assert transfer.change(24) == pytest.approx(-24 * (STEP + share * 0.1e-3), rel=1e-12)
+    for code in TRANSFER_CODES + tuple(-code for code in TRANSFER_CODES):
+        assert transfer.change(code) == pytest.approx(offsets[code], rel=1e-12)
+
+
+@pytest.mark.parametrize("shape", [(0.125, 0.03), (0.3, -0.1), (-0.05, 0.08)])
+def test_a_known_smooth_expansion_is_recovered(shape):
+    offsets = expanded_offsets(shape)
+    transfer = Transfer(offsets)
+    for side in (1, -1):
+        assert transfer.sides[side].shape == pytest.approx(shape, abs=1e-9)
+    for code in range(-CODE_MAX, CODE_MAX + 1):
+        assert transfer.change(code) == pytest.approx(offsets[code], abs=1e-12)
+
+
+def test_a_healthy_transfer_keeps_its_even_steps():
+    # Full scale 11 % over the bit sum, as the trim at tt. The steps of
+    # equal units grow smoothly with the units on, the 31 to 32 carry
+    # included, where one expansion of the plain bit sum would jump.
+    shape = (0.125, 0.03)
+    transfer = Transfer(expanded_offsets(shape))
+    steps = -transfer_steps(transfer)
+    assert transfer.compression(1) == pytest.approx(0.11, abs=0.01)
+    assert numpy.all(steps > 0.99 * STEP)
+    assert numpy.max(steps) < 1.4 * STEP
+    assert numpy.max(numpy.abs(numpy.diff(steps[CODE_MAX:]))) < 0.01 * STEP
+    assert steps[CODE_MAX + 31] == pytest.approx(
+        32 * STEP * expansion(shape, 32) - 31 * STEP * expansion(shape, 31), rel=1e-9)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_a_bit_at_half_weight_steps_by_the_missing_half_at_its_carry(side):
+    shape = (0.125, 0.03)
+    healthy = Transfer(expanded_offsets(shape))
+    short = Transfer(expanded_offsets(shape, short=(side, 3, 0.5)))
+    carry = CODE_MAX + (7 if side > 0 else -8)
+    missing = 0.5 * healthy.weight(side, 3)
+    assert transfer_steps(short)[carry] == pytest.approx(
+        transfer_steps(healthy)[carry] - side * missing, rel=1e-9)
+    assert short.weight(side, 3) == pytest.approx(missing, rel=1e-12)
+    assert numpy.max(numpy.abs(transfer_steps(short))) > 3 * STEP
+    assert numpy.max(numpy.abs(transfer_steps(healthy))) < 1.4 * STEP
+
+
+def test_a_side_transfer_needs_only_its_own_codes():
+    offsets = expanded_offsets((0.125, 0.03))
+    changes = {magnitude: offsets[-magnitude] for magnitude in TRANSFER_CODES}
+    side = SideTransfer(-1, changes)
+    for code in (3, 13, 27, 40):
+        assert side.change(code) == pytest.approx(offsets[-code], abs=1e-12)
 
 
 def test_code_is_chosen_on_the_transfer_in_both_directions():
@@ -106,15 +174,14 @@ def test_code_saturates_at_the_end_of_the_range():
 
 def test_code_follows_an_uneven_transfer():
     offsets = linear_offsets()
-    offsets[8] = -8 * 0.5e-3
-    offsets[16] = -16 * 0.5e-3
+    offsets.update({code: -0.5e-3 * code for code in TRANSFER_CODES})
     transfer = Transfer(offsets)
     # 5 mV needs code 10 at 0.5 mV a unit, not the 8 of a 0.6 mV unit
     assert choose_code(5.0e-3, transfer.changes()) == 10
 
 
-def test_residual_at_the_corner_scales_the_frozen_correction():
-    frozen = parameters(kappa=0.1, shift=0.2e-3)
+def test_residual_at_the_corner_takes_the_corner_transfer():
+    frozen = parameters(corner=Transfer(linear_offsets(step=1.1 * STEP)), shift=0.2e-3)
     code = choose_code(3e-3, frozen.transfer.changes())
     assert code == 5
     assert residual_at_corner(3e-3, code, frozen) == pytest.approx(
@@ -123,7 +190,7 @@ def test_residual_at_the_corner_scales_the_frozen_correction():
         3e-3 + 0.7e-3 - 1.1 * 5 * STEP, rel=1e-12)
 
 
-@pytest.mark.parametrize("code", [0, 1, -1, 32, -32, 63, -63])
+@pytest.mark.parametrize("code", [0, 1, -1, 32, -32, MIDPOINT, -MIDPOINT, 63, -63])
 def test_a_missing_code_raises(code):
     offsets = linear_offsets()
     del offsets[code]
@@ -131,11 +198,18 @@ def test_a_missing_code_raises(code):
         Transfer(offsets)
 
 
-def test_a_garbled_or_rising_transfer_raises():
+@pytest.mark.parametrize("code, value", [
+    (4, "0.1"), (4, None), (8, float("nan")), (-16, float("inf")), (2, True),
+    (8, 8 * STEP), (-1, -STEP), (MIDPOINT, 0.0),
+])
+def test_a_garbled_or_rising_weight_raises(code, value):
     offsets = linear_offsets()
-    offsets[4] = "0.1"
+    offsets[code] = value
     with pytest.raises(ModelError):
         Transfer(offsets)
+
+
+def test_a_rising_transfer_raises():
     with pytest.raises(ModelError):
         Transfer(linear_offsets(step=-STEP))
 
@@ -144,7 +218,7 @@ def test_a_garbled_or_rising_transfer_raises():
 
 @pytest.mark.parametrize("name, value", [
     ("sigma_offset", 0.0), ("noise", -1e-3), ("noise", float("nan")),
-    ("kappa", "0.1"), ("kappa", 1.5), ("drift_scatter", -1e-4), ("shift", None),
+    ("drift_scatter", -1e-4), ("shift", None), ("corner", linear_offsets()),
 ])
 def test_a_garbled_parameter_raises(name, value):
     with pytest.raises(ModelError):
@@ -169,38 +243,36 @@ def test_uniform_residuals_over_one_step_give_the_known_median():
     assert spread == pytest.approx(STEP / math.sqrt(12), rel=0.1)
 
 
-def test_drift_and_kappa_widen_the_residual():
-    base = draw(parameters())[0].std()
-    assert draw(parameters(drift_scatter=1e-3))[0].std() == pytest.approx(
+def test_drift_and_the_corner_gain_widen_the_residual():
+    base = draw(parameters())[1].std()
+    assert draw(parameters(drift_scatter=1e-3))[1].std() == pytest.approx(
         math.hypot(base, 1e-3), rel=0.1)
-    assert draw(parameters(kappa=0.1))[0].std() == pytest.approx(
+    corner = Transfer(linear_offsets(step=1.1 * STEP))
+    assert draw(parameters(corner=corner))[1].std() == pytest.approx(
         math.hypot(base, 0.1 * 3e-3), rel=0.15)
 
 
 def test_draws_repeat_with_the_seed():
-    first = draw(parameters(drift_scatter=1e-3))[0]
-    second = draw(parameters(drift_scatter=1e-3))[0]
+    first = draw(parameters(drift_scatter=1e-3))[1]
+    second = draw(parameters(drift_scatter=1e-3))[1]
     assert numpy.array_equal(first, second)
 
 
-def test_a_part_bracket_gives_the_whole_transfer_change():
+def test_the_gain_move_is_read_at_each_code():
     offsets = linear_offsets()
-    offsets[16] = -16 * 0.7e-3
-    transfer = Transfer(offsets)
-    for code in (1, 5, 16, 24, 40, 63, -3, -31):
-        bracket = Transfer.bracket(code)
-        known = {known: offsets[known] - offsets[0] for known in bracket}
-        assert change_between(code, known) == pytest.approx(transfer.change(code), rel=1e-12)
-    assert Transfer.bracket(24) == (16, 32)
-    assert Transfer.bracket(-40) == (-32, -63)
-    assert Transfer.bracket(8) == (8,)
-    with pytest.raises(ModelError):
-        change_between(24, {16: -1e-2})
+    corner = dict(offsets)
+    corner[2], corner[-2] = -2 * 0.9 * STEP, 2 * 0.9 * STEP
+    corner[63], corner[-63] = -63 * 1.05 * STEP, 63 * 1.05 * STEP
+    point = Transfer(offsets)
+    assert point.gain_move(Transfer(corner), 2) == pytest.approx(-0.1, rel=1e-9)
+    assert point.gain_move(Transfer(corner), 63) == pytest.approx(0.05, rel=1e-9)
+    assert point.gain_move(point, 8) == pytest.approx(0.0, abs=1e-12)
 
 
-def test_code_zero_changes_nothing():
-    assert Transfer.bracket(0) == ()
-    assert change_between(0, {}) == 0.0
+def test_the_landing_kappa_is_the_corner_gain_where_parts_land():
+    corner = Transfer(linear_offsets(step=0.97 * STEP))
+    assert landing_kappa(parameters(corner=corner)) == pytest.approx(-0.03, rel=1e-9)
+    assert landing_kappa(parameters()) == pytest.approx(0.0, abs=1e-12)
 
 
 # ---- step where parts land ----
@@ -222,8 +294,11 @@ def test_the_landing_step_follows_the_codes_that_parts_choose():
 
 
 def test_the_landing_step_ignores_codes_that_no_part_reaches():
+    # Bit 5 at one and a half times its units, with full scale to match,
+    # changes only codes from 32 up, which no part reaches.
     offsets = linear_offsets()
-    offsets[63] = -63 * 2 * STEP
-    offsets[-63] = 63 * 2 * STEP
+    for side in (1, -1):
+        offsets[side * 32] = -side * 48 * STEP
+        offsets[side * 63] = -side * 79 * STEP
     assert landing_step(parameters(transfer=Transfer(offsets), sigma_offset=1e-3)) == pytest.approx(
         STEP, rel=1e-9)

@@ -12,9 +12,14 @@ BITS     = 6
 PARTS    = 500
 SEED     = 20261223
 
-# Codes at which the transfer is measured on each side
+# Codes at which the transfer is measured on each side. The midpoint 31
+# holds every bit below the top one, so the largest carry is exact. An
+# error in any measured code then moves the change at codes up to 25 by at
+# most half of it, where midpoint 21 moves them by up to 1.7 times and 42
+# by up to 0.95 times.
+MIDPOINT = 31
 POWERS = tuple(1 << bit for bit in range(BITS))
-TRANSFER_CODES = POWERS + (CODE_MAX,)
+TRANSFER_CODES = POWERS + (MIDPOINT, CODE_MAX)
 
 
 class ModelError(ValueError):
@@ -53,77 +58,132 @@ def _finite(name, value):
 # Trim transfer
 # ============================================================================
 
-class Transfer:
-    """Offset change against trim code, from offsets measured at 0, +-2^k and +-63.
+class SideTransfer:
+    """Offset change against code magnitude on one side, from its bit weights.
 
-    A leg's share grows with the number of units switched on and falls again
-    near full scale, so the sum of the single-bit changes misses a multi-bit
-    code by up to 2 mV. The change at code c is therefore c times the
-    strength per unit, interpolated in log2 |c| between the measured codes.
+    A unit's share grows with the number of units on, so the change at a
+    code is its bits' weights, each divided by the expansion E at its own
+    unit count, times E at the code's count:
+
+        T(c) = E(n) * sum over set bits k of w_k / E(2^k),   n = |c|
+
+    with ln E = a x + b x^2 and x = n / 63. Only the shape of E counts, so
+    a and b are fitted exactly to the changes at the midpoint and at full
+    scale. A single bit is then its own weight, so a bit drawn short shows
+    as a step of its own size at its carry.
     """
 
+    def __init__(self, side, changes):
+        if side not in (1, -1):
+            raise ModelError(f"side {side!r} is not +1 or -1")
+        self.side = side
+        values = {}
+        for magnitude in TRANSFER_CODES:
+            if magnitude not in changes:
+                raise ModelError(f"no change measured at trim code {side * magnitude:+d}")
+            value = _finite(f"change at code {side * magnitude:+d}", changes[magnitude])
+            if not side * value < 0:
+                raise ModelError(f"offset does not fall with the code at {side * magnitude:+d} "
+                                 f"({value * 1e3:+.3f} mV)")
+            values[magnitude] = value
+        self.weights = numpy.array([values[power] for power in POWERS])
+        self.full = values[CODE_MAX]
+        self.middle = values[MIDPOINT]
+        self.shape = fit_expansion(numpy.abs(self.weights),
+                                   {MIDPOINT: abs(self.middle), CODE_MAX: abs(self.full)})
+
+    def expansion(self, units):
+        """E at a unit count, 1 at a single unit."""
+        return expansion(self.shape, units)
+
+    def change(self, magnitude):
+        if magnitude == 0:
+            return 0.0
+        return -self.side * _bit_sum(numpy.abs(self.weights), self.shape, magnitude)
+
+
+def set_bits(magnitude):
+    return [bit for bit in range(BITS) if magnitude >> bit & 1]
+
+
+def expansion(shape, units):
+    slope, bend = shape
+    share = units / CODE_MAX
+    return math.exp(slope * share + bend * share * share)
+
+
+def _bit_sum(weights, shape, magnitude):
+    scale = expansion(shape, magnitude)
+    return scale * sum(weights[bit] / expansion(shape, 1 << bit) for bit in set_bits(magnitude))
+
+
+def fit_expansion(weights, targets, iterations=60):
+    """(a, b) of ln E = a x + b x^2 that give the target changes at their codes.
+
+    weights and targets are magnitudes. Each equation is a log-sum-exp of
+    terms linear in a and b, so Newton's method from zero converges in a
+    few steps wherever a solution exists.
+    """
+    codes = sorted(targets)
+    shape = numpy.zeros(2)
+    for _ in range(iterations):
+        error = numpy.empty(2)
+        jacobian = numpy.empty((2, 2))
+        for row, code in enumerate(codes):
+            share = code / CODE_MAX
+            bits = set_bits(code)
+            powers = numpy.array([[share - (1 << bit) / CODE_MAX, share ** 2 - ((1 << bit) / CODE_MAX) ** 2]
+                                  for bit in bits])
+            terms = numpy.array([weights[bit] for bit in bits]) * numpy.exp(powers @ shape)
+            total = terms.sum()
+            error[row] = math.log(total) - math.log(targets[code])
+            jacobian[row] = (terms / total) @ powers
+        if numpy.max(numpy.abs(error)) < 1e-13:
+            return float(shape[0]), float(shape[1])
+        try:
+            shape = shape - numpy.linalg.solve(jacobian, error)
+        except numpy.linalg.LinAlgError:
+            raise ModelError("the expansion cannot be fitted to the measured codes") from None
+        if not numpy.all(numpy.isfinite(shape)):
+            break
+    raise ModelError(f"no smooth expansion gives the changes at codes {codes}")
+
+
+class Transfer:
+    """Offset against trim code, from offsets measured at 0, +-2^k, the midpoint and +-63."""
+
     def __init__(self, offsets):
-        self.offsets = {}
-        for code in (0,) + TRANSFER_CODES + tuple(-code for code in TRANSFER_CODES):
+        if 0 not in offsets:
+            raise ModelError("no offset measured at trim code +0")
+        self.offsets = {0: _finite("offset at code +0", offsets[0])}
+        for code in TRANSFER_CODES + tuple(-code for code in TRANSFER_CODES):
             if code not in offsets:
                 raise ModelError(f"no offset measured at trim code {code:+d}")
             self.offsets[code] = _finite(f"offset at code {code:+d}", offsets[code])
-
-        self.strength = {}
-        for side in (1, -1):
-            per_unit = [(self.offsets[side * code] - self.offsets[0]) / code
-                        for code in TRANSFER_CODES]
-            if not all(side * value < 0 for value in per_unit):
-                raise ModelError(f"offset does not fall with the code on side {side:+d}")
-            self.strength[side] = numpy.array(per_unit)
-        self.knots = numpy.log2(numpy.array(TRANSFER_CODES, dtype=float))
+        self.sides = {side: SideTransfer(side, {magnitude: self.offsets[side * magnitude] - self.offsets[0]
+                                                for magnitude in TRANSFER_CODES})
+                      for side in (1, -1)}
 
     def change(self, code):
         """Offset at code less that at code 0."""
         if code == 0:
             return 0.0
-        side = 1 if code > 0 else -1
-        per_unit = numpy.interp(math.log2(abs(code)), self.knots, self.strength[side])
-        return abs(code) * float(per_unit)
-
-    @classmethod
-    def bracket(cls, code):
-        """The measured codes that the change at code is interpolated from."""
-        if code == 0:
-            return ()
-        side = 1 if code > 0 else -1
-        below = max(known for known in TRANSFER_CODES if known <= abs(code))
-        above = min(known for known in TRANSFER_CODES if known >= abs(code))
-        return tuple(sorted({side * below, side * above}, key=abs))
-
+        return self.sides[1 if code > 0 else -1].change(abs(code))
 
     def changes(self):
         return numpy.array([self.change(code) for code in range(-CODE_MAX, CODE_MAX + 1)])
 
     def weight(self, side, bit):
-        return self.offsets[side * (1 << bit)] - self.offsets[0]
+        return float(self.sides[side].weights[bit])
 
     def compression(self, side):
         """Full-scale change over the sum of the single-bit changes, less one."""
-        total = sum(self.weight(side, bit) for bit in range(BITS))
-        return (self.offsets[side * CODE_MAX] - self.offsets[0]) / total - 1.0
+        return self.sides[side].full / float(numpy.sum(self.sides[side].weights)) - 1.0
 
-
-def change_between(code, changes):
-    """Change at code from the changes measured at its bracket, as Transfer.change."""
-    if code == 0:
-        return 0.0
-    bracket = Transfer.bracket(code)
-    missing = [known for known in bracket if known not in changes]
-    if missing:
-        raise ModelError(f"no change measured at codes {missing}")
-    if len(bracket) == 1:
-        return _finite(f"change at code {code:+d}", changes[code])
-    low, high = bracket
-    per_unit = numpy.interp(math.log2(abs(code)), [math.log2(abs(low)), math.log2(abs(high))],
-                            [_finite("change", changes[low]) / abs(low),
-                             _finite("change", changes[high]) / abs(high)])
-    return abs(code) * float(per_unit)
+    def gain_move(self, other, code):
+        """Trim gain of other over this one across codes -c and +c, less one."""
+        span = self.change(-code) - self.change(code)
+        return (other.change(-code) - other.change(code)) / span - 1.0
 
 
 def choose_code(offset, changes):
@@ -137,11 +197,12 @@ def choose_code(offset, changes):
 
 @dataclass
 class Parameters:
-    """Everything in volts except kappa and drift_gain, which are ratios.
+    """Everything in volts except drift_gain, which is a ratio.
 
+    transfer       trim transfer at the trim point, on which each part is trimmed
+    corner         trim transfer at the corner, the trim point's when omitted
     sigma_offset   untrimmed offset sigma at the trim point
     noise          decision noise sigma_n at the corner
-    kappa          trim gain at the corner over that at the trim point, less one
     shift          nominal code-0 offset at the corner less that at the trim point
     drift_gain     part's own offset drift per volt of its offset at the trim point
     drift_scatter  sigma of the drift that does not follow the offset
@@ -149,30 +210,30 @@ class Parameters:
     transfer:      Transfer
     sigma_offset:  float
     noise:         float
-    kappa:         float = 0.0
+    corner:        Transfer = None
     shift:         float = 0.0
     drift_gain:    float = 0.0
     drift_scatter: float = 0.0
     extra:         dict = field(default_factory=dict)
 
     def __post_init__(self):
-        if not isinstance(self.transfer, Transfer):
-            raise ModelError("the trim transfer is missing")
-        for name in ("sigma_offset", "noise", "kappa", "shift", "drift_gain", "drift_scatter"):
+        if self.corner is None:
+            self.corner = self.transfer
+        for name in ("transfer", "corner"):
+            if not isinstance(getattr(self, name), Transfer):
+                raise ModelError(f"the trim transfer ({name}) is missing")
+        for name in ("sigma_offset", "noise", "shift", "drift_gain", "drift_scatter"):
             setattr(self, name, _finite(name, getattr(self, name)))
         for name in ("sigma_offset", "noise"):
             if not getattr(self, name) > 0:
                 raise ModelError(f"{name} = {getattr(self, name)!r} is not positive")
         if self.drift_scatter < 0:
             raise ModelError(f"drift_scatter = {self.drift_scatter!r} is negative")
-        if not -1.0 < self.kappa < 1.0:
-            raise ModelError(f"kappa = {self.kappa!r} is outside -1 to 1")
 
 
 def residual_at_corner(offset, code, parameters, drift=0.0):
-    """V_res = offset + shift + drift + (1 + kappa) T(code), offset taken at the trim point."""
-    change = parameters.transfer.change(code)
-    return offset + parameters.shift + drift + (1.0 + parameters.kappa) * change
+    """V_res = offset + shift + drift + T_corner(code), offset taken at the trim point."""
+    return offset + parameters.shift + drift + parameters.corner.change(code)
 
 
 def _drawn_offsets(parameters, parts, seed):
@@ -182,26 +243,41 @@ def _drawn_offsets(parameters, parts, seed):
 
 
 def draw(parameters, parts=PARTS, seed=SEED):
-    """Residual at the corner and entropy of each drawn part."""
+    """Code, residual at the corner and entropy of each drawn part."""
     generator, offsets = _drawn_offsets(parameters, parts, seed)
     scatter = generator.normal(0.0, 1.0, parts) * parameters.drift_scatter
 
     nominal = parameters.transfer.offsets[0]
     changes = parameters.transfer.changes()
+    codes = numpy.empty(parts, dtype=int)
     residuals = numpy.empty(parts)
     entropies = numpy.empty(parts)
     for index, offset in enumerate(offsets):
         untrimmed = nominal + offset
-        code = choose_code(untrimmed, changes)
+        codes[index] = choose_code(untrimmed, changes)
         drift = parameters.drift_gain * offset + scatter[index]
-        residuals[index] = residual_at_corner(untrimmed, code, parameters, drift)
+        residuals[index] = residual_at_corner(untrimmed, codes[index], parameters, drift)
         entropies[index] = shannon_entropy(bit_probability(residuals[index], parameters.noise))
-    return residuals, entropies
+    return codes, residuals, entropies
 
 
 def median_entropy(parameters, parts=PARTS, seed=SEED):
-    residuals, entropies = draw(parameters, parts, seed)
+    _, residuals, entropies = draw(parameters, parts, seed)
     return float(numpy.median(entropies)), float(numpy.std(residuals))
+
+
+def landing_kappa(parameters, parts=PARTS, seed=SEED):
+    """Trim gain's move from the trim point to the corner where the drawn parts land.
+
+    It is the least-squares slope of the corner's correction on the trim
+    point's over the parts' chosen codes, less one.
+    """
+    codes = draw(parameters, parts, seed)[0]
+    point = numpy.array([parameters.transfer.change(int(code)) for code in codes])
+    corner = numpy.array([parameters.corner.change(int(code)) for code in codes])
+    if not numpy.any(point):
+        raise ModelError("every drawn part lands at code 0")
+    return float(numpy.sum(point * corner) / numpy.sum(point * point)) - 1.0
 
 
 def landing_step(parameters, parts=PARTS, seed=SEED):
