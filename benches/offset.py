@@ -4,15 +4,19 @@
 # ============================================================================
 
 import argparse
+import multiprocessing
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from tomet.model import BITS, CODE_MAX, MIDPOINT, POWERS, TRANSFER_CODES, SideTransfer, set_bits
+from tomet.model import (BITS, CODE_MAX, MIDPOINT, POWERS, TRANSFER_CODES, SideTransfer, bit_probability,
+                         set_bits, shannon_entropy)
 from tomet.ngspice import SimulationError
 from tomet.search import (MeasurementError, TrimRangeError, bisect_from, bisect_near,
                           find_trim_code, nearer_residual, smaller_residual)
+from tomet.sensitivity import noise_at_code
 from tomet.tilebench import TRIM_POINT, InjectionBench
 
 RESIDUAL_WINDOW  = 1.0e-3
@@ -41,6 +45,13 @@ UNIT_GUESS       = 0.61e-3
 # Residuals at the trim point are bisected finer than the 0.1 mV of an
 # untrimmed offset, because they are held to 0.6 mV.
 RESIDUAL_RESOLUTION = 0.05e-3
+
+# A resolved latch splits A and B by hundreds of mV, while the frozen code
+# leaves a residual of up to about 2 mV at a corner, and the operating
+# point balances about two codes from where the decisions do. On seed 3
+# at tt the noise moved by 1.5 % over 6 mV of split, so the check only
+# tells a metastable point from a resolved one.
+NOISE_BALANCE    = 10e-3
 
 
 def trimmed(bench, untrimmed):
@@ -100,6 +111,23 @@ def model_residual(bench, untrimmed, code, residual):
     return untrimmed + law.change(magnitude)
 
 
+def frozen_entropy(folder, header, netlist, code, vdd, residual):
+    """Noise at the corner with the frozen code set, and the entropy of the residual.
+
+    The noise deck runs in a process of its own. A second circuit in this
+    one would be refused while the bench is open, and after it would start
+    from the random state that the bench left, not from the seed.
+    """
+    with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("spawn")) as pool:
+        noise, split = pool.submit(noise_at_code, folder, header, netlist, code, vdd,
+                                   NOISE_BALANCE).result()
+    return {
+        "noise_mv": noise * 1e3,
+        "noise_split_mv": split * 1e3,
+        "entropy": shannon_entropy(bit_probability(residual, noise)),
+    }
+
+
 def measure(bench, corner, baseline):
     figures = {}
 
@@ -146,6 +174,9 @@ def measure(bench, corner, baseline):
         bench.set_code(0)
         again = bisect_from(bench.decide, untrimmed, REPEAT_STEP)
         figures["trim_point_repeat_mv"] = abs(again - untrimmed) * 1e3
+
+    figures.update(frozen_entropy(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                                  os.environ["SIGNOFF_NETLIST"], code, corner[1], corner_residual))
     return figures
 
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# fit.py    residual against trim correction over the seeds
+# fit.py    residual drift and entropy over the seeds
 # ============================================================================
 
 import glob
@@ -9,8 +9,13 @@ import sys
 
 import numpy
 
-FIGURES = ("residual_signed_mv", "residual_trim_point_mv", "correction_mv", "drift_mv")
+FIGURES = ("residual_signed_mv", "residual_trim_point_mv", "correction_mv", "corner_correction_mv",
+           "untrimmed_trim_point_mv", "drift_mv", "entropy")
 LINE = re.compile(r"^(\w+) = (\S+)$")
+
+BOOTSTRAP  = 2000
+BAND       = 0.90
+SEED       = 20261224
 
 
 def read_figures(path):
@@ -20,43 +25,123 @@ def read_figures(path):
         for line in handle:
             match = LINE.match(line.strip())
             if match:
-                figures[match.group(1)] = float(match.group(2))
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise ValueError(f"{path}: {match.group(1)} = {match.group(2)!r} is not a number") from None
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise ValueError(f"{path} has no {', '.join(missing)}")
+    garbled = [name for name in FIGURES if not numpy.isfinite(figures[name])]
+    if garbled:
+        raise ValueError(f"{path}: {', '.join(garbled)} not finite")
     return figures
 
 
-def fit(parts):
-    """Slope and scatter of the residual's move against the trim correction.
+def line_fit(x, y, what):
+    """Slope of y on x, and the rms of y about the line."""
+    if numpy.ptp(x) == 0:
+        raise ValueError(f"every part has the same {what}, so no slope can be fitted")
+    slope, intercept = numpy.polyfit(x, y, 1)
+    scatter = y - (slope * x + intercept)
+    return float(slope), float(intercept), float(numpy.sqrt(numpy.mean(scatter ** 2)))
 
-    The residual at the corner is the trim point's residual, plus the part's
-    own drift, less kappa times its correction. The slope of the move against
-    the correction is therefore -kappa, and the scatter about the line is
-    what no trim frozen at the trim point can follow.
+
+def median_band(values, band=BAND, draws=BOOTSTRAP, seed=SEED):
+    """Median and its bootstrap band over the parts."""
+    values = numpy.asarray(values, dtype=float)
+    generator = numpy.random.default_rng(seed)
+    medians = numpy.median(generator.choice(values, (draws, len(values))), axis=1)
+    tail = 50 * (1 - band)
+    return float(numpy.median(values)), float(numpy.percentile(medians, tail)), \
+        float(numpy.percentile(medians, 100 - tail))
+
+
+def fit(parts):
+    """Drift of the frozen trim's residual over the parts of one corner.
+
+    The residual at the corner is the trim point's residual plus the move
+    of the untrimmed offset less the move of the correction. Each move is
+    fitted on its own quantity at the trim point: the slope on the untrimmed
+    offset is the part's own offset drift per unit of offset, and the slope
+    on the correction is the trim gain's move, kappa. The slope of the
+    residual's move on the correction is -kappa plus what the offset's own
+    drift carries along, and the scatter about it is what no frozen trim
+    can follow.
     """
     if len(parts) < 3:
         raise ValueError(f"{len(parts)} parts are too few for a fit")
-    correction = numpy.array([part["correction_mv"] for part in parts])
-    move = numpy.array([part["residual_signed_mv"] - part["residual_trim_point_mv"]
-                        for part in parts])
-    residual = numpy.array([part["residual_signed_mv"] for part in parts])
-    drift = numpy.array([part["drift_mv"] for part in parts])
-    if numpy.ptp(correction) == 0:
-        raise ValueError("every part has the same correction, so no slope can be fitted")
 
-    slope, intercept = numpy.polyfit(correction, move, 1)
-    scatter = move - (slope * correction + intercept)
+    def column(name):
+        return numpy.array([part[name] for part in parts])
+
+    correction = column("correction_mv")
+    untrimmed = column("untrimmed_trim_point_mv")
+    residual = column("residual_signed_mv")
+    move = residual - column("residual_trim_point_mv")
+    drift = column("drift_mv")
+    correction_move = column("corner_correction_mv") - correction
+
+    slope, intercept, scatter = line_fit(correction, move, "correction")
+    drift_slope, _, drift_scatter = line_fit(untrimmed, drift, "untrimmed offset")
+    kappa, _, kappa_scatter = line_fit(correction, correction_move, "correction")
+    entropy, entropy_low, entropy_high = median_band(column("entropy"))
     return {
         "parts": len(parts),
         "kappa": -slope,
         "shift_mv": intercept,
-        "scatter_rms_mv": float(numpy.sqrt(numpy.mean(scatter ** 2))),
+        "scatter_rms_mv": scatter,
         "residual_rms_mv": float(numpy.sqrt(numpy.mean(residual ** 2))),
         "residual_worst_mv": float(numpy.max(numpy.abs(residual))),
         "move_rms_mv": float(numpy.sqrt(numpy.mean(move ** 2))),
         "drift_sigma_mv": float(numpy.std(drift)),
+        "drift_rms_mv": float(numpy.sqrt(numpy.mean(drift ** 2))),
+        "drift_slope": drift_slope,
+        "drift_scatter_mv": drift_scatter,
+        "correction_move_rms_mv": float(numpy.sqrt(numpy.mean(correction_move ** 2))),
+        "correction_slope": kappa,
+        "correction_scatter_mv": kappa_scatter,
+        "entropy_mean": float(numpy.mean(column("entropy"))),
+        "entropy_median": entropy,
+        "entropy_low": entropy_low,
+        "entropy_high": entropy_high,
     }
+
+
+# ============================================================================
+# Report
+# ============================================================================
+
+COLUMNS = [
+    ("parts",                  "parts",                  "5d"),
+    ("d",                      "move_rms_mv",            "6.3f"),
+    ("kappa",                  "kappa",                  "+7.3f"),
+    ("shift",                  "shift_mv",               "+7.3f"),
+    ("scatter",                "scatter_rms_mv",         "8.3f"),
+    ("offset drift",           "drift_rms_mv",           "12.3f"),
+    ("slope",                  "drift_slope",            "+7.3f"),
+    ("scatter",                "drift_scatter_mv",       "8.3f"),
+    ("correction move",        "correction_move_rms_mv", "15.3f"),
+    ("slope",                  "correction_slope",       "+7.3f"),
+    ("scatter",                "correction_scatter_mv",  "8.3f"),
+    ("worst",                  "residual_worst_mv",      "6.3f"),
+    ("H mean",                 "entropy_mean",           "6.3f"),
+    ("H median",               "entropy_median",         "8.3f"),
+    ("band",                   None,                     "11s"),
+]
+
+
+def report(corners):
+    widths = [max(len(title), int(re.match(r"[+]?(\d+)", form).group(1))) for title, _, form in COLUMNS]
+    lines = [f"{'corner':10s} " + " ".join(f"{title:>{width}s}" for (title, _, _), width in zip(COLUMNS, widths))]
+    for corner, result in corners.items():
+        cells = []
+        for (title, key, form), width in zip(COLUMNS, widths):
+            text = (f"{result['entropy_low']:.3f}-{result['entropy_high']:.3f}" if key is None
+                    else format(result[key], form).strip())
+            cells.append(f"{text:>{width}s}")
+        lines.append(f"{corner:10s} " + " ".join(cells))
+    return "\n".join(lines)
 
 
 def main():
@@ -74,14 +159,17 @@ def main():
         print(f"no offset runs under {folder}", file=sys.stderr)
         return 1
 
-    print(f"{'corner':10s} {'parts':>5s} {'kappa':>7s} {'shift':>7s} {'scatter':>8s} "
-          f"{'rms':>6s} {'worst':>6s} {'drift':>6s} {'d':>6s}")
+    results = {}
     for corner, parts in corners.items():
-        result = fit(parts)
-        print(f"{corner:10s} {result['parts']:5d} {result['kappa']:+7.3f} "
-              f"{result['shift_mv']:+7.3f} {result['scatter_rms_mv']:8.3f} "
-              f"{result['residual_rms_mv']:6.3f} {result['residual_worst_mv']:6.3f} "
-              f"{result['drift_sigma_mv']:6.3f} {result['move_rms_mv']:6.3f}")
+        try:
+            results[corner] = fit(parts)
+        except ValueError as error:
+            print(f"{corner}: {error}", file=sys.stderr)
+    if not results:
+        return 1
+    print(report(results))
+    print(f"d: rms of the residual's move; slopes per unit of the untrimmed offset and of the "
+          f"correction; band: {BAND:.0%} bootstrap of the median entropy")
     if left_out:
         print(f"left out, no figures printed: {', '.join(left_out)}")
     return 0
