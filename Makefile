@@ -43,6 +43,8 @@ signoff: decks
 	@echo "pending: every figure, cell and fault not met or built yet (signoff/pending)"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	@echo "fit: drift split and median entropy of the offset bench's 40 seeds (median is not a signoff statistic)"
+	$(PYTHON) -m tomet.fit build/signoff/tomet/spec/offset
 	signoff run signoff/tomet_core.toml
 
 # ---- residual fit of the last offset run ----

@@ -16,7 +16,7 @@ from tomet.model import (BITS, CODE_MAX, MIDPOINT, POWERS, TRANSFER_CODES, SideT
 from tomet.ngspice import SimulationError
 from tomet.search import (MeasurementError, TrimRangeError, bisect_from, bisect_near,
                           find_trim_code, nearer_residual, smaller_residual)
-from tomet.sensitivity import noise_at_code
+from tomet.sensitivity import noise_at_code, nominal_header
 from tomet.tilebench import TRIM_POINT, InjectionBench
 
 RESIDUAL_WINDOW  = 1.0e-3
@@ -45,13 +45,6 @@ UNIT_GUESS       = 0.61e-3
 # Residuals at the trim point are bisected finer than the 0.1 mV of an
 # untrimmed offset, because they are held to 0.6 mV.
 RESIDUAL_RESOLUTION = 0.05e-3
-
-# A resolved latch splits A and B by hundreds of mV, while the frozen code
-# leaves a residual of up to about 2 mV at a corner, and the operating
-# point balances about two codes from where the decisions do. On seed 3
-# at tt the noise moved by 1.5 % over 6 mV of split, so the check only
-# tells a metastable point from a resolved one.
-NOISE_BALANCE    = 10e-3
 
 
 def trimmed(bench, untrimmed):
@@ -111,16 +104,21 @@ def model_residual(bench, untrimmed, code, residual):
     return untrimmed + law.change(magnitude)
 
 
-def frozen_entropy(folder, header, netlist, code, vdd, residual):
-    """Noise at the corner with the frozen code set, and the entropy of the residual.
+def frozen_entropy(folder, header, netlist, residual):
+    """Noise estimate at the corner, and the entropy of the frozen-trim residual.
 
-    The noise deck runs in a process of its own. A second circuit in this
-    one would be refused while the bench is open, and after it would start
-    from the random state that the bench left, not from the seed.
+    The noise is that of the nominal part at the run's corner. The DC
+    operating point of a mismatched part, with the latch held in evaluate,
+    settled resolved on 15 of 120 runs at its own code and on 7 of those
+    15 at code 0 as well, and a nodeset of A and B at 0.3 to 0.75 V did
+    not help seed 18 at tt. On the parts that balanced, the estimate moved
+    by under 0.3 % from part to part. The noise deck runs in a process of
+    its own, because a second circuit in this one would be refused while
+    the bench is open.
     """
     with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("spawn")) as pool:
-        noise, split = pool.submit(noise_at_code, folder, header, netlist, code, vdd,
-                                   NOISE_BALANCE).result()
+        noise, split = pool.submit(noise_at_code, folder, nominal_header(folder, header),
+                                   netlist).result()
     return {
         "noise_mv": noise * 1e3,
         "noise_split_mv": split * 1e3,
@@ -176,7 +174,7 @@ def measure(bench, corner, baseline):
         figures["trim_point_repeat_mv"] = abs(again - untrimmed) * 1e3
 
     figures.update(frozen_entropy(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                                  os.environ["SIGNOFF_NETLIST"], code, corner[1], corner_residual))
+                                  os.environ["SIGNOFF_NETLIST"], corner_residual))
     return figures
 
 

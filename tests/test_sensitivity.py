@@ -7,7 +7,7 @@ import math
 import pytest
 
 from tomet.search import MeasurementError
-from tomet.sensitivity import device_role, group_figures, group_rms, term_groups
+from tomet.sensitivity import device_role, group_figures, group_rms, nominal_header, term_groups
 
 # ---- devices as latch_devices lists them ----
 DEVICES = [
@@ -69,3 +69,33 @@ def test_no_drift_when_the_corner_is_the_trim_point():
 def test_a_missing_or_garbled_input_raises(names, moves, corner):
     with pytest.raises(MeasurementError):
         group_figures(names, moves, corner)
+
+
+HEADER = """* ss_cold sample 3
+.lib /kit/cornerMOSlv.lib mos_ss_mismatch
+.lib /kit/cornerRES.lib res_wcs_mismatch
+.include /kit/sg13g2_bondpad.lib
+* mos_ss_mismatch named in a comment stays
+.option seed=3
+"""
+
+
+def test_the_nominal_header_drops_only_the_mismatch_sections(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    lines = open(nominal_header(str(tmp_path), str(header))).read().splitlines()
+    assert lines[1] == ".lib /kit/cornerMOSlv.lib mos_ss"
+    assert lines[2] == ".lib /kit/cornerRES.lib res_wcs"
+    assert lines[3:] == HEADER.splitlines()[3:]
+
+
+def test_a_nominal_header_is_used_as_it_is(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace("_mismatch", ""))
+    assert nominal_header(str(tmp_path), str(header)) == str(header)
+
+
+def test_a_missing_header_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        nominal_header(str(tmp_path), str(tmp_path / "absent.spice"))
+

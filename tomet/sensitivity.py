@@ -271,3 +271,21 @@ def noise_at_code(folder, header, netlist, code=0, vdd=None, limit=BALANCE_LIMIT
             raise MeasurementError(f"operating point is not balanced, A - B = {split * 1e3:.3f} mV")
         session.command("noise v(a,b) vina dec 20 1k 200g")
         return float(session.vector("onoise_total")[0]), split
+
+
+def nominal_header(folder, header):
+    """A copy of the run's header with the kit's nominal corner sections.
+
+    The mismatch sections of the corner libraries end in _mismatch, and the
+    nominal sections of the same corner carry the same name without it.
+    """
+    with open(header) as handle:
+        lines = handle.read().splitlines()
+    changed = [line.replace("_mismatch", "") if line.lower().startswith(".lib") else line
+               for line in lines]
+    if changed == lines:
+        return header
+    path = os.path.join(folder, "nominal_header.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(changed) + "\n")
+    return path

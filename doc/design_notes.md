@@ -283,8 +283,12 @@ By rusage on one part at tt the operating point takes 278 of the about 1030 Newt
 | reltol = 5e-4 | nominal tt part | offset at codes +20 and -40 still moved by 0.19 and 0.37 mV |
 | KLU or the sparse solver | nominal tt part | same time |
 | stop 0.7 ns earlier | nominal tt part | 4 % saved |
+| .nodeset on every node from a spawned operating point of the same seed at 27 C, 1.2 V and code 0, plain Newton allowed | seed 1, decisions at codes 0, +20 and -40 at the trim point, at -40 C and 1.08 V and at 125 C and 1.32 V | the same nine offsets to 0.05 mV; 0.84 to 0.98 s a decision where the conditions and code match the nodeset and at both corners at code 0, against 1.18 to 1.31 s, but 1.38 to 1.50 s at codes +20 and -40 at 27 C and -40 C, whose trim nodes the nodeset puts on the wrong rail |
+| the same without the trim's nodes, or on the bias, load, core and reference nodes alone | as above | 1.07 to 1.39 s and 1.44 to 1.66 s a decision |
+| plain Newton attempt, no nodeset | seed 1, six decisions at tt | 1.63 s against 1.51 s a decision |
+| operating point by a transient (optran, 20 ps or 50 ps steps for 1 or 2 ns) | seed 1, as above | offsets moved by up to 7 mV and the output latch started low; with 20 ps a decision stayed open at the long read |
 
-The tolerance stays at reltol = 1e-4. No way was found to start a transient in a running session from a stored operating point, so the operating point's share of the time stays.
+The tolerance stays at reltol = 1e-4. ngspice has no interactive command to change a nodeset or an initial condition in a running session, and a deck loaded again in the same process draws another mismatch, so a nodeset helps only the conditions and code it was made at, which in the offset bench are about a third of a part's decisions. No cut was kept, and the operating point's share of the time stays (scratch scripts on the injection bench, 2026-12-25, extracted core of the old trim legs).
 
 ## 8 Health test and its flow
 
@@ -312,15 +316,17 @@ The notes below cover the Python model (tomet/model.py), the entropy bench (benc
 
 ### 9.1 Model
 
-The model draws 500 parts (fixed seed) with an untrimmed offset from N(0, sigma_offset) about the nominal code-0 offset and trims each to the code with the least residual on the model's transfer at the trim point. At the corner the residual is the untrimmed offset plus the nominal shift, the part's drift (drift_gain times its offset plus an independent scatter) and (1 + kappa) times the frozen correction, the bit probability is p = Phi(V_res / sigma_n), and the bench returns the median of H(p) and the sigma of the residuals. The parameters come from the entropy bench's own simulations at the corner on one part (nominal unless the run has samples) in one ngspice process, as listed below.
+The model draws 500 parts (fixed seed) with an untrimmed offset from N(0, sigma_offset) about the nominal code-0 offset and trims each to the code with the least residual on the transfer at the trim point. At the corner the residual is the untrimmed offset plus the nominal shift, the part's drift (drift_gain times its offset plus an independent scatter) and the frozen code's change on the corner's own transfer. The bit probability is p = Phi(V_res / sigma_n), and the bench returns the median and the mean of H(p) and the sigma of the residuals. The parameters come from the entropy bench's own simulations at the corner on one part (nominal unless the run has samples) in one ngspice process, as listed below.
 
 | Parameter | Source |
 |---|---|
 | sigma_n | .noise on A - B at the released latch's balanced point (CLK high), an estimate |
-| trim transfer | offsets at codes 0, +-1, +-2, ..., +-32 and +-63 at 27 C and 1.2 V, each bisected to 0.05 mV in a 0.2 mV bracket centred on a linear read |
-| kappa, shift | offsets at 0 and +-63 at the corner against the trim point, same process |
+| trim transfer at the trim point | offsets at codes 0, +-1, +-2, ..., +-32, +-31 and +-63 at 27 C and 1.2 V, each bisected to 0.05 mV out from a linear read |
+| trim transfer and shift at the corner | the same codes at the corner, same process, guessed from the trim point's offsets |
 | sigma_offset | one-sigma moves of threshold, current factor (with the width error) and length of every kit MOS device with a drain or source on A or B, each read at the trim point |
 | drift_gain, drift_scatter | the same moves read again at the corner, the drift of each term being its corner move less its trim-point move |
+
+The transfer on each side is built from the bits' own weights w_k (offset at +-2^k less that at code 0), each normalised by a smooth expansion E of the number of units on, T(c) = E(n) times the sum over the set bits of w_k / E(2^k), with n = abs(c) and ln E = a x + b x^2, x = n / 63. Only the shape of E counts, so a and b are fitted exactly to the changes at code 31 and at full scale. A single bit is then its own weight, so a bit drawn short shows as a step of its own size at its carry. Code 31 holds every bit below the top one, so the 31 to 32 carry is exact, and an error in any measured code moves the change at codes up to 25 by at most half of it (up to 1.7 times for a midpoint of 21 and 0.95 times for 42). Kappa at +-63, at +-2 and +-8, and at the codes where the drawn parts land are printed from the two transfers, but no single kappa enters the model.
 
 ### 9.2 Failures met
 
@@ -358,11 +364,13 @@ Devices with only a gate on A or B (the output latch's inputs, the trim units) a
 
 ### 9.5 Model check in the offset bench
 
-At the trim point the offset bench reads the part's own offsets at the one or two measured codes that bracket the chosen code, by linear reads about its code-0 offset, and model_error_mv is the distance of the model's residual (code-0 offset plus interpolated change) from the bisected one. This tests the transfer law and the residual sum on every part, but not the offset spread or the choice of code. Over seeds 1 to 4 at tt the error was 0.021 to 0.175 mV (limit 0.4 mV), for 3 to 5 more transients a part (37 to 41 in all) at the trim point only.
+At the trim point the offset bench applies the model's transfer law to the part's own codes. It bisects the chosen code's own bits to 0.1 mV, the side's other bits and code 31 to 0.2 mV and bit 5 and full scale to 1 mV, coarser because these reach the result only through the fit of E, and model_error_mv is the distance of the model's residual (code-0 offset plus the law's change) from the bisected one. A code that is itself a bit, 31 or 63 is exact by the law and costs no decision. This tests the transfer law and the residual sum on every part, but not the offset spread or the choice of code. On seeds 1 to 8 at tt the worst error was 0.068 mV against 0.197 mV with the interpolation in log2 that it replaces, at 35.9 decisions a part against 27.1 (offset bench, work tree, extracted core, old trim legs).
 
 ### 9.6 Model spread against the transistors
 
 Rows are judged at their own corner and a goal can combine rows, so each corner has two unbounded rows, residual_spread_CORNER (sigma of offset.residual_signed_mv over the 40 seeds) and model_spread_CORNER (entropy.residual_sigma_mv), and a goal model_spread_ratio_CORNER that holds their ratio within 0.78 to 1.22. The offset rows reuse the 40-seed runs, at no cost.
+
+The spread can agree while the entropy does not, because the transistors' residuals are not normal (at ss_cold a few large-offset parts drift far while the median part moves little). The offset bench therefore also prints, for each seed at each corner, the entropy H(p) of its own frozen-trim residual, with a noise estimate made in the same run at the frozen code and the corner's conditions (one operating point and one .noise in a process of its own, which includes the same header, netlist and bench include in the same order and so draws the same mismatch). signoff's sample statistics are the mean, sigma and their ratios, so the rows transistor_entropy_CORNER take the mean over the 40 seeds, the rows model_entropy_CORNER the model's mean over its 500 parts, and the goals model_entropy_difference_CORNER hold their difference within 0.155. That band is 1.96 times the standard error of a mean of 40 entropies whose sigma is at most 0.5. The median over the seeds, which the entropy row judges, and its 90 % bootstrap band are printed by make fit from the same run, beside d and its fit on the part's own offset and on the correction.
 
 ### 9.7 Results
 
@@ -385,20 +393,21 @@ The entropy rows miss at every corner, with a step of about 3.3 sigma_n at tt an
 
 ### 9.8 Planted fault
 
-tests/faults/short_trim_bit.patch draws the latch-side device of trim bit 3 on side B with the width, fingers and junctions of bit 2, and row model_step (largest adjacent step of the model's transfer at the trim point, at most 1.0 mV, tt only) catches it. A patched scratch copy of the entropy bench at tt gave a bit 3 weight of -2.30 mV on side B (-5.10 mV clean), a largest model step of 1.32 mV (0.770 mV), a median entropy of 0.590 (0.755) and a nominal code-0 offset of +4.64 mV (+0.009 mV) from the unbalanced junctions. The fault reruns the entropy bench at tt only, 231 transients.
+tests/faults/short_trim_bit.patch draws the units of trim bit 3 on side B with the width and fingers of bit 2, and row model_step (largest adjacent step of the model's transfer at the trim point, at most 1.0 mV, tt only) must catch it. With the interpolation in log2 between the codes +-2^k the short bit was spread over its neighbours and the largest step rose only from 0.705 to 0.965 mV, so the fault was a listed miss (10.12). With the transfer from the bits' own weights (9.1) a patched scratch copy gave a bit 3 weight of -2.20 mV on side B against -4.38 mV and a largest model step of 3.069 mV against 0.785 mV clean, so the row fails (entropy bench, tt, work tree, extracted core, old trim legs). The fault reruns the entropy bench at tt only.
 
-### 9.9 Model against the transistors on each seed, three attempts
+### 9.9 Model against the transistors on each seed, four attempts
 
 Row model_agreement holds the model's residual at the chosen code within 0.4 mV of the transistor bisection on each of the 40 seeds at tt, and the transfer laws tried are listed below.
 
 | Attempt | Transfer law | Figures | Run | Kept |
 |---|---|---|---|---|
 | 1 | sum of the single-bit changes of the code's bits (9.2.1) | code 31 of the nominal part missed by 1.9 mV, as a unit's share grows with the units on | trim_dac, tt (9.2.1) | no |
-| 2 | change per unit interpolated in log2 abs(c) between the codes +-2^k and +-63, taken from single-bit codes whose units are not the code's own | nominal part within 0.2 mV, 6 of 40 seeds at tt beyond 0.4 mV, worst 0.72 mV, all at carries such as 7 to 8 (6.14) | whole runs of 2026-12-23 | yes, in use |
+| 2 | change per unit interpolated in log2 abs(c) between the codes +-2^k and +-63, taken from single-bit codes whose units are not the code's own | nominal part within 0.2 mV, 6 of 40 seeds at tt beyond 0.4 mV, worst 0.72 mV, all at carries such as 7 to 8 (6.14) | whole runs of 2026-12-23 | replaced by 4 |
 | 3 | the code's own single-bit changes, each scaled by a smooth per-unit growth from the bit's unit count to the code's, a line in log2 of the count fitted to the six single-bit strengths weighted by unit count, growth to 63 above 32 | seeds 19 and 7 from -0.60 and +0.61 mV to +0.03 and +0.20 mV, but the nominal code 31 missed by 0.42 and 0.51 mV, the line missing the growth's bend near 16 units | offline, offsets to 0.05 mV at codes 0, +-2^k, +-63 and each trim pair of seeds 1, 2, 3, 5, 7, 11, 19 and 23 at tt (scratch injection-bench script), and nominal codes 3, 7, 15, 31 and 62 both sides (trim_dac, tt) | no |
 | 3 | the same with a parabola | nominal part within 0.32 mV, worst seed 0.40 mV | as above | no |
+| 4 | the bits' own weights, each normalised by a smooth expansion E of the units on, ln E = a x + b x^2 in x = n / 63, fitted exactly at code 31 and at full scale on the part itself (9.1) | nominal codes 3, 7, 15 and 62 within 0.017 mV, largest step 0.763 mV against 0.751 mV on the transistors; worst of seeds 1 to 8 at tt 0.068 mV; the same law in log2 n missed codes 7 and 15 by about 0.23 mV with a largest step of 0.97 mV | trim_dac and offset bench at tt, 8 seeds, work tree, extracted core | yes, the form in n |
 
-The units' per-bit mismatch and the growth's bend cannot both come from one part's six single-bit codes, so the row stays pending with its best figure from the whole run. Reading more codes would test the model less, and less unit mismatch needs larger units, which raise the step that trim_step already misses (6.6).
+Attempts 1 to 3 took each code's change from single-bit codes alone, so they could not separate the units' per-bit mismatch from the growth's bend. Attempt 4 measures the bend on the part at code 31 and full scale as well, and row model_agreement is met with it (section 11).
 
 ## 10 Decision in the NMOS phase, third cut
 
