@@ -16,7 +16,7 @@ from tomet.model import (BITS, CODE_MAX, MIDPOINT, POWERS, TRANSFER_CODES, SideT
 from tomet.ngspice import SimulationError
 from tomet.search import (MeasurementError, TrimRangeError, bisect_from, bisect_near,
                           find_trim_code, nearer_residual, smaller_residual)
-from tomet.sensitivity import noise_at_code, nominal_header
+from tomet.sensitivity import balanced_noise, nominal_header
 from tomet.tilebench import TRIM_POINT, InjectionBench
 
 RESIDUAL_WINDOW  = 1.0e-3
@@ -117,7 +117,7 @@ def frozen_entropy(folder, header, netlist, residual):
     the bench is open.
     """
     with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("spawn")) as pool:
-        noise, split = pool.submit(noise_at_code, folder, nominal_header(folder, header),
+        noise, split = pool.submit(balanced_noise, folder, nominal_header(folder, header),
                                    netlist).result()
     return {
         "noise_mv": noise * 1e3,

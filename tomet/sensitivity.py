@@ -8,8 +8,8 @@ import os
 import numpy
 
 from tomet.ngspice import Session
-from tomet.search import MeasurementError, code_pins
-from tomet.tilebench import PINS, ROOT
+from tomet.search import MeasurementError
+from tomet.tilebench import ROOT
 
 # ---- kit mismatch, one sigma ----
 THRESHOLD_UM   = {"nmos": 3.9e-3, "pmos": 2.2e-3}
@@ -247,27 +247,18 @@ def decision_noise(folder, header, netlist):
     This is an estimate. ngspice has no periodic noise analysis, so the noise
     added while the common mode falls from the pre-charge level is left out.
     """
-    return noise_at_code(folder, header, netlist)[0]
+    return balanced_noise(folder, header, netlist)[0]
 
 
-def noise_at_code(folder, header, netlist, code=0, vdd=None, limit=BALANCE_LIMIT):
-    """Decision noise and the operating point's split A - B, with a trim code set.
-
-    A mismatched part's operating point balances only near its own code, so
-    its code is set before the operating point. The deck includes the same
-    header, netlist and bench include in the same order as the injection
-    bench, so ngspice draws the same mismatch for each instance.
-    """
+def balanced_noise(folder, header, netlist):
+    """Decision noise and the operating point's split A - B at code 0."""
     path = os.path.join(folder, "noise_bench.sp")
     with open(path, "w") as handle:
         handle.write(NOISE_DECK.format(header=header, netlist=netlist, root=ROOT))
     with Session(path) as session:
-        if code:
-            for pin, level in zip(PINS, code_pins(code)):
-                session.command(f"alter v{pin} dc = {level * vdd}")
         session.command("op")
         split = float(session.vector("v(a)")[0] - session.vector("v(b)")[0])
-        if abs(split) > limit:
+        if abs(split) > BALANCE_LIMIT:
             raise MeasurementError(f"operating point is not balanced, A - B = {split * 1e3:.3f} mV")
         session.command("noise v(a,b) vina dec 20 1k 200g")
         return float(session.vector("onoise_total")[0]), split

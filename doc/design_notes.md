@@ -336,6 +336,8 @@ The transfer on each side is built from the bits' own weights w_k (offset at +-2
 
 **9.2.3 A read at the corner started 7 mV off.** At ss_cold the read at code +-63 was guessed from a 0.6 mV unit against a full scale of about 31 mV, past the split's linear range, and had not settled after three releases (entropy bench). The corner's reads now start from the trim point's offsets of the same codes and fall back to a bisection in a 4 mV bracket.
 
+**9.2.4 A mismatched part's noise operating point settled resolved.** The offset bench first estimated each seed's noise on its own part at its frozen code, and the DC operating point with the latch held in evaluate settled resolved (A - B beyond 1 mV) on 15 of the 120 runs, on 7 of those 15 at code 0 as well, so those offset runs failed (fallback whole run of commit 236c960, 4 cores, extracted core). A nodeset of A and B at 0.3 to 0.75 V did not help seed 18 at tt, and on the parts that balanced the estimate moved by under 0.3 % from part to part. The bench now takes the nominal part's estimate at the run's corner, on a copy of the header with the kit's nominal sections.
+
 ### 9.3 Linear read
 
 A release is linear in its input while the split is small, V(A) - V(B) = G (x - V_os), so one release at the time where G reaches 20 (333 ps after EVA at tt, nominal, set from two releases at +-1 mV) gives the offset. Against bisection on the nominal part at tt it reads as listed below (scratch script on the injection bench).
@@ -370,7 +372,7 @@ At the trim point the offset bench applies the model's transfer law to the part'
 
 Rows are judged at their own corner and a goal can combine rows, so each corner has two unbounded rows, residual_spread_CORNER (sigma of offset.residual_signed_mv over the 40 seeds) and model_spread_CORNER (entropy.residual_sigma_mv), and a goal model_spread_ratio_CORNER that holds their ratio within 0.78 to 1.22. The offset rows reuse the 40-seed runs, at no cost.
 
-The spread can agree while the entropy does not, because the transistors' residuals are not normal (at ss_cold a few large-offset parts drift far while the median part moves little). The offset bench therefore also prints, for each seed at each corner, the entropy H(p) of its own frozen-trim residual, with a noise estimate made in the same run at the frozen code and the corner's conditions (one operating point and one .noise in a process of its own, which includes the same header, netlist and bench include in the same order and so draws the same mismatch). signoff's sample statistics are the mean, sigma and their ratios, so the rows transistor_entropy_CORNER take the mean over the 40 seeds, the rows model_entropy_CORNER the model's mean over its 500 parts, and the goals model_entropy_difference_CORNER hold their difference within 0.155. That band is 1.96 times the standard error of a mean of 40 entropies whose sigma is at most 0.5. The median over the seeds, which the entropy row judges, and its 90 % bootstrap band are printed by make fit from the same run, beside d and its fit on the part's own offset and on the correction.
+The spread can agree while the entropy does not, because the transistors' residuals are not normal (at ss_cold a few large-offset parts drift far while the median part moves little). The offset bench therefore also prints, for each seed at each corner, the entropy H(p) of its own frozen-trim residual, with the nominal part's noise estimate at the run's corner (one operating point and one .noise on a copy of the run's header with the kit's nominal sections, in a process of its own). A mismatched part's own operating point settled resolved on 15 of 120 runs at its code (9.2.4). signoff's sample statistics are the mean, sigma and their ratios, so the rows transistor_entropy_CORNER take the mean over the 40 seeds, the rows model_entropy_CORNER the model's mean over its 500 parts, and the goals model_entropy_difference_CORNER hold their difference within 0.155. That band is 1.96 times the standard error of a mean of 40 entropies whose sigma is at most 0.5. The median over the seeds, which the entropy row judges, and its 90 % bootstrap band are printed by make fit from the same run, beside d and its fit on the part's own offset and on the correction.
 
 ### 9.7 Results
 
