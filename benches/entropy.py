@@ -15,8 +15,9 @@ from tomet.model import (BITS, CODE_MAX, MIDPOINT, TRANSFER_CODES, ModelError, P
                          landing_kappa, landing_step)
 from tomet.ngspice import SimulationError
 from tomet.search import MeasurementError, bisect_from
-from tomet.sensitivity import (LinearRead, decision_noise, group_figures, latch_devices,
-                               sensitivities, term_groups)
+from tomet.sensitivity import (TRIM_TERMS, LinearRead, decision_noise, group_figures, latch_devices,
+                               correction_scatter, read_offsets, read_shares, sensitivities, term_groups,
+                               trim_devices, trim_moves)
 from tomet.tilebench import TRIM_POINT, InjectionBench
 
 RESOLUTION      = 0.05e-3
@@ -25,15 +26,20 @@ FALLBACK_STEP   = 0.5e-3    # first step out from a guess that was not read
 
 CODES = TRANSFER_CODES + tuple(-code for code in TRANSFER_CODES)
 
+# The devices that scale every leg are read at bit 4 alone, large enough
+# that the read's own error is far below the move and small enough that
+# the expansion of the trim step stays under a tenth.
+SCALING_CODE = 16
+
 
 def offsets_at(bench, reader, codes, expected=None):
-    """Offset at each code, bisected out from a linear read.
+    """Offset at each code, bisected out from a linear read, and the reads.
 
     expected holds offsets of the same codes at the trim point, which guess
     the reads at the corner. A read that does not settle leaves the guess,
-    with a wider first step.
+    with a wider first step, and no read for that code.
     """
-    offsets = {0: reader.offset}
+    offsets, reads = {0: reader.offset}, {0: reader.offset}
     for side in (1, -1):
         previous = 0
         for code in sorted((code for code in codes if code * side > 0), key=abs):
@@ -45,6 +51,7 @@ def offsets_at(bench, reader, codes, expected=None):
                 start = offsets[0] + slope * code
             try:
                 guess, step = reader.read(start), READ_STEP
+                reads[code] = guess
             except MeasurementError as error:
                 print(f"note: code {code:+d}: {error}", file=sys.stderr)
                 guess, step = start, FALLBACK_STEP
@@ -52,15 +59,39 @@ def offsets_at(bench, reader, codes, expected=None):
             previous = code
     bench.set_code(0)
     offsets[0] = bisect_from(bench.decide, reader.offset, READ_STEP, RESOLUTION)
-    return offsets
+    return offsets, reads
 
 
-def characterise(bench, devices, codes, expected=None):
-    """Mismatch moves and trim offsets of the part at the present conditions."""
+def characterise(bench, devices, trim, codes, expected=None):
+    """Mismatch moves, trim offsets and correction moves of the part at the present conditions.
+
+    The correction moves are the legs' own, each at its bit's code, and
+    those of the scaling devices at SCALING_CODE. A leg's move is scaled
+    from the linear read to the bisection by side B's read share. The
+    scaling devices' moves are left as read, because the evaluate
+    switches' move at code 0 is read with the latch and is not a leg
+    current.
+    """
     bench.set_code(0)
     reader = LinearRead(bench)
     moves = sensitivities(bench, reader, devices)
-    return moves, offsets_at(bench, reader, codes, expected)
+    offsets, reads = offsets_at(bench, reader, codes, expected)
+    shares = read_shares(offsets, reads)
+    offsets = read_offsets(offsets, reads, shares)
+    if trim is None:
+        return moves, offsets, None
+
+    legs, scaling = trim
+    legs_moved = []
+    for bit, leg in enumerate(legs):
+        code = 1 << bit
+        base = reads.get(code)
+        if base is None:
+            bench.set_code(code)
+            base = reads[code] = reader.read(offsets[code])
+        legs_moved.append(trim_moves(bench, reader, [leg], code, base) / shares[1])
+    scaled = trim_moves(bench, reader, scaling, SCALING_CODE, reads[SCALING_CODE])
+    return moves, offsets, {"share": shares[1], "legs": numpy.array(legs_moved), "scaling": scaled}
 
 
 def measure(folder, header, netlist, corner):
@@ -70,16 +101,20 @@ def measure(folder, header, netlist, corner):
     bench = InjectionBench(folder, header, netlist)
     try:
         devices = latch_devices(bench.session)
+        trim = trim_devices(bench.session)
 
         # ---- trim point ----
-        moves, offsets = characterise(bench, devices, CODES)
+        # The correction's own move is zero at the trim point, so its reads
+        # are left out there.
+        at_corner = corner != TRIM_POINT
+        moves, offsets, reads = characterise(bench, devices, trim if at_corner else None, CODES)
 
         # ---- corner, same part ----
-        corner_offsets, corner_moves = offsets, moves
-        if corner != TRIM_POINT:
+        corner_moves, corner_offsets, corner_reads = moves, offsets, reads
+        if at_corner:
             bench.set_code(0)
             bench.set_conditions(*corner)
-            corner_moves, corner_offsets = characterise(bench, devices, CODES, offsets)
+            corner_moves, corner_offsets, corner_reads = characterise(bench, devices, trim, CODES, offsets)
     finally:
         bench.close()
         figures["transients"] = bench.transients
@@ -90,6 +125,11 @@ def measure(folder, header, netlist, corner):
     covariance = float(numpy.sum(moves * drift))
     drift_variance = float(numpy.sum(drift ** 2))
 
+    leg_scatter, gains = numpy.zeros(BITS), numpy.zeros(len(TRIM_TERMS) * len(trim[1]))
+    if reads is not None:
+        changes = (offsets[SCALING_CODE] - offsets[0], corner_offsets[SCALING_CODE] - corner_offsets[0])
+        leg_scatter, gains = correction_scatter(devices, trim[1], (moves, corner_moves), reads, corner_reads,
+                                                changes)
     transfer = Transfer(offsets)
     parameters = Parameters(
         transfer=transfer,
@@ -99,8 +139,11 @@ def measure(folder, header, netlist, corner):
         shift=corner_offsets[0] - offsets[0],
         drift_gain=covariance / variance,
         drift_scatter=max(drift_variance - covariance ** 2 / variance, 0.0) ** 0.5,
+        leg_scatter=leg_scatter,
+        gain_scatter=float(numpy.sum(gains ** 2)) ** 0.5,
     )
-    _, residuals, entropies = draw(parameters)
+    terms = {}
+    _, residuals, entropies = draw(parameters, terms=terms)
     step = landing_step(parameters)
 
     figures.update({
@@ -125,12 +168,25 @@ def measure(folder, header, netlist, corner):
     })
 
     figures.update(group_figures(term_groups(devices), moves, corner_moves))
+    for name, values in terms.items():
+        figures[f"split_{name}_mv"] = float(numpy.std(values)) * 1e3
+    for bit in range(BITS):
+        figures[f"leg_scatter_{bit}_mv"] = leg_scatter[bit] * 1e3
+    if reads is not None:
+        figures["read_share"] = reads["share"]
+        figures["corner_read_share"] = corner_reads["share"]
+    names = [f"{device[0].split('.')[-2]}_{term}" for device in trim[1] for term in TRIM_TERMS]
+    for name, gain in zip(names, gains):
+        figures[f"gain_{name}"] = gain
+    figures["gain_scatter"] = parameters.gain_scatter
     for side, name in ((1, "b"), (-1, "a")):
         for bit in range(BITS):
             figures[f"weight_{name}{bit}_mv"] = transfer.weight(side, bit) * 1e3
             figures[f"corner_weight_{name}{bit}_mv"] = parameters.corner.weight(side, bit) * 1e3
         figures[f"middle_{name}_mv"] = (offsets[side * MIDPOINT] - offsets[0]) * 1e3
         figures[f"full_{name}_mv"] = (offsets[side * CODE_MAX] - offsets[0]) * 1e3
+        figures[f"corner_middle_{name}_mv"] = (corner_offsets[side * MIDPOINT] - corner_offsets[0]) * 1e3
+        figures[f"corner_full_{name}_mv"] = (corner_offsets[side * CODE_MAX] - corner_offsets[0]) * 1e3
         figures[f"compression_{name}"] = transfer.compression(side)
     return figures
 

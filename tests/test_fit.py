@@ -139,3 +139,14 @@ def test_log_with_a_garbled_figure_fails(tmp_path, value):
     log.write_text(LOG.replace("entropy = 0.93", f"entropy = {value}"))
     with pytest.raises(ValueError, match="entropy"):
         read_figures(str(log))
+
+
+def test_the_split_shares_add_up_and_name_the_wiggle():
+    result = fit(parts(0.1, wiggle=WIGGLE, offset_gain=-0.05))
+    shares = [result[f"share_{name}"] for name in
+              ("trim_point", "offset_drift", "drift_scatter", "gain_move", "correction_scatter")]
+    assert sum(shares) == pytest.approx(1.0, abs=1e-9)
+    assert result["split_correction_scatter_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert result["split_offset_drift_mv"] == pytest.approx(-result["drift_slope"] * numpy.std(
+        [part["untrimmed_trim_point_mv"] for part in parts(0.0)]), rel=1e-6)
+    assert result["split_drift_scatter_mv"] == pytest.approx(result["drift_scatter_mv"], rel=1e-9)

@@ -7,8 +7,9 @@ import math
 import numpy
 import pytest
 
-from tomet.model import (CODE_MAX, MIDPOINT, TRANSFER_CODES, ModelError, Parameters, SideTransfer,
-                         Transfer, bit_probability, choose_code, draw, expansion,
+from tomet.model import (BITS, CODE_MAX, MIDPOINT, SPLIT, TRANSFER_CODES, ModelError, Parameters,
+                         SideTransfer, Transfer, bit_probability, choose_code, correction_move, draw,
+                         expansion,
                          landing_kappa, landing_step, median_entropy, residual_at_corner,
                          shannon_entropy)
 
@@ -256,6 +257,83 @@ def test_draws_repeat_with_the_seed():
     first = draw(parameters(drift_scatter=1e-3))[1]
     second = draw(parameters(drift_scatter=1e-3))[1]
     assert numpy.array_equal(first, second)
+
+
+# ---- correction's own move ----
+
+def test_a_correction_move_sums_the_set_bits_and_the_gain():
+    frozen = parameters(leg_scatter=(1e-4, 2e-4, 3e-4, 4e-4, 5e-4, 6e-4), gain_scatter=0.01)
+    legs = numpy.array([1.0, -2.0, 0.5, 3.0, 1.0, 1.0])
+    # code 5 holds bits 0 and 2, and its correction is -5 steps
+    own = 1.0 * 1e-4 + 0.5 * 3e-4
+    assert correction_move(5, frozen, legs, 2.0) == pytest.approx(own - 0.01 * 2.0 * 5 * STEP, rel=1e-12)
+    assert correction_move(-5, frozen, legs, 2.0) == pytest.approx(own + 0.01 * 2.0 * 5 * STEP, rel=1e-12)
+    assert correction_move(0, frozen, legs, 2.0) == 0.0
+
+
+def test_a_part_at_code_0_keeps_its_residual():
+    codes, base = draw(parameters(sigma_offset=0.05e-3))[:2]
+    assert numpy.all(codes == 0)
+    moved = draw(parameters(sigma_offset=0.05e-3, leg_scatter=(1e-3,) * BITS, gain_scatter=0.1))[1]
+    assert numpy.array_equal(base, moved)
+
+
+def test_one_bit_of_leg_scatter_widens_only_the_parts_that_set_it():
+    # Every drawn part with bit 2 set moves by exactly its own draw times
+    # 0.4 mV, so over those parts the move has a sigma of 0.4 mV and the
+    # others do not move at all.
+    legs = (0.0, 0.0, 0.4e-3, 0.0, 0.0, 0.0)
+    codes, base = draw(parameters())[:2]
+    moved = draw(parameters(leg_scatter=legs))[1]
+    holding = numpy.abs(codes) >> 2 & 1 == 1
+    assert 100 < holding.sum() < 400
+    assert numpy.array_equal(moved[~holding], base[~holding])
+    assert numpy.std(moved[holding] - base[holding]) == pytest.approx(0.4e-3, rel=0.12)
+    share = holding.mean()
+    assert numpy.var(moved) == pytest.approx(numpy.var(base) + share * 0.4e-3 ** 2, rel=0.12)
+
+
+def test_equal_leg_scatter_grows_with_the_number_of_bits_set():
+    codes, base = draw(parameters())[:2]
+    moved = draw(parameters(leg_scatter=(0.2e-3,) * BITS))[1]
+    count = numpy.array([bin(abs(code)).count("1") for code in codes])
+    for bits in (1, 2, 3):
+        chosen = count == bits
+        assert numpy.std(moved[chosen] - base[chosen]) == pytest.approx(0.2e-3 * bits ** 0.5, rel=0.25)
+
+
+def test_gain_scatter_moves_a_part_in_proportion_to_its_correction():
+    frozen = parameters(gain_scatter=0.05)
+    codes, base = draw(parameters())[:2]
+    moved = draw(frozen)[1]
+    correction = numpy.array([frozen.transfer.change(int(code)) for code in codes])
+    trimmed = codes != 0
+    ratio = (moved[trimmed] - base[trimmed]) / correction[trimmed]
+    assert numpy.std(ratio) == pytest.approx(0.05, rel=0.12)
+    assert numpy.var(moved) == pytest.approx(numpy.var(base) + 0.05 ** 2 * numpy.mean(correction ** 2),
+                                             rel=0.15)
+
+
+def test_the_split_adds_up_to_the_residual():
+    terms = {}
+    frozen = parameters(corner=Transfer(linear_offsets(step=1.05 * STEP)), shift=0.1e-3, drift_gain=-0.04,
+                        drift_scatter=0.2e-3, leg_scatter=(0.1e-3,) * BITS, gain_scatter=0.02)
+    residuals = draw(frozen, terms=terms)[1]
+    assert set(terms) == set(SPLIT)
+    assert numpy.allclose(sum(terms.values()) + 0.1e-3, residuals, rtol=0, atol=1e-15)
+    assert numpy.std(terms["drift_scatter"]) == pytest.approx(0.2e-3, rel=0.12)
+    assert numpy.std(terms["offset_drift"]) == pytest.approx(0.04 * 3e-3, rel=0.12)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("leg_scatter", (1e-4,) * (BITS - 1)), ("leg_scatter", (float("nan"),) * BITS),
+    ("leg_scatter", (-1e-4,) + (0.0,) * (BITS - 1)), ("leg_scatter", 1e-4), ("leg_scatter", "1e-4"),
+    ("leg_scatter", (None,) * BITS), ("gain_scatter", -0.01), ("gain_scatter", float("inf")),
+    ("gain_scatter", "0.01"),
+])
+def test_a_garbled_correction_scatter_raises(name, value):
+    with pytest.raises(ModelError):
+        parameters(**{name: value})
 
 
 def test_the_gain_move_is_read_at_each_code():

@@ -83,15 +83,35 @@ def fit(parts):
     correction_move = column("corner_correction_mv") - correction
 
     slope, intercept, scatter = line_fit(correction, move, "correction")
-    drift_slope, _, drift_scatter = line_fit(untrimmed, drift, "untrimmed offset")
-    kappa, _, kappa_scatter = line_fit(correction, correction_move, "correction")
+    drift_slope, drift_intercept, drift_scatter = line_fit(untrimmed, drift, "untrimmed offset")
+    kappa, kappa_intercept, kappa_scatter = line_fit(correction, correction_move, "correction")
     entropy, entropy_low, entropy_high = median_band(column("entropy"))
-    return {
+
+    # ---- residual split ----
+    # Each term is centred, so the terms add up to the residual less its mean.
+    start = column("residual_trim_point_mv")
+    following = drift_slope * untrimmed
+    gain = kappa * correction
+    terms = {
+        "trim_point": start,
+        "offset_drift": following,
+        "drift_scatter": drift - following - drift_intercept,
+        "gain_move": -gain,
+        "correction_scatter": gain + kappa_intercept - correction_move,
+    }
+    centred = residual - residual.mean()
+    split = {}
+    for name, values in terms.items():
+        values = values - values.mean()
+        split[f"split_{name}_mv"] = float(numpy.std(values))
+        split[f"share_{name}"] = float(numpy.mean(values * centred) / numpy.mean(centred ** 2))
+    return split | {
         "parts": len(parts),
         "kappa": -slope,
         "shift_mv": intercept,
         "scatter_rms_mv": scatter,
         "residual_rms_mv": float(numpy.sqrt(numpy.mean(residual ** 2))),
+        "residual_sigma_mv": float(numpy.std(residual)),
         "residual_worst_mv": float(numpy.max(numpy.abs(residual))),
         "move_rms_mv": float(numpy.sqrt(numpy.mean(move ** 2))),
         "drift_sigma_mv": float(numpy.std(drift)),
@@ -129,6 +149,26 @@ COLUMNS = [
     ("H median",               "entropy_median",         "8.3f"),
     ("band",                   None,                     "11s"),
 ]
+
+
+SPLIT_TERMS = [
+    ("trim point",         "trim_point"),
+    ("offset drift",       "offset_drift"),
+    ("drift scatter",      "drift_scatter"),
+    ("gain move",          "gain_move"),
+    ("correction scatter", "correction_scatter"),
+]
+
+
+def split_report(corners):
+    """Sigma of each term of the residual and its share of the variance, a row a corner."""
+    width = max(len(title) for title, _ in SPLIT_TERMS)
+    lines = [f"{'corner':10s} {'sigma':>6s} " + " ".join(f"{title:>{width}s}" for title, _ in SPLIT_TERMS)]
+    for corner, result in corners.items():
+        cells = [f"{result[f'split_{key}_mv']:.3f} ({result[f'share_{key}']:+.2f})" for _, key in SPLIT_TERMS]
+        lines.append(f"{corner:10s} {result['residual_sigma_mv']:6.3f} "
+                     + " ".join(f"{cell:>{width}s}" for cell in cells))
+    return "\n".join(lines)
 
 
 def report(corners):
@@ -170,6 +210,9 @@ def main():
     print(report(results))
     print(f"d: rms of the residual's move; slopes per unit of the untrimmed offset and of the "
           f"correction; band: {BAND:.0%} bootstrap of the median entropy")
+    print()
+    print(split_report(results))
+    print("residual split: sigma of each term in mV, with its share of the residual's variance")
     if left_out:
         print(f"left out, no figures printed: {', '.join(left_out)}")
     return 0

@@ -206,6 +206,9 @@ class Parameters:
     shift          nominal code-0 offset at the corner less that at the trim point
     drift_gain     part's own offset drift per volt of its offset at the trim point
     drift_scatter  sigma of the drift that does not follow the offset
+    leg_scatter    sigma of each bit's correction move from its own legs' mismatch
+    gain_scatter   sigma of the correction's move per volt of correction, from
+                   the devices that scale every leg of a side
     """
     transfer:      Transfer
     sigma_offset:  float
@@ -214,6 +217,8 @@ class Parameters:
     shift:         float = 0.0
     drift_gain:    float = 0.0
     drift_scatter: float = 0.0
+    leg_scatter:   tuple = (0.0,) * BITS
+    gain_scatter:  float = 0.0
     extra:         dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -222,18 +227,41 @@ class Parameters:
         for name in ("transfer", "corner"):
             if not isinstance(getattr(self, name), Transfer):
                 raise ModelError(f"the trim transfer ({name}) is missing")
-        for name in ("sigma_offset", "noise", "shift", "drift_gain", "drift_scatter"):
+        for name in ("sigma_offset", "noise", "shift", "drift_gain", "drift_scatter", "gain_scatter"):
             setattr(self, name, _finite(name, getattr(self, name)))
         for name in ("sigma_offset", "noise"):
             if not getattr(self, name) > 0:
                 raise ModelError(f"{name} = {getattr(self, name)!r} is not positive")
-        if self.drift_scatter < 0:
-            raise ModelError(f"drift_scatter = {self.drift_scatter!r} is negative")
+        for name in ("drift_scatter", "gain_scatter"):
+            if getattr(self, name) < 0:
+                raise ModelError(f"{name} = {getattr(self, name)!r} is negative")
+
+        legs = self.leg_scatter
+        if isinstance(legs, (str, bytes)) or not hasattr(legs, "__len__") or len(legs) != BITS:
+            raise ModelError(f"leg_scatter = {legs!r} does not hold one sigma for each of {BITS} bits")
+        self.leg_scatter = numpy.array([_finite(f"leg_scatter of bit {bit}", value)
+                                        for bit, value in enumerate(legs)])
+        if numpy.any(self.leg_scatter < 0):
+            raise ModelError(f"leg_scatter = {legs!r} holds a negative sigma")
 
 
-def residual_at_corner(offset, code, parameters, drift=0.0):
-    """V_res = offset + shift + drift + T_corner(code), offset taken at the trim point."""
-    return offset + parameters.shift + drift + parameters.corner.change(code)
+def residual_at_corner(offset, code, parameters, drift=0.0, correction_move=0.0):
+    """V_res = offset + shift + drift + T_corner(code) + correction move, offset taken at the trim point."""
+    return offset + parameters.shift + drift + parameters.corner.change(code) + correction_move
+
+
+def correction_move(code, parameters, legs, gain):
+    """Move of a part's own correction error from the trim point to the corner.
+
+        dC = sum over set bits k of s_k z_k + g y T(c)
+
+    s_k is the leg scatter of bit k and g the gain scatter, each times a
+    unit normal draw of the part (z_k for its legs, y for the devices that
+    scale them). T(c) is the correction at the trim point. Side A takes the
+    sigmas of side B, whose legs it mirrors.
+    """
+    own = sum(parameters.leg_scatter[bit] * legs[bit] for bit in set_bits(abs(code)))
+    return own + parameters.gain_scatter * gain * parameters.transfer.change(code)
 
 
 def _drawn_offsets(parameters, parts, seed):
@@ -242,23 +270,46 @@ def _drawn_offsets(parameters, parts, seed):
     return generator, generator.normal(0.0, parameters.sigma_offset, parts)
 
 
-def draw(parameters, parts=PARTS, seed=SEED):
-    """Code, residual at the corner and entropy of each drawn part."""
+def draw(parameters, parts=PARTS, seed=SEED, terms=None):
+    """Code, residual at the corner and entropy of each drawn part.
+
+    terms, a dict when given, receives each part's residual split into the
+    trim point's residual, the drift that follows the offset, the drift
+    scatter, the trim gain's move, the legs' own move and the gain scatter's.
+    """
     generator, offsets = _drawn_offsets(parameters, parts, seed)
     scatter = generator.normal(0.0, 1.0, parts) * parameters.drift_scatter
+    legs = generator.normal(0.0, 1.0, (parts, BITS))
+    gains = generator.normal(0.0, 1.0, parts)
 
     nominal = parameters.transfer.offsets[0]
     changes = parameters.transfer.changes()
     codes = numpy.empty(parts, dtype=int)
     residuals = numpy.empty(parts)
     entropies = numpy.empty(parts)
+    split = {name: numpy.empty(parts) for name in SPLIT}
     for index, offset in enumerate(offsets):
         untrimmed = nominal + offset
-        codes[index] = choose_code(untrimmed, changes)
-        drift = parameters.drift_gain * offset + scatter[index]
-        residuals[index] = residual_at_corner(untrimmed, codes[index], parameters, drift)
+        code = choose_code(untrimmed, changes)
+        following = parameters.drift_gain * offset
+        own = sum(parameters.leg_scatter[bit] * legs[index, bit] for bit in set_bits(abs(code)))
+        move = correction_move(code, parameters, legs[index], gains[index])
+        codes[index] = code
+        residuals[index] = residual_at_corner(untrimmed, code, parameters, following + scatter[index], move)
         entropies[index] = shannon_entropy(bit_probability(residuals[index], parameters.noise))
+
+        split["trim_point"][index] = untrimmed + parameters.transfer.change(code)
+        split["offset_drift"][index] = following
+        split["drift_scatter"][index] = scatter[index]
+        split["gain_move"][index] = parameters.corner.change(code) - parameters.transfer.change(code)
+        split["legs"][index] = own
+        split["gain_scatter"][index] = move - own
+    if terms is not None:
+        terms.update(split)
     return codes, residuals, entropies
+
+
+SPLIT = ("trim_point", "offset_drift", "drift_scatter", "gain_move", "legs", "gain_scatter")
 
 
 def median_entropy(parameters, parts=PARTS, seed=SEED):

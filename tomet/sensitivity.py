@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 
 import numpy
 
@@ -81,8 +82,8 @@ def _value(words, name):
     raise MeasurementError(f"device line has no {name}: {' '.join(words[:6])}")
 
 
-def latch_devices(session):
-    """Kit MOS instances with a drain or source on A or B, from the expanded netlist.
+def mos_devices(session):
+    """Every kit MOS instance of the expanded netlist.
 
     Each is (instance, kind, width, length, nodes), nodes being drain, gate
     and source. The listing splits a parameter from its value with spaces,
@@ -94,15 +95,18 @@ def latch_devices(session):
         if not text.lower().startswith("n."):
             continue
         words = " ".join(text.split()).replace("= ", "=").split()
-        drain, gate, source = (word.lower() for word in words[1:4])
-        if not {drain, source} & NODES:
-            continue
         model = words[5].lower()
         kind = "nmos" if "nmos" in model else "pmos" if "pmos" in model else None
         if kind is None:
             continue
         devices.append((words[0], kind, _value(words, "w"), _value(words, "l"),
-                        (drain, gate, source)))
+                        tuple(word.lower() for word in words[1:4])))
+    return devices
+
+
+def latch_devices(session):
+    """Kit MOS instances with a drain or source on A or B."""
+    devices = [device for device in mos_devices(session) if {device[4][0], device[4][2]} & NODES]
     if not devices:
         raise MeasurementError("no kit MOS device has a drain or source on A or B")
     return devices
@@ -134,6 +138,146 @@ def sensitivities(bench, reader, devices):
             finally:
                 bench.session.command(f"alter @{instance}[{parameter}] = {nominal!r}")
     return numpy.array(moves)
+
+
+# ============================================================================
+# Trim legs and the devices that scale them
+# ============================================================================
+
+TRIM_TERMS  = ("threshold", "factor")
+LEG_GATE    = re.compile(r"^g([ab])(\d)$")
+SIDES       = {"b": 1, "a": -1}
+SHARE_CODES = (16, 32)
+READ_CODES  = (1, 2, 4, 8)
+
+
+def _local(node):
+    return node.split(".")[-1]
+
+
+def trim_devices(session):
+    """Legs of side B by bit, and the devices that scale every leg of a side.
+
+    The legs are found by their gate lines (GB0 to GB5). The scaling devices
+    are the leg gate diode, its flat source from VBP and the two evaluate
+    switches of side B, which carry the legs' current once a code is set.
+    Side A mirrors side B in the trim cell, so it is not read.
+    """
+    legs, scaling = {}, []
+    for device in mos_devices(session):
+        instance, kind, _, _, nodes = device
+        if _block(instance) != "xtrim":
+            continue
+        drain, gate, source = (_local(node) for node in nodes)
+        match = LEG_GATE.match(gate)
+        if match and drain == "x" + match.group(1) and SIDES[match.group(1)] == 1:
+            legs[int(match.group(2))] = device
+        elif drain == gate == "vg" or (drain == "vg" and gate == "vbp"):
+            scaling.append(device)
+        elif {drain, source} == {"b", "xb"}:
+            scaling.append(device)
+    missing = [bit for bit in range(6) if bit not in legs]
+    if missing:
+        raise MeasurementError(f"no trim leg found for bits {missing} of side B")
+    if len(scaling) != 4:
+        raise MeasurementError(f"{len(scaling)} devices found for the leg diode, its source and the "
+                               "side B switches, where 4 were expected")
+    return [legs[bit] for bit in range(6)], scaling
+
+
+def trim_moves(bench, reader, devices, code, base):
+    """Offset move at one trim code for one sigma of each device's threshold and factor.
+
+    base is the linear read of the unmoved part at that code, so each
+    move costs one transient. The moves are as read, not yet scaled by the
+    read share.
+    """
+    bench.set_code(code)
+    moves = []
+    for instance, kind, width, length, _ in devices:
+        for parameter, nominal, moved in perturbations(kind, width, length)[:len(TRIM_TERMS)]:
+            bench.session.command(f"alter @{instance}[{parameter}] = {moved!r}")
+            try:
+                moves.append(reader.read(base) - base)
+            finally:
+                bench.session.command(f"alter @{instance}[{parameter}] = {nominal!r}")
+    bench.set_code(0)
+    return numpy.array(moves)
+
+
+def read_share(read_change, bisected_change):
+    """Share of a leg current change that the linear read sees.
+
+    The legs' current acts through the whole decision, and a read taken
+    while the split is still small sees only part of it. The share is the
+    read change of a code over its bisected change, on the same part at
+    the same conditions.
+    """
+    if not bisected_change or not math.isfinite(read_change / bisected_change):
+        raise MeasurementError(f"no read share from a bisected change of {bisected_change!r}")
+    share = read_change / bisected_change
+    if not 0.3 < share < 1.5:
+        raise MeasurementError(f"linear read sees {share:.3f} of the code's change")
+    return share
+
+
+def correction_scatter(devices, scaling, moves, point, corner, changes):
+    """Leg scatter of each bit and the gain of each scaling term, corner less trim point.
+
+    A bit's scatter is the root sum of squares of its legs' moves from the
+    trim point to the corner. A scaling device's move over the change of
+    the code it was read at is a gain. The evaluate switches were read at
+    code 0 with the latch (moves, one row of terms a condition), so their
+    gain is what the code adds to that move. What the code adds is carried
+    by the legs' current, so it takes the read share.
+    """
+    leg_scatter = numpy.sqrt(numpy.sum((corner["legs"] - point["legs"]) ** 2, axis=1))
+
+    names = [device[0] for device in devices]
+    count = len(TRIM_TERMS)
+    zero = numpy.zeros((2, count * len(scaling)))
+    for index, (instance, *_) in enumerate(scaling):
+        if instance in names:
+            start = len(TERMS) * names.index(instance)
+            for row in (0, 1):
+                zero[row, count * index:count * (index + 1)] = moves[row][start:start + count]
+
+    gains = [(reads["scaling"] - zero[row]) / reads["share"] / change
+             for row, (reads, change) in enumerate(((point, changes[0]), (corner, changes[1])))]
+    if not all(numpy.all(numpy.isfinite(gain)) for gain in gains):
+        raise MeasurementError("a scaling device's gain is not finite")
+    return leg_scatter, gains[1] - gains[0]
+
+
+def read_shares(offsets, reads):
+    """Share of each side's bisected change that the linear read sees, from bits 4 and 5.
+
+    Those bits move the offset by 7 to 20 mV, so the bisection's 0.05 mV
+    sets the share to a few parts in a thousand.
+    """
+    shares = {}
+    for side in (1, -1):
+        codes = [side * code for code in SHARE_CODES]
+        missing = [code for code in codes if code not in reads]
+        if missing:
+            raise MeasurementError(f"no linear read at codes {missing}, so no read share")
+        shares[side] = read_share(sum(reads[code] - reads[0] for code in codes),
+                                     sum(offsets[code] - offsets[0] for code in codes))
+    return shares
+
+
+def read_offsets(offsets, reads, shares):
+    """Offsets of the small codes from their reads, scaled by the side's share.
+
+    A bisected change of under 4 mV carries its 0.05 mV resolution twice,
+    which at the corner is as large as the trim gain's move on the first
+    bits. The reads are continuous, so the small codes take them instead.
+    """
+    refined = dict(offsets)
+    for code, read in reads.items():
+        if code and abs(code) in READ_CODES:
+            refined[code] = offsets[0] + (read - reads[0]) / shares[1 if code > 0 else -1]
+    return refined
 
 
 # ============================================================================
