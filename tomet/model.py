@@ -260,8 +260,12 @@ def correction_move(code, parameters, legs, gain):
     scale them). T(c) is the correction at the trim point. Side A takes the
     sigmas of side B, whose legs it mirrors.
     """
-    own = sum(parameters.leg_scatter[bit] * legs[bit] for bit in set_bits(abs(code)))
-    return own + parameters.gain_scatter * gain * parameters.transfer.change(code)
+    return leg_move(code, parameters, legs) + parameters.gain_scatter * gain * parameters.transfer.change(code)
+
+
+def leg_move(code, parameters, legs):
+    """The legs' own part of the correction move, sum over set bits k of s_k z_k."""
+    return sum(parameters.leg_scatter[bit] * legs[bit] for bit in set_bits(abs(code)))
 
 
 def _drawn_offsets(parameters, parts, seed):
@@ -292,7 +296,7 @@ def draw(parameters, parts=PARTS, seed=SEED, terms=None):
         untrimmed = nominal + offset
         code = choose_code(untrimmed, changes)
         following = parameters.drift_gain * offset
-        own = sum(parameters.leg_scatter[bit] * legs[index, bit] for bit in set_bits(abs(code)))
+        own = leg_move(code, parameters, legs[index])
         move = correction_move(code, parameters, legs[index], gains[index])
         codes[index] = code
         residuals[index] = residual_at_corner(untrimmed, code, parameters, following + scatter[index], move)
