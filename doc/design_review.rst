@@ -491,11 +491,13 @@ following table, each with the run or row that covers it.
        0.315 mV of noise (1.67 sigma_n) and the median entropy is 0.545, where
        0.7 needs about 1.3 sigma_n.
      - serious
-     - Fix planned: no trim device switches or conducts on A or B at code 0,
-       for example an evaluate switch per bit gated by EVA and that bit's
-       enable, or steered always-on units, so that the trim's drift scales
-       with the code and the model's per-code transfer carries it. Budget:
-       the trim group's drift at most 0.1 mV at ss_cold.
+     - Open. Per-bit switches that stay off at code 0 were tried in 21
+       attempts on a side branch (design notes 11.3). The best closes a set
+       bit's switches only from EVA to HDRB, brought the trim group's drift
+       at ss_cold to 0.0009 mV and met every trim_dac and resolve row, but
+       the NMOS gain at the +-63 flip point is 5.5 against 10 and the 15 to
+       16 carry -10.2 % at ff_hot, so it was not merged. Pending as
+       trim_code0.
      - Group trim_switches of the entropy bench at every corner, and row
        entropy.
    * - F2
@@ -506,12 +508,10 @@ following table, each with the run or row that covers it.
        spreads a short bit over its neighbours, which leaves the planted
        fault a listed miss.
      - serious
-     - Fix planned: the transfer becomes the sum of the enabled bits'
-       measured weights, corrected by one smooth expansion fitted at full
-       scale and at least one midpoint (at ss_cold the weights sum to
-       29.96 mV against 33.02 mV measured at code -63), so that a short bit
-       shows as a step of about three units at the 7 to 8 carry. G2 sets how
-       the expansion is applied.
+     - Fixed: the transfer is built from the bits' own weights with the
+       expansion of G2 (design notes 9.1). In the clean-clone run of
+       0d6c822 the planted short gives a largest model step of 3.04 mV
+       against 0.754 mV clean, so row model_step catches it.
      - Row model_step, which the planted fault short_trim_bit must fail; row
        model_agreement; pytest known answers of the transfer.
    * - F3
@@ -531,11 +531,12 @@ following table, each with the run or row that covers it.
        all of it the untrimmed offset's own move (0.554 mV, slope -0.027),
        from the pull-down lengths.
      - serious
-     - Fix planned: at each corner the trim gain follows the part's own
-       offset where the parts land (kappa equal to the offset's relative
-       move within 0.015, flat over those codes, not kappa zero), and the
-       model takes each corner's own bit weights. Budget: d at most sigma_n
-       at every corner.
+     - Open for the trim, done for the model. The model takes each
+       corner's own bit weights and the correction's own move (design notes
+       11.2). A trim gain that follows the part's own offset was not
+       attempted in this cut. In the clean-clone run of 0d6c822 d is
+       0.447 mV at ss_cold and 0.551 mV at ff_hot against sigma_n of 0.315
+       and 0.442 mV. Pending as trim_gain_follows_offset.
      - Offset bench residual_move and make fit (d and its fit on the
        untrimmed offset and on the correction) at each corner; goals
        model_spread_ratio at every corner.
@@ -568,9 +569,10 @@ following table, each with the run or row that covers it.
        rhigh, so the resistor corner moves the pre-charge level and with it
        the trim gain's temperature coefficient.
      - serious, outside CI
-     - Fix planned: the pre-charge level and the legs' reference keep their
-       relation over the resistor and capacitor corners. Budget: kappa within
-       +-0.05 at every crossing.
+     - Open, not attempted in this cut. Budget: kappa within +-0.05 at
+       every crossing. No circuit has changed since db1aa81, so make
+       crossings was not rerun. Pending as crossings and
+       trim_gain_follows_offset.
      - make crossings, which prints kappa at every crossing.
    * - F6
      - The design notes had grown to 529 lines, mostly narrative, where the
@@ -578,9 +580,10 @@ following table, each with the run or row that covers it.
        series of attempts as a table. The README's CI figure names an
        earlier run than the last.
      - minor
-     - Sections 6 to 10 of the design notes now hold each failure as a short
-       note and each series of attempts as a table, with every figure and its
-       run kept. The README still names the run of db1aa81 for CI.
+     - Fixed: sections 6 to 10 of the design notes hold each failure as a
+       short note and each series of attempts as a table, with every figure
+       and its run kept, and section 11 follows that form. The README and
+       datasheet name the run of this cut.
      - The design notes in this form; the README against the final CI run.
    * - F7
      - The entropy formula applied to the offset bench's own 40 residuals
@@ -598,11 +601,13 @@ following table, each with the run or row that covers it.
        40 seeds, ss_cold) d fell from 0.447 to 0.271 mV and the
        transistor-implied median rose to 0.882, which confirms F1.
      - serious
-     - Fix planned: the offset bench prints the median entropy of its own
-       residuals with a noise estimate made in the same run, and the model
-       must agree with it within the 40-seed sampling error at every corner.
-       The length drift at ff_hot is to come down with the switches' drift
-       at ss_cold.
+     - Partly fixed. The offset bench prints each seed's entropy with the
+       nominal part's noise estimate at its corner, and make fit prints the
+       median with its 90 % bootstrap band: 0.937, 0.778 and 0.550 against
+       the model's 0.931, 0.760 and 0.729 in the clean-clone run of
+       0d6c822, which agree at tt and ss_cold but not at ff_hot. The length
+       drift was not attempted. Pending as transistor_entropy_ff_hot and,
+       since signoff has no median statistic, median_entropy_statistic.
      - The offset bench's entropy of its own residuals beside the model's at
        every corner, as a project row beside row entropy.
    * - G1
@@ -617,11 +622,11 @@ following table, each with the run or row that covers it.
        NMOS gain depends (16.5 to 6.3 when that charge changed sign, design
        notes 10.13).
      - serious
-     - Fix planned: bit k's switches open on A and B together whenever bit k
-       is set on either side, with identical inner nodes held at the node's
-       own level rather than VDD, so that the capacitance stays common mode
-       and only the enabled side's units conduct. The NMOS gain, step and
-       range rows are read at codes 0 and +-63.
+     - Tried with F1 and not merged: bit k's switches close on A and B
+       together whenever bit k is set on either side, with identical inner
+       nodes held at VPC. The 15 to 16 carry stayed within 10 % at tt and
+       ss_cold and was -10.2 % at ff_hot, and the NMOS gain at +-63 fell to
+       5.5 (design notes 11.3).
      - trim_dac at every corner, and the resolve deck at codes 0 and +-63.
    * - G2
      - At ss_cold the bit sum is 14.452 mV at code 31 and 15.513 mV at code
@@ -631,13 +636,12 @@ following table, each with the run or row that covers it.
        row model_step would fail on every landing and could not tell the
        planted short from a healthy part.
      - serious
-     - Fix planned: each bit's weight is normalised by the expansion at its
-       own unit count, T(c) = E(c) x (sum over the set bits of w_k / E(2^k)),
-       with E a smooth function of the units on, fitted at full scale and at
-       a multi-bit midpoint. The largest healthy step at ss_cold is then
-       about 0.58 mV, and bit 3 at half weight gives about 1.5 mV at the 7 to
-       8 carry. Row model_agreement's per-seed check bisects each seed's own
-       set bits.
+     - Fixed: each bit's weight is normalised by the expansion at its own
+       unit count, T(c) = E(c) x (sum over the set bits of w_k / E(2^k)),
+       with ln E quadratic in the units on, fitted at code 31 and at full
+       scale (design notes 9.1). Row model_agreement's per-seed check
+       bisects each seed's own set bits, and its worst seed is 0.109 mV in
+       the clean-clone run of 0d6c822.
      - Row model_step; the planted fault short_trim_bit; row
        model_agreement; pytest known answers of the transfer.
    * - G3

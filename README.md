@@ -42,7 +42,7 @@ The tile ports are listed in the following table. A and B are brought out only f
 
 ## 2 Results
 
-The results below come from the .ci/run of 2026-12-24 on a clean clone with an empty HOME (commit db1aa81, 8 cores, 31.4 minutes and 194 CPU minutes), the first with the trim's evaluate switches of 1 um halves (design notes 10.17). Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads, and the entropy rows come from the Python model. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
+The results below come from the .ci/run of 2026-12-25 on a clean clone with an empty HOME (commit 0d6c822, 5 cores, 38.7 minutes and 157 CPU minutes), the first with the model's trim transfer built from the bits' own weights and the correction's own move (design notes 11). Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads. The first entropy row comes from the Python model and the second from the offset bench's own residuals, each with the nominal part's noise estimate at its corner, by make fit. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -67,14 +67,18 @@ The results below come from the .ci/run of 2026-12-24 on a clean clone with an e
 | Whole-tile power (uW) | at most 120 | 78.8 |  |  | extracted | met |
 | Bias start-up error (%) | at most 5 | 0.00065 | 0.00025 | 0.00029 | extracted | met |
 | Noise estimate at the metastable point (mV rms) | stretch, at least 1.2 | 0.368 | 0.315 | 0.442 | extracted | stretch, missed |
-| Median entropy of 500 trimmed parts | 0.9 at tt, 0.7 at every corner | 0.929 | 0.545 | 0.725 | model | missed |
-| Largest step of the model's transfer (mV) | at most 1.0 | 0.705 |  |  | model | met |
-| Model against transistor residual, worst of 40 (mV) | at most 0.4 | 0.351 |  |  | model and extracted | met |
+| Median entropy of 500 trimmed parts | 0.9 at tt, 0.7 at every corner | 0.931 | 0.760 | 0.729 | model | met |
+| Median entropy of the 40 seeds' own residuals, 90 % bootstrap band (make fit) |  | 0.937 (0.911 to 0.969) | 0.778 (0.684 to 0.859) | 0.550 (0.435 to 0.608) | extracted | measured, below 0.7 at ff_hot |
+| Residual spread of the 40 seeds over the model's | 0.78 to 1.22 | 1.02 | 1.30 | 1.16 | extracted over model | missed at ss_cold |
+| Largest step of the model's transfer (mV) | at most 1.0 | 0.754 |  |  | model | met |
+| Model against transistor residual, worst of 40 (mV) | at most 0.4 | 0.109 |  |  | model and extracted | met |
 | Health-test bench failures | 0 | 0 |  |  | RTL | met |
 | Unknown outputs after reset | 0 | 0 |  |  | RTL | met |
 | Flow violations | 0 | 0 |  |  | routed netlist | met |
 | Setup slack, slow and fast, 5 % derate (ns) | at least 0 | 5.383 |  |  | routed netlist | met |
 | Hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.125 |  |  | routed netlist | met |
+
+The model's trim transfer takes each bit's own weight, normalised by a smooth expansion of the units on that is fitted at code 31 and at full scale, so a bit drawn short shows as a step of its own size, and the planted short_trim_bit fault fails row model_step (3.04 mV against 0.754 mV clean). The model also draws each part's own correction move from the trim legs and the devices that scale them. Row entropy is met by the model, which agrees with the median of the 40 seeds' own residuals within its bootstrap band at tt and ss_cold. At ff_hot the seeds' own median is 0.550, below 0.7, and the model's 0.729 lies outside its band, because the pull-down lengths' drift to 125 C leaves a residual move of 0.55 mV against a noise estimate of 0.44 mV, and at ss_cold one part of 40 drifts far enough to put the spread goal out of its band. The trim's evaluate switches still open at every EVA whatever the code, and 21 attempts at switches that stay off at code 0 did not keep the NMOS gain at full scale (design notes 11.3). All of these stand in the pending list.
 
 The sub-VDD setting lowers the pull-downs' current-factor weight as intended, to 43 mV a finger for a unit of relative current factor against 72 mV in the VDD baseline (the entropy bench's sensitivity method on the nominal part at tt, extracted core of the clean-clone .ci/run of commit 669ebe0, design notes 10.16). The sigma ratio still misses, because with the PDK's area coefficients a finger's current-factor sigma is only about 0.09 of its threshold sigma at 72 mV, whatever the area, so the setting has little to remove. The pair's thresholds, the same devices in both settings, weigh 1.16 in the sub-VDD setting against 1.04 in the baseline, which leaves the ratio at 1.11 and the 0.9 goal out of reach with the decision in the NMOS phase.
 

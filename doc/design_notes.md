@@ -239,6 +239,7 @@ The CI budget is 180 CPU minutes, with at most 100 in the offset bench. The whol
 | clean clone, commit db1aa81 | trim evaluate switches of 10.17 | 31.4 | 194 (192.9 user and 1.0 system) | 109.3 |
 | clean clone, commit 8eba9ba | same, only documents, plots and the pending list changed | 31.5 | 199 | 118.6 |
 | clean clone, commit 1cbae6d | same, only comments in the trim cell changed | 31.3 | 189 | 102.7 |
+| clean clone, commit 0d6c822, 2026-12-25, on 5 cores (taskset), stopped by SIGNOFF FAIL before the core's configuration | model from bit weights with the correction's own move (11.1, 11.2), noise on the nominal part (9.2.4) | 38.7 | 156.6 (155.6 user and 0.9 system) | 79.3, its transients alone |
 
 The five runs from 8222b30 to 669ebe0 gave the same 452 figures with the same transient count in every bench, and 8eba9ba and 1cbae6d gave the same figures as db1aa81. The CPU time of the main benches is listed below from their own figures (minutes, at tt, ss_cold and ff_hot where three are given).
 
@@ -252,6 +253,7 @@ The five runs from 8222b30 to 669ebe0 gave the same 452 figures with the same tr
 | db1aa81 | 28.4, 42.6, 38.2 | 9.8 | 15.4 | 19.1 |
 | 8eba9ba | 35.0, 47.4, 36.1 | | | |
 | 1cbae6d | 31.3, 39.9, 31.5 | | | |
+| 0d6c822 | 29.3, 27.1, 22.9 | 7.8 | 2.9, 5.7, 3.8 | 4.0, 9.9, 8.0 |
 
 In the run of 2026-12-23 the tile bench took about 2 minutes a corner (one 128-cycle run each), the resolve, noise, power, clkgen, outlatch and startup benches under 0.4 each (3 runs each, power 1), tomet_core.toml (DRC, LVS, extraction, core deck, fault) and logic (Icarus Verilog, both testbenches) about 0.5 each, and flow (Yosys and the stock OpenROAD flow, two threads) about 1.6. A decision transient of the whole tile took 1.16 to 1.52 s of CPU there (mean per bench and corner), of which the operating point is about 0.3 s. The transients of each bench are listed below (at tt, ss_cold and ff_hot, a part for offset and offset_vdd).
 
@@ -262,6 +264,7 @@ In the run of 2026-12-23 the tile bench took about 2 minutes a corner (one 128-c
 | work tree after 6.15 | 25 to 39 on average | | | |
 | 8222b30 to 669ebe0 | 27.6, 35.9, 33.0 | 9.5 | 150, 243, 199 | 175, 285, 279 |
 | db1aa81 | 27.1, 35.8, 33.4, within 2 % of the earlier trim | | | |
+| 0d6c822 | 37.2, 35.8, 33.4 | 9.4 | 142, 257, 193 | 195, 478, 434 |
 
 Each search now steps out from the part's best guess by 1, 2, 4 ... times a first step until BIT flips and bisects the last step, from zero in 1 mV steps for the untrimmed offset, from the code that it and a 0.66 mV unit predict for the trim code, from the trim point's residual in 0.4 mV steps for the corner's, from the moved residual in 0.25 mV steps for the corner's untrimmed offset, and from the first reading in 0.05 mV steps for the repeat. Decisions are kept by conditions, code and input, so the gap run's or code search's decision at zero is not run again, and a change of conditions forgets them. The checks against the fixed bracket are listed below.
 
@@ -650,3 +653,96 @@ The model's kappa at +-63 is pessimistic at ss_cold and optimistic at ff_hot for
 | Model's largest step, clean and with bit 3 of side B short (mV) | | 0.705, 0.965 |
 
 The entropy row still misses at ss_cold and stays pending, and the short stays a listed miss under model_step's 1.0 mV. `make crossings` on the clean clone of db1aa81 (8.8 minutes and 66 CPU minutes, extracted core) missed the figures of 10.14, now a gap of 0.138 ns at ff with -40 C and 1.32 V, a largest step of 1.038 mV at ss with -40 C, 1.08 V and fast passives, the baseline's TAIL at 0.066 V at ss with 125 C and 1.08 V (stretch row), and trim gain moves of +0.196 and +0.127 with fast and slow passives and -0.095 at ff with 125 C and 1.08 V. The trim range is at least 32.6 mV, the NMOS gain at least 13.1 and CLK to BIT at most 2.341 ns at every crossing.
+## 11 Frozen trim at the worst corner, fourth cut
+
+The review of the third cut (items F1 to F7 and G1 to G5) found the drift at ss_cold set by the trim's evaluate switches, which open at every EVA whatever the code, and a model that agreed with the transistors' spread only because a kappa read at full scale stood in for drift that its sensitivities missed. This cut builds the model's trim transfer from the bits' own weights (9.1), gives the model the correction's own move from the trim legs and the devices that scale them, prints the entropy of the transistors' own residuals beside the model's (9.6), and tries trim switches that stay off at code 0. Figures are from the extracted core with the other blocks as schematics.
+
+### 11.1 Model transfer from bit weights
+
+The transfer of 9.1 replaced the interpolation in log2 between the codes +-2^k, which spread a short bit over its neighbours (10.12). Row model_agreement and the planted fault short_trim_bit are met with it, as 9.8 and 9.9 give. Codes 1 to 8 on each side are taken from the linear reads of the entropy bench, each scaled by that side's read share (the read change of codes 16 and 32 over their bisected change, 0.973 at the trim point and 0.955 at ss_cold), because a bisected change under 4 mV carries its 0.05 mV resolution twice, as large at the corner as the trim gain's move on the first bits. This took kappa at +-2 at ss_cold from -0.049 to -0.029 (entropy bench, work tree), and left the model's median at tt at 0.931 and its largest step at 0.754 mV (11.4).
+
+### 11.2 The correction's own move
+
+The offset bench's fit splits the transistors' residual by term (make fit on the 40 seeds of the clean-clone .ci/run of commit 0d6c822, the same figures as a work-tree run of commit c202361), as listed below with each term's share of the variance.
+
+| Term | Sigma at ss_cold (mV) | Share | Sigma at ff_hot (mV) | Share |
+|---|---|---|---|---|
+| residual at the trim point | 0.154 | 0.13 | 0.162 | 0.15 |
+| drift that follows the part's own offset | 0.223 | 0.30 | 0.134 | 0.00 |
+| drift scatter | 0.256 | 0.31 | 0.537 | 0.81 |
+| trim gain's move | 0.067 | 0.09 | 0.102 | -0.01 |
+| correction scatter | 0.171 | 0.17 | 0.123 | 0.04 |
+| residual, all terms | 0.487 | | 0.629 | |
+
+The model had no correction scatter. The trim legs' drains are on the trim's inner nodes, not on A or B, and the legs are off at code 0, so their mismatch never entered the sensitivities. The model now draws each part's correction move as
+
+    dC = sum over set bits k of s_k z_k + g y T(c)
+
+where s_k is the root sum of squares of the moves of bit k's legs (threshold and current factor, one sigma each) from the trim point to the corner, read at code 2^k, g is the gain move of the devices that scale every leg (the leg gate diode, its flat source from VBP and the evaluate switches of side B, less the switches' move at code 0), read at code 16, and z_k and y are unit normal draws of the part. Side A takes side B's sigmas. Each read is one linear read on the nominal part, 40 transients at a corner and none at tt, where every move is zero. The attempts and diagnoses are listed below (entropy bench at the corner on the nominal part, and the offset bench's 40 seeds of commit c202361 for the transistors, work tree, extracted core).
+
+| Attempt | Change or diagnosis | Figures | Kept |
+|---|---|---|---|
+| 1 | leg scatter and gain scatter, moves as read | model spread 0.372 mV at ss_cold against 0.493 mV (ratio 1.33), median 0.776, 478 transients against 438; ff_hot 0.542 mV against 0.637 mV (1.18), median 0.742 against the transistors' 0.550 | yes |
+| 2 | seed 40 (code +11) at ss_cold, devices reset to nominal group by group in one process (scratch script) | correction move +0.187 mV mismatched, +0.150 mV with the legs reset, -0.075 mV with the rest of the trim cell reset as well, so the trim's non-leg devices carry +0.225 mV of it | |
+| 3 | evaluate switch XMEB at +-1 sigma of threshold, nominal part, ss_cold, bisected to 25 uV at codes 8, 16 and 32 | gain -0.0176, -0.0174 and -0.0127 a sigma against -0.0127 read at code 16, with an even part under 0.003, so the model's switch gain is up to a quarter low at small codes | |
+| 4 | small codes from the linear reads (11.1), with attempt 1 | model spread 0.378 mV at ss_cold (ratio 1.30), median 0.760 inside the transistors' band of 0.684 to 0.859, mean 0.664 against 0.661; ff_hot 0.547 mV (1.16), median 0.729 outside the band of 0.435 to 0.608, mean 0.644 against 0.547 | yes |
+| 5 | seed 3 at ss_cold (untrimmed -15.0 mV, code -29), reset by groups in two orders | residual +1.73 mV, correction move -0.94 mV where the model's transfer gives -0.15 mV; of the excess, -0.45 mV in the side-A switches and the leg diode, -0.15 to -0.23 mV in the legs and -0.15 to -0.23 mV in the latch core, each 1.5 to 2.2 sigma of the model's own terms and all of one sign | |
+| 6 | the ss_cold seeds without seed 3 | transistor spread 0.403 mV (ratio 1.08), correction scatter 0.104 against the model's 0.096 mV, correction slope -0.001 against -0.005 | |
+| 7 | ff_hot seeds 11 and 28, reset by blocks | code-0 drift -1.22 and -0.92 mV, of which the latch core makes -1.0 and -0.86 mV and every other block under 0.2 mV | |
+| 8 | linear read against bisection at 3 sigma, nominal part, tt and ss_cold | pull-down threshold 0.97 of the bisection, current factor 0.97 to 0.98, XMEB 1.01, so the latch's sensitivities read about 3 % low at both conditions and the codes' read share cannot stand in for theirs | |
+
+The ss_cold spread goal still misses because of one part whose correction moves by 0.8 mV more than the model's terms give, a sum of several terms of 1.5 to 2.2 sigma, one of which, the latch core's move at the part's own code, the model lacks, since it reads the latch's devices at code 0 only. At ff_hot the model's spread agrees, but the drift scatter is 0.537 mV on the transistors against 0.488 mV in the model, and the transistors' 40 residuals are flatter than a normal one (median absolute residual 0.80 of their sigma against 0.674, about one sigma of sampling), with a mean of -0.118 mV against the model's shift of -0.023 mV. A normal residual with the transistors' whole sigma would still give a median entropy of about 0.645, outside the band. That drift is the pull-down lengths' (10.15).
+
+### 11.3 Trim switches off at code 0, 21 attempts, not kept
+
+The trim's two evaluate switches open at every EVA whatever the code, and at ss_cold they make 0.256 mV of the nominal part's 0.338 mV drift (review item F1). Per-bit switches were tried that close on A and B together only while bit k is set on either side, with identical inner nodes held at VPC in pre-charge, so that nothing switches on A or B at code 0 and the trim's capacitance stays common mode. The attempts are listed below (side branch trim-code0, not merged, commits 3debad4 for attempt 15 and 4270bef for attempt 21, trim_dac and resolve by `signoff sim` and scratch copies of the resolve deck, extracted core). The NMOS gain at +-63 is read with both inputs in the same cycle at the code's own flip point.
+
+| Attempt | Change | Figures | Kept |
+|---|---|---|---|
+| 1 | per-bit NMOS switches (0.15 um times 2^k) gated by EVA through a transmission gate enabled by the bit, inner nodes held at VPC through LDEN | NMOS gain 6.5 at tt, VPC 0.20 V at +-63 | no |
+| 2 | MIM capacitors from EVA to A and B as a release lift, 1.5, 2 and 2.5 um squares | NMOS gain 10.3, 13.4 and 17.7 at tt | 2.5 um |
+| 3 | PMOS feed copies that return the enabled units' current to VPC | 12.3 to 30.1 uA returned against 31.0 uA drawn | yes |
+| 4, 5 | holds on EVB in place of LDEN, and a transmission gate in place of a NAND for the switch gate | first cut, below | yes |
+| 6 | 1 um switches, and switches of half the first size | range 14.2 mV with steps going backwards, and 44.0 mV with a 0.70 mV step | no |
+| 7 | decoupling capacitor on the feed copies' reference | VPC at +-63 from 0.338 V back to 0.618 V | yes |
+| first cut | attempts 2 to 5 and 7 | NMOS gain at code 0 17.55, 18.55 and 15.85 at tt, ss_cold and ff_hot, CLK to BIT 1.364, 2.204 and 1.045 ns, step 0.64 mV at tt, range 32.9 mV at tt, 15 to 16 step 0.34 mV against a mean of 0.52 mV, and trim_dac at ss_cold stopped on a decision still open at the long read | |
+| 8 | diagnosis of the first cut with an equaliser joining each bit's inner nodes in pre-charge | the bench's gain of 2.7 at +63 against 15.6 at -63 is its own reading, since with no trim a -30 mV and a +30 mV input gave 0.09 and 15.3 whatever was swapped from A to B, and EVA to HDRB is 5.6 ps longer in the bench's second cycle; at ss_cold and code +62 the core decided A 2.65 ns after EVA, but B led when the output latch sensed (1.4 ns), because the units' current, on through the PMOS phase, turned the decision back | |
+| 9 | switch gates from EVA and HDRB, so the units act in the NMOS phase alone | no open decision at ss_cold, NMOS gain 7.15 and 7.41 at +63 and -63 against 18.4 at code 0, range 25.4 mV at tt and 17.0 mV at ss_cold, 15 to 16 carry +17 % at tt | no |
+| 10 | as 9, unit a third of the diode | step 0.989 mV and range 43.6 mV at tt, the transfer expansive (0.56 mV a unit at code 1, 0.69 mV at 63) | no |
+| 11 | as 9, diode current from the bias cell alone | range 29.8 mV at tt, 36.9 mV at ss_cold and 21.0 mV at ff_hot, kappa -0.316 at ff_hot | no |
+| 12 | as 11, PMOS copies returning half the enabled units' current to A and B while the switches are closed | NMOS gain 20.4 at +63, but range 19.4 mV and a 15 to 16 step of 0.644 mV against a mean of 0.307 mV | no |
+| 13 | as 9, diode current 0.7 from the bias cell, rhigh 190 um | range 31.2, 32.1 and 27.9 mV at tt, ss_cold and ff_hot | no |
+| 14 | as 12, return copies 5.4 um long | common mode at HDRB 0.443 V at +63 against 0.327 V at code 0, lifted by the copies' channel charge, range 18.8 mV | no |
+| 15 | as 9, diode current about 0.6 from the bias cell, rhigh 115 um | step 0.726, 0.664 and 0.638 mV, range 34.0, 31.1 and 33.2 mV, 15 to 16 carry within 3, 6 and 7 %, kappa +0.083 and -0.149 at ss_cold and ff_hot; NMOS gain 5.5 and 5.7 at +63 and -63, the common mode at HDRB 0.254 V against 0.325 V at code 0 at tt | base of 16 to 21 |
+| 15, benches | every tile bench at the three corners | model median entropy 0.937, 0.833 and 0.732 (entropy bench), trim switches' drift 0.0009 mV at ss_cold against 0.256 mV, drift sigma 0.211 mV at ss_cold with the pull-down lengths largest (0.182 mV) and 0.484 mV at ff_hot, tile 128 of 128 at every corner, power 99.7 uW; the trim switches' move at code 0 read 0.937 mV at ff_hot against 0.002 mV at tt and ss_cold, not explained, and that run's folder was lost | |
+| 16 | as 15, return copies with switched gates and no series switch | NMOS gain 4.5 at +63, the copies' gates lifting PD when they join it | no |
+| 17 | as 15, MIM lift from bits 4 and 5 to A and B | NMOS gain 9.2 at +63, but the 15 to 16 and 31 to 32 steps went backwards by 0.75 and 1.47 mV, since the common mode also sets each bit's weight | no |
+| 18 | check of 15 in steady state | VPC at +63 at the end of the second pre-charge 0.300 V at ss_cold against 0.551 V at code 0, from the emptied inner nodes recharged every cycle, which trim_dac, starting each decision from the operating point, does not see | |
+| 19 | as 15, holds and feed copies on for as long as the window is closed | VPC at +63 0.524 V at ss_cold, but range 16.1 mV at tt, the holds still on when the switches close | no |
+| 20 | as 19, holds from a NAND of their own so that they let go first | VPC at +63 0.517 V at ss_cold, NMOS gain 18.4, 19.1 and 16.9 at code 0, CLK to BIT 1.362, 2.203 and 1.042 ns, imprint 0.022, 0.019 and 0.021 mV, range 29.6 mV at ss_cold | no |
+| 21 | as 20, rhigh 101 um | step 0.828, 0.760 and 0.694 mV, range 36.7, 31.4 and 37.1 mV, 15 to 16 carry -1 % and -9 % at tt and -10.2 % at ff_hot, kappa +0.025 and -0.129 at ss_cold and ff_hot | best, not merged |
+
+The window of attempt 9 removes the switches' drift and meets every trim_dac and resolve row, but a one-sided unit current pulls the release common mode down before HDRB, so the NMOS phase gains only about 5.5 at full scale, and every return of the current that restored the gain also broke the carries. A return in proportion to each enabled unit, from a stiff gate reference, was not tried. The offset bench, offset_vdd and make crossings were not run on any variant, so the trim stays as it was and F1 stays open in the pending list.
+
+### 11.4 Transistors' own entropy and the model
+
+The clean-clone .ci/run of commit 0d6c822 (2026-12-25, 5 cores, extracted core) gave the figures below, with make fit on its offset run for the transistors. Its sign-off ended SIGNOFF FAIL only because the pending row of the ss_cold spread goal named the goal without its bound, which signoff reports as model_spread_ratio_ss_cold/max, and the row was renamed.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model median entropy (row entropy, at least 0.9 at tt and 0.7 at every corner) | 0.931 | 0.760 | 0.729 |
+| transistors' median entropy, 40 seeds, with its 90 % bootstrap band | 0.937 (0.911 to 0.969) | 0.778 (0.684 to 0.859) | 0.550 (0.435 to 0.608) |
+| mean entropy, transistors and model (goal: difference within 0.155) | 0.918, 0.918 | 0.661, 0.664 | 0.547, 0.644 |
+| residual spread, transistors and model (goal: ratio 0.78 to 1.22) (mV) | 0.164, 0.162 | 0.493, 0.378 | 0.637, 0.547 |
+| d, the residual's rms move from the trim point (mV) | 0 | 0.447 | 0.551 |
+| noise estimate (mV) | 0.368 | 0.315 | 0.442 |
+| drift slope on the part's own offset, and scatter (mV) | | -0.044, 0.256 | -0.027, 0.537 |
+| correction slope, and scatter (mV) | | +0.013, 0.171 | -0.020, 0.123 |
+| model's largest step, clean and with the planted short bit (mV) | 0.754, 3.037 | | |
+| row model_agreement, worst of 40 (mV) | 0.109 | | |
+
+Row entropy is met by the model. The model agrees with the transistors' median within the bootstrap band at tt and ss_cold, and its mean within 0.155 at every corner, but at ff_hot the transistors' median of 0.550 lies below 0.7 and the model's 0.729 outside its band, and the spread goal misses at ss_cold (11.2). Both stay pending. The band is the 5th to 95th percentile of the medians of 2000 resamples of the 40 seeds with replacement (fixed seed), computed by tomet/fit.py.
+
+### 11.5 Not attempted in this cut
+
+The trim gain that follows the part's own offset over the corners and the passive corners (review items F3 and F5) and a smaller pull-down length drift at ff_hot were not attempted, because the trim's switches came first and were not kept. make crossings was not rerun, because no circuit has changed since commit db1aa81, whose crossings 10.17 gives.
