@@ -510,7 +510,7 @@ following table, each with the run or row that covers it.
      - serious
      - Fixed: the transfer is built from the bits' own weights with the
        expansion of G2 (design notes 9.1). In the clean-clone run of
-       0d6c822 the planted short gives a largest model step of 3.04 mV
+       4d5fcaf the planted short gives a largest model step of 3.04 mV
        against 0.754 mV clean, so row model_step catches it.
      - Row model_step, which the planted fault short_trim_bit must fail; row
        model_agreement; pytest known answers of the transfer.
@@ -534,7 +534,7 @@ following table, each with the run or row that covers it.
      - Open for the trim, done for the model. The model takes each
        corner's own bit weights and the correction's own move (design notes
        11.2). A trim gain that follows the part's own offset was not
-       attempted in this cut. In the clean-clone run of 0d6c822 d is
+       attempted in this cut. In the clean-clone run of 4d5fcaf d is
        0.447 mV at ss_cold and 0.551 mV at ff_hot against sigma_n of 0.315
        and 0.442 mV. Pending as trim_gain_follows_offset.
      - Offset bench residual_move and make fit (d and its fit on the
@@ -605,7 +605,7 @@ following table, each with the run or row that covers it.
        nominal part's noise estimate at its corner, and make fit prints the
        median with its 90 % bootstrap band: 0.937, 0.778 and 0.550 against
        the model's 0.931, 0.760 and 0.729 in the clean-clone run of
-       0d6c822, which agree at tt and ss_cold but not at ff_hot. The length
+       4d5fcaf, which agree at tt and ss_cold but not at ff_hot. The length
        drift was not attempted. Pending as transistor_entropy_ff_hot and,
        since signoff has no median statistic, median_entropy_statistic.
      - The offset bench's entropy of its own residuals beside the model's at
@@ -641,7 +641,7 @@ following table, each with the run or row that covers it.
        with ln E quadratic in the units on, fitted at code 31 and at full
        scale (design notes 9.1). Row model_agreement's per-seed check
        bisects each seed's own set bits, and its worst seed is 0.109 mV in
-       the clean-clone run of 0d6c822.
+       the clean-clone run of 4d5fcaf.
      - Row model_step; the planted fault short_trim_bit; row
        model_agreement; pytest known answers of the transfer.
    * - G3

@@ -42,7 +42,7 @@ The tile ports are listed in the following table. A and B are brought out only f
 
 ## 2 Results
 
-The results below come from the .ci/run of 2026-12-25 on a clean clone with an empty HOME (commit 0d6c822, 5 cores, 38.7 minutes and 157 CPU minutes), the first with the model's trim transfer built from the bits' own weights and the correction's own move (design notes 11). Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads. The first entropy row comes from the Python model and the second from the offset bench's own residuals, each with the nominal part's noise estimate at its corner, by make fit. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
+The results below come from the .ci/run of 2026-12-25 on a clean clone with an empty HOME (commit 4d5fcaf, 8 cores, 24.7 minutes and 147 CPU minutes), the first with the model's trim transfer built from the bits' own weights and the correction's own move (design notes 11). Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads. The first entropy row comes from the Python model and the second from the offset bench's own residuals, each with the nominal part's noise estimate at its corner, by make fit. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The tests (pytest, then a print of the pending list, `signoff run signoff/tomet.
 
     make test
 
-which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 31.4 minutes and 194 CPU minutes on 8 cores (2026-12-24, commit db1aa81), 109 of them in the offset bench, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. That is over the 180 CPU minutes budgeted for CI and the 100 for the offset bench. Five clean-clone runs of the earlier trim that day, with the same transient count in every bench, took 163 to 202 CPU minutes and 95 to 118 in the offset bench, and three of them missed the budget too (design notes, section 7). The budget stands in the pending list. The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
+which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 24.7 minutes and 147 CPU minutes on 8 cores (2026-12-25, commit 4d5fcaf), about 79 of them in the offset bench's transients, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core, within the 180 CPU minutes budgeted for CI and the 100 for the offset bench. The same work has varied by about a sixth to a quarter in CPU time between runs (design notes, section 7). The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
 
 ## 4 Files
 

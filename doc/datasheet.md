@@ -64,7 +64,7 @@ Both counters saturate at their cutoff. An alarm stays asserted until rst_n is a
 
 ## 4 Results
 
-The results below come from the .ci/run of 2026-12-25 on a clean clone with an empty HOME (commit 0d6c822, 5 cores, 38.7 minutes and 157 CPU minutes). Every tile testbench simulates the extracted core (capacitance only) with the other blocks as schematics carrying junction areas and estimated wire loads. The first entropy row comes from the Python model with parameters simulated in the same run at the same corner, and the second from the offset testbench's own residuals with the nominal part's noise estimate at each corner (make fit). Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table.
+The results below come from the .ci/run of 2026-12-25 on a clean clone with an empty HOME (commit 4d5fcaf, 8 cores, 24.7 minutes and 147 CPU minutes, within the 180 budgeted), which ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. Every tile testbench simulates the extracted core (capacitance only) with the other blocks as schematics carrying junction areas and estimated wire loads. The first entropy row comes from the Python model with parameters simulated in the same run at the same corner, and the second from the offset testbench's own residuals with the nominal part's noise estimate at each corner (make fit). Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|

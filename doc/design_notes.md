@@ -240,6 +240,7 @@ The CI budget is 180 CPU minutes, with at most 100 in the offset bench. The whol
 | clean clone, commit 8eba9ba | same, only documents, plots and the pending list changed | 31.5 | 199 | 118.6 |
 | clean clone, commit 1cbae6d | same, only comments in the trim cell changed | 31.3 | 189 | 102.7 |
 | clean clone, commit 0d6c822, 2026-12-25, on 5 cores (taskset), stopped by SIGNOFF FAIL before the core's configuration | model from bit weights with the correction's own move (11.1, 11.2), noise on the nominal part (9.2.4) | 38.7 | 156.6 (155.6 user and 0.9 system) | 79.3, its transients alone |
+| clean clone, commit 4d5fcaf, 2026-12-25, SIGNOFF OPEN for the tile and SIGNOFF PASS for the core | same circuits and benches, documents and the pending list changed | 24.7 | 147.2 (146.3 user and 0.9 system) | 78.6, its transients alone |
 
 The five runs from 8222b30 to 669ebe0 gave the same 452 figures with the same transient count in every bench, and 8eba9ba and 1cbae6d gave the same figures as db1aa81. The CPU time of the main benches is listed below from their own figures (minutes, at tt, ss_cold and ff_hot where three are given).
 
@@ -254,6 +255,7 @@ The five runs from 8222b30 to 669ebe0 gave the same 452 figures with the same tr
 | 8eba9ba | 35.0, 47.4, 36.1 | | | |
 | 1cbae6d | 31.3, 39.9, 31.5 | | | |
 | 0d6c822 | 29.3, 27.1, 22.9 | 7.8 | 2.9, 5.7, 3.8 | 4.0, 9.9, 8.0 |
+| 4d5fcaf | 27.2, 27.7, 23.7 | 6.6 | 2.7, 5.1, 3.3 | 3.7, 8.8, 7.0 |
 
 In the run of 2026-12-23 the tile bench took about 2 minutes a corner (one 128-cycle run each), the resolve, noise, power, clkgen, outlatch and startup benches under 0.4 each (3 runs each, power 1), tomet_core.toml (DRC, LVS, extraction, core deck, fault) and logic (Icarus Verilog, both testbenches) about 0.5 each, and flow (Yosys and the stock OpenROAD flow, two threads) about 1.6. A decision transient of the whole tile took 1.16 to 1.52 s of CPU there (mean per bench and corner), of which the operating point is about 0.3 s. The transients of each bench are listed below (at tt, ss_cold and ff_hot, a part for offset and offset_vdd).
 
@@ -264,7 +266,7 @@ In the run of 2026-12-23 the tile bench took about 2 minutes a corner (one 128-c
 | work tree after 6.15 | 25 to 39 on average | | | |
 | 8222b30 to 669ebe0 | 27.6, 35.9, 33.0 | 9.5 | 150, 243, 199 | 175, 285, 279 |
 | db1aa81 | 27.1, 35.8, 33.4, within 2 % of the earlier trim | | | |
-| 0d6c822 | 37.2, 35.8, 33.4 | 9.4 | 142, 257, 193 | 195, 478, 434 |
+| 0d6c822 and 4d5fcaf | 37.2, 35.8, 33.4 | 9.4 | 142, 257, 193 | 195, 478, 434 |
 
 Each search now steps out from the part's best guess by 1, 2, 4 ... times a first step until BIT flips and bisects the last step, from zero in 1 mV steps for the untrimmed offset, from the code that it and a 0.66 mV unit predict for the trim code, from the trim point's residual in 0.4 mV steps for the corner's, from the moved residual in 0.25 mV steps for the corner's untrimmed offset, and from the first reading in 0.05 mV steps for the repeat. Decisions are kept by conditions, code and input, so the gap run's or code search's decision at zero is not run again, and a change of conditions forgets them. The checks against the fixed bracket are listed below.
 
@@ -274,7 +276,7 @@ Each search now steps out from the part's best guess by 1, 2, 4 ... times a firs
 | trim_dac at ss_cold | 7.2 minutes | 5.1 minutes, every code within 0.05 mV |
 | entropy at ss_cold | 320 transients | 240, same median entropy to 1e-4 |
 
-The same work varies in CPU time by about a quarter between runs on this machine, for a cause not found in the project. A transient took 7 to 42 % more CPU per bench and corner in the run of 55269c1 than in that of 8222b30, with no other job of this project running, and seed 1 at tt took 2.12 s a transient in the run of 8222b30, 1.84 s in that of 55269c1 and 1.44 to 1.57 s alone afterwards (`signoff sim ... offset --corner tt --samples 2`). The 163 minutes of 8222b30 left too little margin, two of the five runs of the earlier trim met both budgets while their mean of 186 CPU minutes does not, and db1aa81 missed both, so the budget stays open in the pending list. Fewer transients a part in the offset bench, or a shorter decision transient that leaves every figure in place, has not been tried.
+The same work varies in CPU time by about a quarter between runs on this machine, for a cause not found in the project. A transient took 7 to 42 % more CPU per bench and corner in the run of 55269c1 than in that of 8222b30, with no other job of this project running, and seed 1 at tt took 2.12 s a transient in the run of 8222b30, 1.84 s in that of 55269c1 and 1.44 to 1.57 s alone afterwards (`signoff sim ... offset --corner tt --samples 2`). The 163 minutes of 8222b30 left too little margin, two of the five runs of the earlier trim met both budgets while their mean of 186 CPU minutes does not, and db1aa81 missed both. The runs of 0d6c822 and 4d5fcaf, with the same figures and transient counts, took 157 and 147 CPU minutes with the offset bench's transients at 79.3 and 78.6, a transient taking 1.1 to 1.2 s of CPU against 1.3 to 1.5 s in the runs of 2026-12-24, for a cause not found in the project. The run of 4d5fcaf meets both budgets with 33 CPU minutes to spare, more than a sixth, so the budget has left the pending list. The offset bench's noise estimates and its Python work are not timed on their own. A two-seed run at tt took 101 s of user time against 94 s in its transients (`signoff sim ... offset --corner tt --samples 2`, work tree), about 4 s a part, which over 120 parts would add some 8 minutes to the 78.6.
 
 By rusage on one part at tt the operating point takes 278 of the about 1030 Newton iterations of a decision (27 %), and the matrix load 94 % of the analysis time. The bench already skips the plain Newton attempt (6.11) and goes straight to dynamic gmin stepping. The cuts tried are listed below (scratch scripts on the injection bench).
 
@@ -663,7 +665,7 @@ The transfer of 9.1 replaced the interpolation in log2 between the codes +-2^k, 
 
 ### 11.2 The correction's own move
 
-The offset bench's fit splits the transistors' residual by term (make fit on the 40 seeds of the clean-clone .ci/run of commit 0d6c822, the same figures as a work-tree run of commit c202361), as listed below with each term's share of the variance.
+The offset bench's fit splits the transistors' residual by term (make fit on the 40 seeds of the clean-clone .ci/run of commit 4d5fcaf, the same figures as a work-tree run of commit c202361), as listed below with each term's share of the variance.
 
 | Term | Sigma at ss_cold (mV) | Share | Sigma at ff_hot (mV) | Share |
 |---|---|---|---|---|
@@ -726,7 +728,7 @@ The window of attempt 9 removes the switches' drift and meets every trim_dac and
 
 ### 11.4 Transistors' own entropy and the model
 
-The clean-clone .ci/run of commit 0d6c822 (2026-12-25, 5 cores, extracted core) gave the figures below, with make fit on its offset run for the transistors. Its sign-off ended SIGNOFF FAIL only because the pending row of the ss_cold spread goal named the goal without its bound, which signoff reports as model_spread_ratio_ss_cold/max, and the row was renamed.
+The clean-clone .ci/run of commit 0d6c822 (2026-12-25, 5 cores, extracted core) gave the figures below, with make fit on its offset run for the transistors, and that of commit 4d5fcaf (8 cores) gave the same figures. The first ended SIGNOFF FAIL only because the pending row of the ss_cold spread goal named the goal without its bound, which signoff reports as model_spread_ratio_ss_cold/max, and the row was renamed.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
