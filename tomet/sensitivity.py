@@ -127,14 +127,19 @@ def perturbations(kind, width, length):
     ]
 
 
-def sensitivities(bench, reader, devices):
-    """Offset move for one sigma of every term of every device, in volts."""
+def sensitivities(bench, reader, devices, base=None, terms=None):
+    """Offset move for one sigma of every term of every device, in volts.
+
+    base is the read of the unmoved part at the present code, the reader's
+    own offset at code 0 when omitted, and terms keeps the first terms only.
+    """
+    base = reader.offset if base is None else base
     moves = []
     for instance, kind, width, length, _ in devices:
-        for parameter, nominal, moved in perturbations(kind, width, length):
+        for parameter, nominal, moved in perturbations(kind, width, length)[:terms]:
             bench.session.command(f"alter @{instance}[{parameter}] = {moved!r}")
             try:
-                moves.append(reader.read(reader.offset) - reader.offset)
+                moves.append(reader.read(base) - base)
             finally:
                 bench.session.command(f"alter @{instance}[{parameter}] = {nominal!r}")
     return numpy.array(moves)
@@ -193,16 +198,9 @@ def trim_moves(bench, reader, devices, code, base):
     read share.
     """
     bench.set_code(code)
-    moves = []
-    for instance, kind, width, length, _ in devices:
-        for parameter, nominal, moved in perturbations(kind, width, length)[:len(TRIM_TERMS)]:
-            bench.session.command(f"alter @{instance}[{parameter}] = {moved!r}")
-            try:
-                moves.append(reader.read(base) - base)
-            finally:
-                bench.session.command(f"alter @{instance}[{parameter}] = {nominal!r}")
+    moves = sensitivities(bench, reader, devices, base, len(TRIM_TERMS))
     bench.set_code(0)
-    return numpy.array(moves)
+    return moves
 
 
 def read_share(read_change, bisected_change):
