@@ -15,12 +15,13 @@ from tomet.model import (BITS, CODE_MAX, MIDPOINT, TRANSFER_CODES, ModelError, P
                          landing_kappa, landing_step)
 from tomet.ngspice import SimulationError
 from tomet.search import MeasurementError, bisect_from
-from tomet.sensitivity import (TRIM_TERMS, LinearRead, decision_noise, group_figures, latch_devices,
+from tomet.sensitivity import (SHARE_CODES, TRIM_TERMS, LinearRead, decision_noise, group_figures, latch_devices,
                                correction_scatter, read_offsets, read_shares, sensitivities, term_groups,
                                trim_devices, trim_moves)
-from tomet.tilebench import TRIM_POINT, InjectionBench
+from tomet.tilebench import TRIM_POINT, WARM_UP, InjectionBench
 
 RESOLUTION      = 0.05e-3
+CLOCKED_CODES   = (8, MIDPOINT, CODE_MAX)
 READ_STEP       = 0.05e-3   # first step out from a linear read
 FALLBACK_STEP   = 0.5e-3    # first step out from a guess that was not read
 
@@ -33,11 +34,11 @@ SCALING_CODE = 16
 
 
 def offsets_at(bench, reader, codes, expected=None):
-    """Offset at each code, bisected out from a linear read, and the reads.
+    """Offset at each code from a linear read, bisected at the share codes, and the reads.
 
     expected holds offsets of the same codes at the trim point, which guess
     the reads at the corner. A read that does not settle leaves the guess,
-    with a wider first step, and no read for that code.
+    with a wider first step, and no read for that code, and is bisected.
     """
     offsets, reads = {0: reader.offset}, {0: reader.offset}
     for side in (1, -1):
@@ -55,17 +56,57 @@ def offsets_at(bench, reader, codes, expected=None):
             except MeasurementError as error:
                 print(f"note: code {code:+d}: {error}", file=sys.stderr)
                 guess, step = start, FALLBACK_STEP
-            offsets[code] = bisect_from(bench.decide, guess, step, RESOLUTION)
+            offsets[code] = guess
+            if abs(code) in SHARE_CODES or code not in reads:
+                offsets[code] = bisect_from(bench.decide, guess, step, RESOLUTION)
             previous = code
     bench.set_code(0)
     offsets[0] = bisect_from(bench.decide, reader.offset, READ_STEP, RESOLUTION)
     return offsets, reads
 
 
+def clocked_offsets(bench, first):
+    """Offsets of the clocked tile at every code of first, and the ratios read.
+
+    The clocked tile is read at code 0 and at CLOCKED_CODES on each side,
+    each code in a run of its own from the operating point. Every other
+    code takes its first-decision change times the clocked-over-first ratio
+    of its side, a line in the code fitted to those reads. A code read in a
+    clocked run costs about twenty first decisions.
+    """
+    bench.warm_up = WARM_UP
+    bench.restart()
+    bench.set_code(0, first[0])
+    zero = bisect_from(bench.decide, first[0], READ_STEP, RESOLUTION / 4)
+    offsets, ratios, fit_error = {0: zero}, {}, 0.0
+    for side in (1, -1):
+        growth = 1.05
+        for code in CLOCKED_CODES:
+            change = first[side * code] - first[0]
+            guess = zero + growth * change
+            bench.set_code(side * code, guess)
+            clocked = bisect_from(bench.decide, guess, 4 * RESOLUTION, RESOLUTION)
+            growth = ratios[side * code] = (clocked - zero) / change
+        slope, intercept = numpy.polyfit(CLOCKED_CODES, [ratios[side * code] for code in CLOCKED_CODES], 1)
+        for code in first:
+            if code * side > 0:
+                offsets[code] = zero + (intercept + slope * abs(code)) * (first[code] - first[0])
+        for code in CLOCKED_CODES:
+            read = zero + ratios[side * code] * (first[side * code] - first[0])
+            fit_error = max(fit_error, abs(offsets[side * code] - read))
+    bench.warm_up = 0
+    bench.restart()
+    bench.set_code(0)
+    return offsets, ratios, fit_error
+
+
 def characterise(bench, devices, trim, codes, expected=None):
     """Mismatch moves, trim offsets and correction moves of the part at the present conditions.
 
-    The correction moves are the legs' own, each at its bit's code, and
+    Each is read in the first decision after an operating point, because a
+    device parameter takes effect only in a new run, and some 150 runs of
+    seven clocked cycles would cost about 35 CPU minutes a corner. The
+    correction moves are the legs' own, each at its bit's code, and
     those of the scaling devices at SCALING_CODE. A leg's move is scaled
     from the linear read to the bisection by side B's read share. The
     scaling devices' moves are left as read, because the evaluate
@@ -77,7 +118,7 @@ def characterise(bench, devices, trim, codes, expected=None):
     moves = sensitivities(bench, reader, devices)
     offsets, reads = offsets_at(bench, reader, codes, expected)
     shares = read_shares(offsets, reads)
-    offsets = read_offsets(offsets, reads, shares)
+    offsets = read_offsets(offsets, reads, shares, [abs(code) for code in codes if abs(code) not in SHARE_CODES])
     if trim is None:
         return moves, offsets, None
 
@@ -98,7 +139,7 @@ def measure(folder, header, netlist, corner):
     figures = {}
     noise = decision_noise(folder, header, netlist)
 
-    bench = InjectionBench(folder, header, netlist)
+    bench = InjectionBench(folder, header, netlist, warm_up=0)
     try:
         devices = latch_devices(bench.session)
         trim = trim_devices(bench.session)
@@ -107,18 +148,22 @@ def measure(folder, header, netlist, corner):
         # The correction's own move is zero at the trim point, so its reads
         # are left out there.
         at_corner = corner != TRIM_POINT
-        moves, offsets, reads = characterise(bench, devices, trim if at_corner else None, CODES)
+        moves, first, reads = characterise(bench, devices, trim if at_corner else None, CODES)
+        offsets, ratios, fit_error = clocked_offsets(bench, first)
 
         # ---- corner, same part ----
-        corner_moves, corner_offsets, corner_reads = moves, offsets, reads
+        corner_moves, corner_first, corner_reads, corner_offsets = moves, first, reads, offsets
+        corner_ratios, corner_fit_error = ratios, fit_error
         if at_corner:
             bench.set_code(0)
             bench.set_conditions(*corner)
-            corner_moves, corner_offsets, corner_reads = characterise(bench, devices, trim, CODES, offsets)
+            corner_moves, corner_first, corner_reads = characterise(bench, devices, trim, CODES, first)
+            corner_offsets, corner_ratios, corner_fit_error = clocked_offsets(bench, corner_first)
     finally:
         bench.close()
-        figures["transients"] = bench.transients
-        figures["transient_cpu_ms"] = 1e3 * bench.cpu / max(bench.transients, 1)
+        figures["decisions"] = bench.decisions
+        figures["runs"] = bench.runs
+        figures["simulation_cpu_s"] = bench.cpu
 
     drift = corner_moves - moves
     variance = float(numpy.sum(moves ** 2))
@@ -127,7 +172,12 @@ def measure(folder, header, netlist, corner):
 
     leg_scatter, gains = numpy.zeros(BITS), numpy.zeros(len(TRIM_TERMS) * len(trim[1]))
     if reads is not None:
-        changes = (offsets[SCALING_CODE] - offsets[0], corner_offsets[SCALING_CODE] - corner_offsets[0])
+        # The legs' moves are read in the first decision, so each bit's is
+        # scaled by that bit's clocked change over its first-decision one.
+        for condition, clocked, early in ((reads, offsets, first), (corner_reads, corner_offsets, corner_first)):
+            growth = [(clocked[1 << bit] - clocked[0]) / (early[1 << bit] - early[0]) for bit in range(BITS)]
+            condition["legs"] = condition["legs"] * numpy.array(growth)[:, None]
+        changes = (first[SCALING_CODE] - first[0], corner_first[SCALING_CODE] - corner_first[0])
         leg_scatter, gains = correction_scatter(devices, trim[1], (moves, corner_moves), reads, corner_reads,
                                                 changes)
     transfer = Transfer(offsets)
@@ -183,6 +233,10 @@ def measure(folder, header, netlist, corner):
         for bit in range(BITS):
             figures[f"weight_{name}{bit}_mv"] = transfer.weight(side, bit) * 1e3
             figures[f"corner_weight_{name}{bit}_mv"] = parameters.corner.weight(side, bit) * 1e3
+        figures["clocked_fit_error_mv"] = max(fit_error, corner_fit_error) * 1e3
+        for code in CLOCKED_CODES:
+            figures[f"clocked_ratio_{name}{code}"] = ratios[side * code]
+            figures[f"corner_clocked_ratio_{name}{code}"] = corner_ratios[side * code]
         figures[f"middle_{name}_mv"] = (offsets[side * MIDPOINT] - offsets[0]) * 1e3
         figures[f"full_{name}_mv"] = (offsets[side * CODE_MAX] - offsets[0]) * 1e3
         figures[f"corner_middle_{name}_mv"] = (corner_offsets[side * MIDPOINT] - corner_offsets[0]) * 1e3

@@ -9,9 +9,9 @@
 * leaves out the noise added while the common mode falls from the pre-charge
 * level, because ngspice has no periodic noise analysis. The pre-charge
 * figure is the noise frozen onto the nodes at release, kept for comparison.
-* The injection capacitors of the bench stay on A and B, about 13.5 fF on
-* each, which a product instance does not have, so the estimate is low by a
-* few per cent. The deck prints bench_caps_on_node to say so.
+* The bench's 1 fF injection capacitors stay on A and B, about 1.3 % of a
+* node, so the estimate is low by under 1 %. The metastable point is a DC
+* state of the released latch, which holds no memory of earlier cycles.
 .param vcm=0.6
 .csparam supply={vdd}
 
@@ -59,7 +59,6 @@ let noise_pre_down = onoise_total*1e3
 set down = "$&noise_pre_down"
 
 let noise_precharge_mv = min(min($pre0, $up), $down)
-echo "bench_caps_on_node = 1"
 echo "meta_split_mv = $split_value"
 echo "meta_cm_v = $cm_value"
 echo "noise_mv = $meta"

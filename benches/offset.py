@@ -46,6 +46,12 @@ UNIT_GUESS       = 0.61e-3
 # untrimmed offset, because they are held to 0.6 mV.
 RESIDUAL_RESOLUTION = 0.05e-3
 
+# Every decision is the first after the operating point. Seven clocked
+# cycles before each would cost about 190 CPU minutes over the 120 parts and
+# corners, where the sign-off allows 100, so the clocked reading is listed
+# as pending.
+FIRST_CYCLE = 0
+
 
 def trimmed(bench, untrimmed):
     def residual_at(code):
@@ -186,7 +192,7 @@ def main():
 
     corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
     bench = InjectionBench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                           os.environ["SIGNOFF_NETLIST"], subvdd=not options.baseline)
+                           os.environ["SIGNOFF_NETLIST"], subvdd=not options.baseline, warm_up=FIRST_CYCLE)
     try:
         figures = measure(bench, corner, options.baseline)
     except (SimulationError, MeasurementError) as error:
@@ -196,9 +202,10 @@ def main():
         bench.close()
 
     figures["coupling_ratio"] = bench.ratio
-    figures["transients"] = bench.transients
+    figures["decisions"] = bench.decisions
+    figures["runs"] = bench.runs
     figures["slow_decisions"] = bench.slow_decisions
-    figures["transient_cpu_ms"] = 1e3 * bench.cpu / bench.transients
+    figures["simulation_cpu_s"] = bench.cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -20,12 +20,13 @@ VT6    t6     0      0
 XCLKB  clk    clkin  vddb 0 sg13g2_buf_4
 
 * ---- injection network ----
-* Kit resistors give the source its impedance, kit MIM capacitors couple
-* the step onto the floating nodes inside the non-overlap gap.
+* Kit resistors give the source its impedance. The coupling capacitors load
+* each node by about 1.3 %, as a product instance leaves A and B open. The
+* kit's smallest MIM capacitor is about twice this, so they are ideal.
 XRA    ina    ina2   0 rppd w=1u l=3.8u b=0
 XRB    inb    inb2   0 rppd w=1u l=3.8u b=0
-XCA    ina2   a      cap_cmim w=3u l=3u
-XCB    inb2   b      cap_cmim w=3u l=3u
+CA     ina2   a      1f
+CB     inb2   b      1f
 
 * ---- tile and its load ----
 XTILE  clk subvdd t0 t1 t2 t3 t4 t5 t6 bit a b vdd 0 tomet_tile

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tomet.ngspice import SimulationError
 from tomet.search import MeasurementError
 from tomet.tilebench import TRIM_POINT, InjectionBench
-from tomet.transfer import CODES, measure_offsets, steps, trim_figures
+from tomet.transfer import CODES, REFERENCE_CODES, measure_offsets, steps, trim_figures
 
 
 def main():
@@ -20,10 +20,7 @@ def main():
                            os.environ["SIGNOFF_NETLIST"])
     try:
         if corner != TRIM_POINT:
-            reference = measure_offsets(bench, [-63, 63])
-            # The coupling ratio is read on the way into the corner, and the
-            # legs' gates load one node more than the other at a nonzero code.
-            bench.set_code(0)
+            reference = measure_offsets(bench, REFERENCE_CODES)
             bench.set_conditions(*corner)
         offsets = measure_offsets(bench, CODES)
         if corner == TRIM_POINT:
@@ -41,8 +38,9 @@ def main():
             print(f"note: offset does not fall from code {low} to {high} ({step * 1e3:+.3f} mV)",
                   file=sys.stderr)
     figures = trim_figures(offsets, reference)
-    figures["transients"] = bench.transients
-    figures["transient_cpu_ms"] = 1e3 * bench.cpu / bench.transients
+    figures["decisions"] = bench.decisions
+    figures["cycles"] = bench.cycles
+    figures["cpu_s"] = bench.cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

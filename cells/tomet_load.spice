@@ -36,6 +36,13 @@ XMCB   VPC    VBP    FB   VDD sg13_lv_pmos w=2u   l=1u    ng=2  ; mirror of XMCA
 XMJA   A      LDEN   VPC  VSS sg13_lv_nmos w=4u   l=0.13u ng=2  ; 1u left the nodes 30 mV low at ss_cold
 XMJB   B      LDEN   VPC  VSS sg13_lv_nmos w=4u   l=0.13u ng=2  ; mirror of XMJA
 
+* ---- node capacitors ----
+* The legs' correction and the charge of the nodes' switches both scale
+* with the node's capacitance, and the legs are sized for a node of about
+* 90 fF. The drift of the trim's switches at ss_cold falls with it.
+XCNA   A      VSS    cap_cmim w=3u l=3u  ; 13.5 fF
+XCNB   B      VSS    cap_cmim w=3u l=3u  ; mirror of XCNA
+
 * ---- baseline ----
 * With SUBVDD low VPC is tied to VDD and the core pre-charges to VDD, with
 * loads and feeds removed.

@@ -681,3 +681,9 @@ following table, each with the run or row that covers it.
        sample and a settling count set from VG's recovery at ss_cold. CPU for
        the transistor runs is freed elsewhere in CI.
      - Not built yet; the transistor-in-the-loop bench at every corner.
+   * - H1
+     - The injection benches loaded each node with 13.5 fF and decided first
+       after the operating point; clocked on 1 fF the top step read 1.06 mV.
+     - serious
+     - 13.5 fF MIM capacitor on each node in the load cell (design notes 12).
+     - Row trim_step_top.

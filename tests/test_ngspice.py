@@ -105,6 +105,53 @@ def test_circuit_stays_loaded_across_changes(rc):
     assert first == pytest.approx(1 - math.exp(-1), rel=0.01)
 
 
+def test_a_halted_transient_resumes_where_it_stopped(rc):
+    reached = rc.run_until(2e-6, "tran 5n 6u")
+    assert 2e-6 < reached < 2.1e-6
+    assert rc.vector("time")[-1] == reached
+    rc.run_until(4e-6)
+    assert rc.value_at("out", 3e-6) == pytest.approx(1 - math.exp(-2), rel=0.01)
+
+
+def test_a_resume_with_nothing_halted_raises(rc):
+    with pytest.raises(SimulationError):
+        rc.run_until(1e-6)
+
+
+def test_a_halt_beyond_the_end_raises(rc):
+    with pytest.raises(SimulationError):
+        rc.run_until(9e-6, "tran 5n 6u")
+
+
+def test_a_source_altered_while_halted_acts_on_resume(rc):
+    rc.run_until(0.5e-6, "tran 5n 6u")
+    rc.command("alter @v1[pulse] = [ 0 2 1u 1p 1p 1 2 ]")
+    rc.run_until(4e-6)
+    assert rc.value_at("out", 3e-6) == pytest.approx(2 * (1 - math.exp(-2)), rel=0.01)
+
+
+def test_a_fork_sees_the_halted_state_and_leaves_it_as_it_was(rc):
+    rc.run_until(2e-6, "tran 5n 6u")
+
+    def further(session):
+        session.command("alter @v1[pulse] = [ 0 2 1u 1p 1p 1 2 ]")
+        session.breakpoint(2.5e-6)
+        session.run_until(4e-6)
+        return session.value_at("out", 3e-6)
+
+    moved, cpu = rc.fork(further)
+    assert moved > 1 - math.exp(-2) + 0.3
+    assert cpu >= 0.0
+    rc.run_until(4e-6)
+    assert rc.value_at("out", 3e-6) == pytest.approx(1 - math.exp(-2), rel=0.01)
+
+
+def test_an_error_in_a_fork_is_raised_here(rc):
+    rc.run_until(2e-6, "tran 5n 6u")
+    with pytest.raises(SimulationError):
+        rc.fork(lambda session: session.command("no_such_command"))
+
+
 def test_alterparam_reaches_the_next_transient(tmp_path):
     with Session(write_deck(tmp_path, "parameter", RC_PARAMETER)) as session:
         session.alterparam(rload="4k")

@@ -188,6 +188,9 @@ class Bench:
     def set_code(self, code):
         self.codes.append(code)
 
+    def alter_device(self, instance, parameter, value):
+        self.session.command(f"alter @{instance}[{parameter}] = {value!r}")
+
 
 def test_each_trim_move_is_one_read_of_one_term_and_the_part_is_restored():
     session = Listing(TRIM_LISTING)

@@ -4,6 +4,9 @@
 
 import ctypes
 import os
+import pickle
+import resource
+import sys
 
 import numpy
 
@@ -94,6 +97,8 @@ class _Library:
         handle.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         handle.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         handle.ngSpice_CurPlot.restype = ctypes.c_char_p
+        handle.ngSpice_SetBkpt.argtypes = [ctypes.c_double]
+        handle.ngSpice_SetBkpt.restype = ctypes.c_bool
 
         # The shared library reads .spiceinit only from the working folder or
         # the passwd home, never from SPICE_USERINIT_DIR, so it is started
@@ -229,6 +234,77 @@ class Session:
                 raise SimulationError(f"'{line}' produced no plot")
             self.plot = plot
         return lines
+
+    # ------------------------------------------------------------------------
+    # Halted transients
+    # ------------------------------------------------------------------------
+
+    def run_until(self, time, analysis=None):
+        """Runs the transient to the first time point past time and halts it there.
+
+        With analysis the transient is started anew from its operating point,
+        otherwise the halted one is resumed. Sources altered while it is
+        halted take effect when it resumes, but device parameters and the
+        temperature do not, as they are read when an analysis starts.
+        """
+        self.command("delete all")
+        self.command(f"stop when time > {time!r}")
+        if analysis is not None:
+            self.command(analysis)
+        else:
+            if self.plot is None:
+                raise SimulationError("no halted transient to resume")
+            self.command("resume")
+        reached = self.vector("time")[-1]
+        if reached <= time:
+            raise SimulationError(f"the transient ended at {reached:g} s, before {time:g} s")
+        return reached
+
+    def breakpoint(self, time):
+        """Adds a time point to a halted transient, for a source edge set after it started."""
+        if not _library.handle.ngSpice_SetBkpt(float(time)):
+            raise SimulationError(f"ngspice refused a breakpoint at {time:g} s")
+
+    def fork(self, work):
+        """Returns work(self) as run in a copy of this process.
+
+        The copy starts from the circuit's present state, a halted transient
+        included, and its changes are lost with it, so every call sees the
+        same state. An exception in the copy is raised here. The copy's CPU
+        time is returned with the result.
+        """
+        if _library.owner is not self:
+            raise SimulationError("the Session is closed")
+        sys.stdout.flush()
+        sys.stderr.flush()
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        reader, writer = os.pipe()
+        pid = os.fork()
+        if pid == 0:
+            os.close(reader)
+            try:
+                payload = pickle.dumps((True, work(self)))
+            except BaseException as error:
+                try:
+                    payload = pickle.dumps((False, error))
+                except Exception:
+                    payload = pickle.dumps((False, SimulationError(f"{type(error).__name__}: {error}")))
+            with os.fdopen(writer, "wb") as pipe:
+                pipe.write(payload)
+            os._exit(0)
+
+        os.close(writer)
+        with os.fdopen(reader, "rb") as pipe:
+            payload = pipe.read()
+        _, status = os.waitpid(pid, 0)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        if status != 0 or not payload:
+            raise SimulationError(f"the forked simulation ended with status {status} and no result")
+        done, value = pickle.loads(payload)
+        if not done:
+            raise value
+        return value, cpu
 
     def alterparam(self, **values):
         for name, value in values.items():

@@ -111,7 +111,7 @@ def transfer(spec, folder):
         axes.plot(codes, offsets, ".-", color=COLOURS[corner], label=corner)
     axes.set_xlabel("trim code")
     axes.set_ylabel("offset (mV)")
-    axes.set_title("Trim transfer, nominal part, extracted core")
+    axes.set_title("Trim transfer of the clocked tile, nominal part, extracted core")
     axes.legend()
     save(figure, folder, "trim_transfer.png")
 

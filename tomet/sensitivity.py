@@ -137,11 +137,11 @@ def sensitivities(bench, reader, devices, base=None, terms=None):
     moves = []
     for instance, kind, width, length, _ in devices:
         for parameter, nominal, moved in perturbations(kind, width, length)[:terms]:
-            bench.session.command(f"alter @{instance}[{parameter}] = {moved!r}")
+            bench.alter_device(instance, parameter, moved)
             try:
                 moves.append(reader.read(base) - base)
             finally:
-                bench.session.command(f"alter @{instance}[{parameter}] = {nominal!r}")
+                bench.alter_device(instance, parameter, nominal)
     return numpy.array(moves)
 
 
@@ -264,8 +264,8 @@ def read_shares(offsets, reads):
     return shares
 
 
-def read_offsets(offsets, reads, shares):
-    """Offsets of the small codes from their reads, scaled by the side's share.
+def read_offsets(offsets, reads, shares, codes=READ_CODES):
+    """Offsets of the given code magnitudes from their reads, scaled by the side's share.
 
     A bisected change of under 4 mV carries its 0.05 mV resolution twice,
     which at the corner is as large as the trim gain's move on the first
@@ -273,7 +273,7 @@ def read_offsets(offsets, reads, shares):
     """
     refined = dict(offsets)
     for code, read in reads.items():
-        if code and abs(code) in READ_CODES:
+        if code and abs(code) in codes:
             refined[code] = offsets[0] + (read - reads[0]) / shares[1 if code > 0 else -1]
     return refined
 

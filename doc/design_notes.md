@@ -748,3 +748,87 @@ Row entropy is met by the model. The model agrees with the transistors' median w
 ### 11.5 Not attempted in this cut
 
 The trim gain that follows the part's own offset over the corners and the passive corners (review items F3 and F5) and a smaller pull-down length drift at ff_hot were not attempted, because the trim's switches came first and were not kept. make crossings was not rerun, because no circuit has changed since commit db1aa81, whose crossings 10.17 gives.
+
+## 12 Clocked tile on the product's node, fifth cut
+
+Until section 11 the injection testbenches coupled their input through 13.5 fF kit capacitors behind rppd resistors and decided in the first cycle after the operating point. A product instance has neither: A and B carry only the tile's own capacitance, and every decision follows many clocked cycles. Figures below are from `signoff sim` runs of the work tree or of scratch work trees on 2026-12-25 and 26 (extracted core, other blocks as schematics), unless a note names the sign-off run.
+
+### 12.1 The clocked testbench
+
+tomet/tilebench.py holds one part in one ngspice process. A run starts from the operating point at one code and one set of conditions, is clocked at 100 MHz through the kit buffer and halts before its decision cycle, and every decision of the run is that cycle, taken in a forked copy of the halted process. The cycles before it are injected 25 mV either side of the expected flip point, so that they decide alternately as a trimmed part's random bits would, and the last of them always decides the same way. The injection capacitors are 1 fF, about 1.3 % of a node (the kit's smallest MIM capacitor is about 2.1 fF, so they are ideal). The step limit is 200 ps, which moved the nominal code-63 offset at ff_hot by 0.012 mV against 100 ps at 0.95 times the CPU time, and BIT is first read 1.2 ns after EVA. The findings that set this design are listed below (nominal part, ff_hot unless stated, offsets to 0.01 mV).
+
+| Finding | Figures |
+|---|---|
+| cycles from the operating point, code 63, no input before the decision | offset -51.57, -54.43, -56.91, -58.89, -59.67, -60.18, -60.30 and -60.33 mV after 0, 1, 2, 4, 7, 15, 31 and 63 cycles, VBP settling 37 mV above its DC level in about five cycles, and at tt the legs' gate reference VG rising 4.6 mV over more than 20 |
+| the same at code 0, tt | -0.19 to -0.20 mV after 0 to 31 cycles |
+| four mismatched parts at code 0 | first decision against the eighth up to 0.41 mV apart at ss_cold, the second against the eighth up to 0.24 mV |
+| code changed in a running tile, 0 to 16 | 0.49, 0.43 and 0.01 mV short of a run of its own after 1, 2 and 4 cycles; at ss_cold still 0.15 mV short after 15, as VG dips when a bit's gates join it |
+| decisions before the eighth, code 63 | alternating against none moved the offset by 0.76 mV; the last decision one way against the other by 0.40 mV, by 0.006 mV at code 16 |
+| a device parameter or the temperature altered in a halted run | no effect on resume, as both are read when an analysis starts |
+
+Every code is therefore read in a run of its own, after seven cycles at that code. Such a reading costs about 13 s of CPU where a first decision costs under 1 s. trim_dac reads all its codes so (8 to 11 CPU minutes a corner), and the entropy bench reads its transfer so at codes 0, +-8, +-31 and +-63, scaling the first decision's changes between them by a line in the code. The clocked-over-first ratio is 1.04 to 1.07 at tt, and the line misses the read codes by at most 0.14 mV. The offset bench, offset_vdd and the entropy bench's mismatch and correction moves still decide in the first cycle, since a clocked run for each code of 40 parts at three corners would cost about 190 CPU minutes against the 100 that the offset bench may take, and about 150 device runs a corner about 35 CPU minutes. Both stand in the pending list.
+
+### 12.2 The fault on the clocked reading
+
+Read with the input on 1 fF and every code after seven clocked cycles, the circuit of the fourth cut steps as listed below (trim_dac with every code in a run of its own, scratch work tree).
+
+| Corner | Largest step (mV) | Range up, down (mV) | Kappa |
+|---|---|---|---|
+| tt | 1.076 | 51.6, 51.8 | |
+| ss_cold | 1.076 | 46.5, 47.6 | +0.083 |
+| ff_hot | 1.061 (top codes) | 58.5, 58.6 | -0.057 |
+| ss, -40 C, 1.08 V, fast passives | 1.420 | 54.4, 55.1 | +0.201 |
+
+Row trim_step_top reads the steps from code 60 to 63 on both sides at ff_hot on this reading and held 1.061 mV against 1.0 mV there.
+
+### 12.3 Legs against the node, five attempts
+
+The attempts are listed below (trim_dac and the entropy bench in scratch work trees, the entropy bench with its transfer read in the clocked tile at every code).
+
+| Attempt | Change | Largest step tt, ss_cold, ff_hot (mV) | Range at ss_cold (mV) | Model entropy ss_cold | Kept |
+|---|---|---|---|---|---|
+| 1 | leg diode of five units, a unit a fifth of it | 0.80, 0.78, 0.89 | 35.7 | 0.651, the trim switches' drift 0.32 mV | no |
+| 2 | as 1, 1 pF PMOS decoupling on VBP | 1.07 at ff_hot, from 62 to 63 | 33.0 | | no |
+| 3 | as 1, the legs' gate line cut from VG while HDRB is low | | 33.8, and 28.9 with the decoupling of 2 | | no |
+| 4 | 13.5 fF MIM capacitor on each node in the load cell, legs as drawn | 0.82, 0.87, 0.91 | 36.8 | 0.701, the trim switches' drift 0.23 mV | yes |
+| 5 | as 4, leg diode of five units | 0.58 at ss_cold | 28.8 | 0.689 | no |
+
+Attempt 4 gives the node the capacitance for which the legs were sized, and also lowers every charge-driven mismatch term and the noise estimate (0.313 to 0.286 mV at ss_cold). With it the clocked tile's transfer lies 4 to 7 % above the first decision's at tt, where the fourth cut's lay about 16 % above it at code 63 at ff_hot. The NMOS gain before HDRB reads 13.9, 13.6 and 11.8 at tt, ss_cold and ff_hot, against 15.3, 14.1 and 16.4 on the earlier injection. With that network the node step was still rising through the 40 ps before EVA in which the resolve deck reads the input (0.98 to 1.65 mV at ff_hot), so the earlier gain was read high; the cap in the load cell, with the earlier network, read 16.7. The baseline's TAIL 50 ps after EVA rises from 0.035 to 0.057 V at ss_cold with the capacitors, and misses its stretch row.
+
+### 12.4 Entropy on the clocked reading, three attempts
+
+On the clocked reading the model's median entropy at ss_cold and ff_hot falls below 0.7 with either node (attempts 1 and 4 of 12.3: 0.651 and 0.684 at ss_cold, 0.576 at ff_hot with attempt 4, sign-off run of the work tree). The terms found are listed below.
+
+| Term | Figures | Run |
+|---|---|---|
+| trim gain where parts land, clocked, codes +-8 and +-16 | +0.00 to +0.02 at ss_cold, +0.05 to +0.06 at ff_hot, against offset moves of -0.041 and -0.017 in the entropy bench | scratch probe, attempt 4 |
+| offset drift to the corner, 12 seeds, clocked against first decision | ss_cold 0.53 against 0.25 mV rms, slope on the offset -0.094 against -0.012, single parts up to 0.92 mV apart; ff_hot 0.66 against 0.74 mV, parts within 0.2 mV | scratch probe, attempt 4 |
+| the trim switches' drift at ss_cold | 0.32 mV with the first node, 0.23 mV with attempt 4, 0.26 mV on the earlier reading | entropy bench |
+
+The trim gain, which the rhigh share and the pre-charge level set, was tried as listed below (clocked probe at codes 0, +-8 and +-16, trim point and corner in one process).
+
+| Attempt | Change | Trim gain's move ss_cold / ff_hot | Kept |
+|---|---|---|---|
+| base | attempt 4 of 12.3 | +0.00 to +0.02 / +0.05 to +0.06 | yes |
+| 1 | 1 pF PMOS decoupling on VBP | +0.00 to +0.02 / +0.08 to +0.09 | no |
+| 2 | loads of 0.5 um in place of 0.7 um | -0.05 to -0.02 / +0.08 | no |
+| 3 | the legs a fifth weaker, attempt 5 of 12.3 | range 28.8 mV at ss_cold | no |
+
+Both changes raised the trim gain's move at ff_hot while it held or fell at ss_cold, where both corners need it to fall by 0.05 to 0.08, so neither reaches the offset's move. The rhigh share, which moves the two corners apart on the first decision (10.7), was not tried. The clocked drift at ss_cold, which the first decision does not show, points to the pre-charge common mode, which in the clocked tile is still settling at release, but it was not split further. Row entropy at ss_cold and ff_hot, the spread goal at ss_cold and the trim gain stand in the pending list.
+
+### 12.5 Crossings
+
+`make crossings` on the work tree with the node capacitors (2026-12-26, 8 cores) gave the figures below for trim_dac and the resolve deck, every trim code read clocked in a run of its own.
+
+| Crossing | Largest step (mV) | Range up, down (mV) | Trim gain change | NMOS gain | CLK to BIT (ns) | Baseline TAIL (V) |
+|---|---|---|---|---|---|---|
+| sf, 27 C, 1.2 V | 0.711 | 36.5, 36.6 | 0 | 15.0 | 1.386 | 0.019 |
+| fs, 27 C, 1.2 V | 0.951 | 45.9, 46.3 | 0 | 13.2 | 1.327 | 0.020 |
+| ss, 125 C, 1.08 V | 0.821 | 41.0, 41.8 | +0.213 | 16.5 | 2.341 | 0.076 |
+| ff, 125 C, 1.08 V | 0.841 | 47.5, 47.9 | -0.038 | 12.6 | 1.403 | 0.027 |
+| ss, -40 C, 1.32 V | 0.630 | 32.0, 32.1 | -0.061 | 14.4 | 1.295 | 0.014 |
+| ff, -40 C, 1.32 V | 0.986 | 50.5, 50.3 | +0.017 | 15.0 | 0.848 | 0.012 |
+| ss, -40 C, 1.08 V, fast passives | 1.107 | 41.0, 42.1 | +0.187 | 20.4 | 2.149 | 0.053 |
+| ff, 125 C, 1.32 V, slow passives | 0.976 | 50.7, 51.0 | +0.160 | 8.9 | 1.056 | 0.022 |
+
+The largest step with fast passives fell from 1.420 mV before the node capacitors to 1.107 mV, still over 1.0 mV. The NMOS gain with slow passives reads 8.9, and 8.2 before the capacitors on the same reading, where the earlier injection network read 15.2. The gap at ff with -40 C and 1.32 V is 0.138 ns as before. In one earlier run of trim_dac with fast passives a decision at code -62 and 40.81 mV of input stayed mid-rail 4.5 ns after EVA and 1 uV past that input, which stopped the bench; the runs above took other inputs there.
