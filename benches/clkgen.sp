@@ -42,7 +42,9 @@ CWHDR   hdrb  0  5f
 .save v(clk) v(pch) v(pchb) v(eva) v(hdrb) v(vdd_blk) i(VBLK) i(VCIN)
 
 .control
-tran 2p 41n
+* Steps of at most 10 ps: the edges take far smaller steps of their own, and
+* the delays moved by under 1.3 ps against a 2 ps limit at a third of the time.
+tran 2p 41n 0 10p
 let vhalf = 0.5*v(vdd_blk)[0]
 let vlow  = 0.1*v(vdd_blk)[0]
 let vhigh = 0.9*v(vdd_blk)[0]

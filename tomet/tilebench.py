@@ -20,6 +20,7 @@ CLOCK_RISE   = 0.15e-9        # first rising edge, after the operating point
 EDGE         = 50e-12
 HALT_LEAD    = 0.1e-9         # a run halts this long before a rising edge
 RETURN_DELAY = 1e-9           # the input returns this long into pre-charge
+RETURN_EDGE  = 1e-9           # slowly, while the nodes are held, so that the return costs few steps
 
 # ---- simulation ----
 WARM_UP      = 7              # cycles from the operating point before a decision
@@ -241,7 +242,7 @@ class InjectionBench:
         back = rise(cycle) + PERIOD / 2 + RETURN_DELAY
         for name, sign in (("vina", 1), ("vinb", -1)):
             sources[name].move(start, COMMON_MODE + sign * source_step / 2, STEP_EDGE)
-            sources[name].move(back, COMMON_MODE, STEP_EDGE)
+            sources[name].move(back, COMMON_MODE, RETURN_EDGE)
 
     def _advance(self, cycles, until, analysis=None):
         began = time.process_time()
