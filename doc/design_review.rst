@@ -570,8 +570,8 @@ following table, each with the run or row that covers it.
        the trim gain's temperature coefficient.
      - serious, outside CI
      - Open, not attempted in this cut. Budget: kappa within +-0.05 at
-       every crossing. No circuit has changed since db1aa81, so make
-       crossings was not rerun. Pending as crossings and
+       every crossing. make crossings was rerun on the node capacitors
+       of H1 (design notes 12.5). Pending as crossings and
        trim_gain_follows_offset.
      - make crossings, which prints kappa at every crossing.
    * - F6
@@ -682,8 +682,8 @@ following table, each with the run or row that covers it.
        the transistor runs is freed elsewhere in CI.
      - Not built yet; the transistor-in-the-loop bench at every corner.
    * - H1
-     - The injection benches loaded each node with 13.5 fF and decided first
-       after the operating point; clocked on 1 fF the top step read 1.06 mV.
-     - serious
+     - Benches loaded each node with 13.5 fF and read the first decision;
+       clocked on 1 fF, the top step read 1.06 mV.
+     - moderate
      - 13.5 fF MIM capacitor on each node in the load cell (design notes 12).
      - Row trim_step_top.

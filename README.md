@@ -22,7 +22,7 @@ The blocks are listed in the following table.
 | Block | File | Content |
 |---|---|---|
 | tomet_core | cells/tomet_core.spice, layout/tomet_core.py | cross-coupled NMOS pull-downs (two 6 um / 0.18 um fingers a side on a common centroid), 24 um footer on EVA, 4 um PMOS pair on a header enabled by HDRB, PMOS pre-charge from VPC, transmission-gate equaliser (6 um NMOS, 4 um PMOS) on PCH and PCHB |
-| tomet_load | cells/tomet_load.spice | two diode-connected loads and two PMOS feeds from VBP that set VPC near 0.6 V when SUBVDD = 1, and NMOS switches on LDEN that join VPC to A and B in pre-charge; VPC tied to VDD when SUBVDD = 0 |
+| tomet_load | cells/tomet_load.spice | two diode-connected loads and two PMOS feeds from VBP that set VPC near 0.6 V when SUBVDD = 1, and NMOS switches on LDEN that join VPC to A and B in pre-charge; VPC tied to VDD when SUBVDD = 0, and a 13.5 fF MIM capacitor on each node |
 | tomet_bias | cells/tomet_bias.spice | threshold-referenced current in an rhigh resistor with its start-up, setting VBP for the feeds, the trim reference and the header ramp |
 | tomet_trim | cells/tomet_trim.spice | six binary-weighted legs a side of 2^k current units (0.15 um / 1.5 um) whose gates are switched between a static reference VG and VSS from T5..T0 and T6, behind an evaluate switch on each node |
 | tomet_outlatch | cells/tomet_outlatch.spice | delay from EVA to a sense enable, StrongARM sense stage on A and B, set-reset latch that holds BIT through pre-charge, output buffer |
@@ -42,45 +42,47 @@ The tile ports are listed in the following table. A and B are brought out only f
 
 ## 2 Results
 
-The results below come from the .ci/run of 2026-12-25 on a clean clone with an empty HOME (commit 4d5fcaf, 8 cores, 24.7 minutes and 147 CPU minutes), the first with the model's trim transfer built from the bits' own weights and the correction's own move (design notes 11). Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads. The first entropy row comes from the Python model and the second from the offset bench's own residuals, each with the nominal part's noise estimate at its corner, by make fit. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
+The results below come from the .ci/run of 2026-12-26 on a clean clone with an empty HOME (commit 51640ca, 8 cores, 34.2 minutes and 188 CPU minutes), which ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads. The injection benches clock the tile at 100 MHz through a kit buffer, with BIT into a kit flip-flop, and couple their input onto A and B through 1 fF capacitors, about 1.3 % of a node. trim_dac reads every code in the eighth cycle of a run of its own from the operating point, the offset and offset_vdd benches read the first decision after the operating point, and the entropy bench reads its transfer in the eighth cycle at codes 0, +-8, +-31 and +-63 and its mismatch and correction moves in the first decision. The first entropy row comes from the Python model and the second from the offset bench's own residuals, each with the nominal part's noise estimate at its corner, by make fit. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Untrimmed offset sigma, sub-VDD (mV) | at most 8 | 5.16 | 4.89 | 5.02 | extracted | met |
-| Untrimmed offset sigma, VDD baseline (mV) |  | 4.63 |  |  | extracted | measured |
-| Sub-VDD over baseline sigma | at most 0.9 | 1.11 |  |  | extracted | missed |
-| Residual at 27 C and 1.2 V, worst of 40 (mV) | at most 0.6 | 0.328 |  |  | extracted | met |
-| Residual at the corner, code frozen, worst of 40 (mV) | at most 2.5 | 0.328 | 1.734 | 1.488 | extracted | met |
-| Residual's move from the trim point, sigma of 40 (mV) |  |  | 0.453 | 0.555 | extracted | measured |
-| Largest adjacent trim step (mV) | at most 1.0 | 0.751 | 0.672 | 0.754 | extracted | met |
-| Trim range, code 0 to +63 (mV) | at least 30 | 39.5 | 34.6 | 42.8 | extracted | met |
-| Trim range, code 0 to -63 (mV) | at least 30 | 39.6 | 34.6 | 42.8 | extracted | met |
-| Nominal code-0 shift from the trim point (mV) | within 0.05 | +0.000 | +0.031 | -0.023 | extracted | met |
-| NMOS gain before HDRB, 1 mV input | at least 10 | 15.3 | 14.1 | 16.4 | extracted | met |
-| TAIL 50 ps after EVA, sub-VDD (V) | at most 0.05 | 0.0060 | 0.0060 | 0.0116 | extracted | met |
-| EVA to HDRB (ns) | 0.1 to 0.8 | 0.500 | 0.759 | 0.355 | extracted | met |
-| EVA to BIT, 1 mV input (ns) | at most 2.5 | 1.068 | 1.749 | 0.821 | extracted | met |
-| CLK to BIT, 1 mV input (ns) | at most 2.5 | 1.349 | 2.163 | 1.035 | extracted | met |
-| Last decision left on A - B after pre-charge (mV) | at most 0.05 | 0.0284 | 0.0317 | 0.0256 | extracted | met |
-| Drift of the loads and node switches (mV) | at most 0.05 | 0.0000 | 0.0095 | 0.0143 | extracted | met |
+| Untrimmed offset sigma, sub-VDD (mV) | at most 8 | 3.96 | 3.92 | 3.78 | extracted | met |
+| Untrimmed offset sigma, VDD baseline (mV) |  | 3.47 |  |  | extracted | measured |
+| Sub-VDD over baseline sigma | at most 0.9 | 1.14 |  |  | extracted | missed |
+| Residual at 27 C and 1.2 V, worst of 40 (mV) | at most 0.6 | 0.297 |  |  | extracted | met |
+| Residual at the corner, code frozen, worst of 40 (mV) | at most 2.5 | 0.297 | 0.740 | 1.458 | extracted | met |
+| Residual's move from the trim point, sigma of 40 (mV) |  |  | 0.301 | 0.641 | extracted | measured |
+| Largest adjacent trim step (mV) | at most 1.0 | 0.820 | 0.869 | 0.913 | extracted | met |
+| Largest step from code 60 to 63, both sides (mV) | at most 1.0 |  |  | 0.913 | extracted | met |
+| Trim range, code 0 to +63 (mV) | at least 30 | 41.1 | 36.8 | 49.1 | extracted | met |
+| Trim range, code 0 to -63 (mV) | at least 30 | 41.3 | 38.0 | 49.2 | extracted | met |
+| Nominal code-0 shift from the trim point (mV) | within 0.05 | +0.000 | +0.039 | -0.016 | extracted | met |
+| NMOS gain before HDRB, 1 mV input | at least 10 | 13.9 | 13.6 | 11.8 | extracted | met |
+| TAIL 50 ps after EVA, sub-VDD (V) | at most 0.05 | 0.0060 | 0.0060 | 0.0113 | extracted | met |
+| TAIL 50 ps after EVA, VDD baseline (V) | stretch, at most 0.05 | 0.0195 | 0.0575 | 0.0209 | extracted | stretch, missed at ss_cold |
+| EVA to HDRB (ns) | 0.1 to 0.8 | 0.502 | 0.760 | 0.357 | extracted | met |
+| EVA to BIT, 1 mV input (ns) | at most 2.5 | 1.069 | 1.755 | 0.822 | extracted | met |
+| CLK to BIT, 1 mV input (ns) | at most 2.5 | 1.349 | 2.168 | 1.035 | extracted | met |
+| Last decision left on A - B after pre-charge (mV) | at most 0.05 | 0.0237 | 0.0232 | 0.0225 | extracted | met |
+| Drift of the loads and node switches (mV) | at most 0.05 | 0.0000 | 0.0098 | 0.0155 | extracted | met |
 | Tile, bits right of 128 at +-2.5 mV | 128 | 128 | 128 | 128 | extracted | met |
-| Whole-tile power (uW) | at most 120 | 78.8 |  |  | extracted | met |
-| Bias start-up error (%) | at most 5 | 0.00065 | 0.00025 | 0.00029 | extracted | met |
-| Noise estimate at the metastable point (mV rms) | stretch, at least 1.2 | 0.368 | 0.315 | 0.442 | extracted | stretch, missed |
-| Median entropy of 500 trimmed parts | 0.9 at tt, 0.7 at every corner | 0.931 | 0.760 | 0.729 | model | met |
-| Median entropy of the 40 seeds' own residuals, 90 % bootstrap band (make fit) |  | 0.937 (0.911 to 0.969) | 0.778 (0.684 to 0.859) | 0.550 (0.435 to 0.608) | extracted | measured, below 0.7 at ff_hot |
-| Residual spread of the 40 seeds over the model's | 0.78 to 1.22 | 1.02 | 1.30 | 1.16 | extracted over model | missed at ss_cold |
-| Largest step of the model's transfer (mV) | at most 1.0 | 0.754 |  |  | model | met |
-| Model against transistor residual, worst of 40 (mV) | at most 0.4 | 0.109 |  |  | model and extracted | met |
+| Whole-tile power (uW) | at most 120 | 82.0 |  |  | extracted | met |
+| Bias start-up error (%) | at most 5 | 0.00065 | 0.00013 | 0.00029 | extracted | met |
+| Noise estimate at the metastable point (mV rms) | stretch, at least 1.2 | 0.335 | 0.286 | 0.408 | extracted | stretch, missed |
+| Median entropy of 500 trimmed parts | 0.9 at tt, 0.7 at every corner | 0.924 | 0.675 | 0.576 | model | missed at ss_cold and ff_hot |
+| Median entropy of the 40 seeds' own residuals, 90 % bootstrap band (make fit) |  | 0.920 (0.886 to 0.952) | 0.765 (0.654 to 0.886) | 0.504 (0.343 to 0.756) | extracted | measured, below 0.7 at ff_hot |
+| Residual spread of the 40 seeds over the model's | 0.78 to 1.22 | 0.96 | 0.71 | 0.95 | extracted over model | missed at ss_cold |
+| Largest step of the model's transfer (mV) | at most 1.0 | 0.779 |  |  | model | met |
+| Model against transistor residual, worst of 40 (mV) | at most 0.4 | 0.092 |  |  | model and extracted | met |
 | Health-test bench failures | 0 | 0 |  |  | RTL | met |
 | Unknown outputs after reset | 0 | 0 |  |  | RTL | met |
 | Flow violations | 0 | 0 |  |  | routed netlist | met |
 | Setup slack, slow and fast, 5 % derate (ns) | at least 0 | 5.383 |  |  | routed netlist | met |
 | Hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.125 |  |  | routed netlist | met |
 
-The model's trim transfer takes each bit's own weight, normalised by a smooth expansion of the units on that is fitted at code 31 and at full scale, so a bit drawn short shows as a step of its own size, and the planted short_trim_bit fault fails row model_step (3.04 mV against 0.754 mV clean). The model also draws each part's own correction move from the trim legs and the devices that scale them. Row entropy is met by the model, which agrees with the median of the 40 seeds' own residuals within its bootstrap band at tt and ss_cold. At ff_hot the seeds' own median is 0.550, below 0.7, and the model's 0.729 lies outside its band, because the pull-down lengths' drift to 125 C leaves a residual move of 0.55 mV against a noise estimate of 0.44 mV, and at ss_cold one part of 40 drifts far enough to put the spread goal out of its band. The trim's evaluate switches still open at every EVA whatever the code, and 21 attempts at switches that stay off at code 0 did not keep the NMOS gain at full scale (design notes 11.3). All of these stand in the pending list.
+The model's trim transfer takes each bit's own weight, normalised by a smooth expansion of the units on that is fitted at code 31 and at full scale, so a bit drawn short shows as a step of its own size, and the planted short_trim_bit fault fails row model_step (3.04 mV against 0.779 mV clean). The model also draws each part's own correction move from the trim legs and the devices that scale them. Row entropy misses at ss_cold and ff_hot, where the model gives 0.675 and 0.576 against 0.7. It takes the clocked tile's transfer, whose trim gain grows by about 6 % from the trim point to ff_hot where the parts land while their offset shrinks by about 2 %, and at ss_cold the trim's evaluate switches drift by 0.226 mV against a noise estimate of 0.286 mV. The model lies inside the bootstrap band of the seeds' own median at all three corners. The seeds' own median at ff_hot is 0.504, set by the pull-down lengths' drift to 125 C, and the spread goal misses at ss_cold, where the model's transfer is read in the clocked tile and the seeds' residuals in the first decision. The trim's evaluate switches still open at every EVA whatever the code, and 21 attempts at switches that stay off at code 0 did not keep the NMOS gain at full scale (design notes 11.3). All of these stand in the pending list.
 
-The sub-VDD setting lowers the pull-downs' current-factor weight as intended, to 43 mV a finger for a unit of relative current factor against 72 mV in the VDD baseline (the entropy bench's sensitivity method on the nominal part at tt, extracted core of the clean-clone .ci/run of commit 669ebe0, design notes 10.16). The sigma ratio still misses, because with the PDK's area coefficients a finger's current-factor sigma is only about 0.09 of its threshold sigma at 72 mV, whatever the area, so the setting has little to remove. The pair's thresholds, the same devices in both settings, weigh 1.16 in the sub-VDD setting against 1.04 in the baseline, which leaves the ratio at 1.11 and the 0.9 goal out of reach with the decision in the NMOS phase.
+The sub-VDD setting lowers the pull-downs' current-factor weight as intended, to 43 mV a finger for a unit of relative current factor against 72 mV in the VDD baseline (the entropy bench's sensitivity method on the nominal part at tt, extracted core of the clean-clone .ci/run of commit 669ebe0, design notes 10.16). The sigma ratio still misses, because with the PDK's area coefficients a finger's current-factor sigma is only about 0.09 of its threshold sigma at 72 mV, whatever the area, so the setting has little to remove. The pair's thresholds, the same devices in both settings, weigh 1.16 in the sub-VDD setting against 1.04 in the baseline (same run), which leaves the ratio at 1.14 in the run above and the 0.9 goal out of reach with the decision in the NMOS phase.
 
 The drawn core is signed off on its own by `signoff run signoff/tomet_core.toml` (SIGNOFF PASS in the same run): zero KLayout DRC errors, an LVS match, 481 um2. Every row not met stands in signoff/pending with its reason, and doc/design_notes.md records each failure met and the attempts made.
 
@@ -96,7 +98,7 @@ The tests (pytest, then a print of the pending list, `signoff run signoff/tomet.
 
     make test
 
-which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 24.7 minutes and 147 CPU minutes on 8 cores (2026-12-25, commit 4d5fcaf), about 79 of them in the offset bench's transients, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core, within the 180 CPU minutes budgeted for CI and the 100 for the offset bench. The same work has varied by about a sixth to a quarter in CPU time between runs (design notes, section 7). The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
+which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 34.2 minutes and 188 CPU minutes on 8 cores (2026-12-26, commit 51640ca), about 76 of them in the offset bench's transients, 31 in trim_dac and 27 in the entropy bench's simulations, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. That is over the 180 CPU minutes budgeted for CI, and within the 100 for the offset bench; the miss stands in the pending list. The same work has varied by about a sixth to a quarter in CPU time between runs (design notes, section 7). The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
 
 ## 4 Files
 

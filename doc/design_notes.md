@@ -241,6 +241,8 @@ The CI budget is 180 CPU minutes, with at most 100 in the offset bench. The whol
 | clean clone, commit 1cbae6d | same, only comments in the trim cell changed | 31.3 | 189 | 102.7 |
 | clean clone, commit 0d6c822, 2026-12-25, on 5 cores (taskset), stopped by SIGNOFF FAIL before the core's configuration | model from bit weights with the correction's own move (11.1, 11.2), noise on the nominal part (9.2.4) | 38.7 | 156.6 (155.6 user and 0.9 system) | 79.3, its transients alone |
 | clean clone, commit 4d5fcaf, 2026-12-25, SIGNOFF OPEN for the tile and SIGNOFF PASS for the core | same circuits and benches, documents and the pending list changed | 24.7 | 147.2 (146.3 user and 0.9 system) | 78.6, its transients alone |
+| clean clone, commit 2547110, 2026-12-26, SIGNOFF OPEN for the tile and SIGNOFF PASS for the core | clocked injection benches on 1 fF and the node capacitors (section 12) | 35.4 | 194.7 (192.3 user and 2.4 system) | 75.6, its transients alone |
+| clean clone, commit 51640ca, 2026-12-26, SIGNOFF OPEN for the tile and SIGNOFF PASS for the core | same, with the cuts listed below | 34.2 | 188.2 (185.9 user and 2.4 system) | 75.9, its transients alone |
 
 The five runs from 8222b30 to 669ebe0 gave the same 452 figures with the same transient count in every bench, and 8eba9ba and 1cbae6d gave the same figures as db1aa81. The CPU time of the main benches is listed below from their own figures (minutes, at tt, ss_cold and ff_hot where three are given).
 
@@ -256,6 +258,8 @@ The five runs from 8222b30 to 669ebe0 gave the same 452 figures with the same tr
 | 1cbae6d | 31.3, 39.9, 31.5 | | | |
 | 0d6c822 | 29.3, 27.1, 22.9 | 7.8 | 2.9, 5.7, 3.8 | 4.0, 9.9, 8.0 |
 | 4d5fcaf | 27.2, 27.7, 23.7 | 6.6 | 2.7, 5.1, 3.3 | 3.7, 8.8, 7.0 |
+| 2547110 | 26.9, 25.9, 22.7 | 6.8 | 9.7, 12.3, 10.2 | 5.1, 11.5, 10.6 |
+| 51640ca | 27.5, 26.3, 22.1 | 7.6 | 9.1, 11.8, 9.8 | 5.0, 11.2, 10.4 |
 
 In the run of 2026-12-23 the tile bench took about 2 minutes a corner (one 128-cycle run each), the resolve, noise, power, clkgen, outlatch and startup benches under 0.4 each (3 runs each, power 1), tomet_core.toml (DRC, LVS, extraction, core deck, fault) and logic (Icarus Verilog, both testbenches) about 0.5 each, and flow (Yosys and the stock OpenROAD flow, two threads) about 1.6. A decision transient of the whole tile took 1.16 to 1.52 s of CPU there (mean per bench and corner), of which the operating point is about 0.3 s. The transients of each bench are listed below (at tt, ss_cold and ff_hot, a part for offset and offset_vdd).
 
@@ -294,6 +298,19 @@ By rusage on one part at tt the operating point takes 278 of the about 1030 Newt
 | operating point by a transient (optran, 20 ps or 50 ps steps for 1 or 2 ns) | seed 1, as above | offsets moved by up to 7 mV and the output latch started low; with 20 ps a decision stayed open at the long read |
 
 The tolerance stays at reltol = 1e-4. ngspice has no interactive command to change a nodeset or an initial condition in a running session, and a deck loaded again in the same process draws another mismatch, so a nodeset helps only the conditions and code it was made at, which in the offset bench are about a third of a part's decisions. No cut was kept, and the operating point's share of the time stays (scratch scripts on the injection bench, 2026-12-25, extracted core of the old trim legs).
+
+From 2547110 on, trim_dac reads every code in a clocked run of its own and the entropy bench reads seven codes a condition so (section 12.1), and its figure above is its simulations', forked decisions included. The run of 2547110 went over the 180 CPU minutes. Benches run alone at tt on the work tree of 2026-12-26 took 260 s (tile), 58 s (clkgen), 18 s (outlatch), 17 s (power), 15 s (resolve), 4 s (noise) and 2.5 s (startup) of user time, flow 58 s and logic 24 s, and a clocked cycle of the injection bench about 1.65 s, 275 time points of which about 75 are the release and 110 the return to pre-charge. The cuts tried are listed below.
+
+| Cut | Check | Figure | Kept |
+|---|---|---|---|
+| clkgen steps at most 10 ps, where its 2 ps time step had set the limit | clkgen at the three corners | 58 to 20 s a corner; gap, CLK to EVA and EVA to HDRB moved by 0.4 to 1.3 ps | yes |
+| tile deck steps at most 200 ps, as the injection bench's (12.1), in place of 50 ps | tile at tt and ff_hot | 260 to 225 s at tt; 128 bits right | yes |
+| the injection's return ramped over 1 ns in pre-charge, in place of 40 ps | trim_dac at tt, alone | 534 to 496 s; ranges the same, the largest step 0.812 to 0.820 mV | yes |
+| reltol = 1e-3 set in a halted run for the cycles before a decision | one cycle at tt | 259 against 270 time points and the same CPU time, so the option is not taken up on resume | no |
+| noise sweep at 10 or 5 points a decade in place of 20 | entropy's noise deck at ss_cold | 0.56 against 0.61 s, the estimate within 0.1 % at 10 points and 1 % at 5 | no |
+| BIT read from 0.95 ns after EVA in steps of 0.2 to 0.3 ns, as the output latch commits 0.9 to 1.0 ns after EVA at ff_hot, 1.1 to 1.3 ns at tt and 1.5 to 1.6 ns at ss_cold | offset, seeds 1 and 2 at ss_cold, run beside the same without it | 70.5 against 70.9 s, the same figures, since after it commits the latch costs few time points | no |
+
+The run of 51640ca with the kept cuts still took 188.2 CPU minutes, and the budget stands in the pending list.
 
 ## 8 Health test and its flow
 
@@ -794,6 +811,14 @@ The attempts are listed below (trim_dac and the entropy bench in scratch work tr
 | 5 | as 4, leg diode of five units | 0.58 at ss_cold | 28.8 | 0.689 | no |
 
 Attempt 4 gives the node the capacitance for which the legs were sized, and also lowers every charge-driven mismatch term and the noise estimate (0.313 to 0.286 mV at ss_cold). With it the clocked tile's transfer lies 4 to 7 % above the first decision's at tt, where the fourth cut's lay about 16 % above it at code 63 at ff_hot. The NMOS gain before HDRB reads 13.9, 13.6 and 11.8 at tt, ss_cold and ff_hot, against 15.3, 14.1 and 16.4 on the earlier injection. With that network the node step was still rising through the 40 ps before EVA in which the resolve deck reads the input (0.98 to 1.65 mV at ff_hot), so the earlier gain was read high; the cap in the load cell, with the earlier network, read 16.7. The baseline's TAIL 50 ps after EVA rises from 0.035 to 0.057 V at ss_cold with the capacitors, and misses its stretch row.
+
+The listed misses that a circuit change could worsen were compared on the same reading (1 fF, first decision for the offset benches, every trim code clocked) before and after attempt 4, as listed below. None worsens.
+
+| Miss | Before | After | Runs |
+|---|---|---|---|
+| sub-VDD over baseline sigma, tt | 1.165 | 1.144 | offset and offset_vdd, 40 seeds, work tree before; clean-clone run of 2547110 after |
+| transistors' median entropy at ff_hot, 90 % band | 0.304 (0.224 to 0.739) | 0.504 (0.343 to 0.756) | offset at ff_hot, 40 seeds, make fit, scratch work tree of 2547110 without the capacitors before; clean-clone run of 2547110 after |
+| largest step at ss, -40 C, 1.08 V, fast passives (mV) | 1.420 | 1.107 | make crossings, work tree (12.5) |
 
 ### 12.4 Entropy on the clocked reading, three attempts
 
