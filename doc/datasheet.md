@@ -43,7 +43,7 @@ SUBVDD = 1 is the product setting. The nodes start about one NMOS threshold abov
 
 ### 3.3 Trim word
 
-T6 selects the side and T5..T0 the magnitude. A positive code adds legs on side B and lowers the offset by about 0.65 mV a code at tt (41.1 mV over 63 codes, read in the eighth clock cycle, clean-clone run of 51640ca), and a negative code does the same on side A. Code 0 enables no leg on either side. The code is found on each part by a sign search at 27 C and 1.2 V and is not changed over supply or temperature.
+T6 selects the side and T5..T0 the magnitude. A positive code adds legs on side B and lowers the offset by about 0.65 mV a code at tt (41.1 mV over 63 codes, read in the eighth clock cycle, clean-clone run of 51640ca), and a negative code does the same on side A. Code 0 enables no leg on either side. The code is chosen on each part at 27 C and 1.2 V as the one of the two codes either side of the sign change whose residual is smaller, that is whose share of ones lies nearer one half, and is not changed over supply or temperature.
 
 | T6 | T5..T0 | Code | Legs enabled |
 |---|---|---|---|
