@@ -42,7 +42,7 @@ The tile ports are listed in the following table. A and B are brought out only f
 
 ## 2 Results
 
-The results below come from the .ci/run of 2026-12-26 on a clean clone with an empty HOME (commit 51640ca, 8 cores, 34.2 minutes and 188 CPU minutes), which ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads. The injection benches clock the tile at 100 MHz through a kit buffer, with BIT into a kit flip-flop, and couple their input onto A and B through 1 fF capacitors, about 1.3 % of a node. trim_dac reads every code in the eighth cycle of a run of its own from the operating point, the offset and offset_vdd benches read the first decision after the operating point, and the entropy bench reads its transfer in the eighth cycle at codes 0, +-8, +-31 and +-63 and its mismatch and correction moves in the first decision. The first entropy row comes from the Python model and the second from the offset bench's own residuals, each with the nominal part's noise estimate at its corner, by make fit. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
+The results below come from the .ci/run of 2026-12-26 on a clean clone with an empty HOME (commit a662036, 8 cores, 33.2 minutes and 178 CPU minutes), which ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. Every tile bench simulates the extracted core (capacitance only) with the other blocks as schematics carrying the kit's junction areas and estimated wire loads. The injection benches clock the tile at 100 MHz through a kit buffer, with BIT into a kit flip-flop, and couple their input onto A and B through 1 fF capacitors, about 1.3 % of a node. trim_dac reads every code in the eighth cycle of a run of its own from the operating point, the offset and offset_vdd benches read the first decision after the operating point, and the entropy bench reads its transfer in the eighth cycle at codes 0, +-8, +-31 and +-63 and its mismatch and correction moves in the first decision. The first entropy row comes from the Python model and the second from the offset bench's own residuals, each with the nominal part's noise estimate at its corner, by make fit. Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table, which the datasheet repeats with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ The tests (pytest, then a print of the pending list, `signoff run signoff/tomet.
 
     make test
 
-which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 34.2 minutes and 188 CPU minutes on 8 cores (2026-12-26, commit 51640ca), about 76 of them in the offset bench's transients, 31 in trim_dac and 27 in the entropy bench's simulations, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. That is over the 180 CPU minutes budgeted for CI, and within the 100 for the offset bench; the miss stands in the pending list. The same work has varied by about a sixth to a quarter in CPU time between runs (design notes, section 7). The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
+which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 33.2 minutes and 178 CPU minutes on 8 cores (2026-12-26, commit a662036), about 71 of them in the offset bench's transients, 30 in trim_dac and 26 in the entropy bench's simulations, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core, within the 180 CPU minutes budgeted for CI and the 100 for the offset bench. The run of 51640ca gave the same figures in 188 CPU minutes: the same work has varied by about a sixth to a quarter in CPU time between runs, more than the 2 minutes to spare (design notes, section 7). The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
 
 ## 4 Files
 

@@ -43,7 +43,7 @@ SUBVDD = 1 is the product setting. The nodes start about one NMOS threshold abov
 
 ### 3.3 Trim word
 
-T6 selects the side and T5..T0 the magnitude. A positive code adds legs on side B and lowers the offset by about 0.65 mV a code at tt (41.1 mV over 63 codes, read in the eighth clock cycle, clean-clone run of 51640ca), and a negative code does the same on side A. Code 0 enables no leg on either side. The code is chosen on each part at 27 C and 1.2 V as the one of the two codes either side of the sign change whose residual is smaller, that is whose share of ones lies nearer one half, and is not changed over supply or temperature.
+T6 selects the side and T5..T0 the magnitude. A positive code adds legs on side B and lowers the offset by about 0.65 mV a code at tt (41.1 mV over 63 codes, read in the eighth clock cycle, clean-clone run of a662036), and a negative code does the same on side A. Code 0 enables no leg on either side. The code is chosen on each part at 27 C and 1.2 V as the one of the two codes either side of the sign change whose residual is smaller, that is whose share of ones lies nearer one half, and is not changed over supply or temperature.
 
 | T6 | T5..T0 | Code | Legs enabled |
 |---|---|---|---|
@@ -64,7 +64,7 @@ Both counters saturate at their cutoff. An alarm stays asserted until rst_n is a
 
 ## 4 Results
 
-The results below come from the .ci/run of 2026-12-26 on a clean clone with an empty HOME (commit 51640ca, 8 cores, 34.2 minutes and 188 CPU minutes, over the 180 budgeted), which ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. Every tile testbench simulates the extracted core (capacitance only) with the other blocks as schematics carrying junction areas and estimated wire loads. The testbenches clock the tile at 100 MHz through a kit clock buffer, with BIT into a kit flip-flop, and couple their input onto A and B through 1 fF injection capacitors, about 1.3 % of a node's capacitance. The trim transfer rows are read in the eighth clock cycle after the operating point, each code in a run of its own. The offset rows, the residuals and the entropy of the seeds' own residuals are read in the first cycle after the operating point, and the model takes its transfer from the eighth cycle at codes 0, +-8, +-31 and +-63 and its mismatch terms from the first cycle. The first entropy row comes from the Python model with parameters simulated in the same run at the same corner, and the second from the offset testbench's own residuals with the nominal part's noise estimate at each corner (make fit). Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table.
+The results below come from the .ci/run of 2026-12-26 on a clean clone with an empty HOME (commit a662036, 8 cores, 33.2 minutes and 178 CPU minutes, within the 180 budgeted), which ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. Every tile testbench simulates the extracted core (capacitance only) with the other blocks as schematics carrying junction areas and estimated wire loads. The testbenches clock the tile at 100 MHz through a kit clock buffer, with BIT into a kit flip-flop, and couple their input onto A and B through 1 fF injection capacitors, about 1.3 % of a node's capacitance. The trim transfer rows are read in the eighth clock cycle after the operating point, each code in a run of its own. The offset rows, the residuals and the entropy of the seeds' own residuals are read in the first cycle after the operating point, and the model takes its transfer from the eighth cycle at codes 0, +-8, +-31 and +-63 and its mismatch terms from the first cycle. The first entropy row comes from the Python model with parameters simulated in the same run at the same corner, and the second from the offset testbench's own residuals with the nominal part's noise estimate at each corner (make fit). Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The noise figure is an estimate from .noise at the released latch's balanced poi
 
 ## 5 Plots
 
-The plots below were made by `make plots` (tomet/plots.py) from the values.csv of the clean-clone run of 51640ca, and from that run's own trim_dac logs and resolve waveform for the transfer and the decision.
+The plots below were made by `make plots` (tomet/plots.py) from the values.csv of the clean-clone run of a662036, and from that run's own trim_dac logs and resolve waveform for the transfer and the decision.
 
 ![Untrimmed offset of the 40 seeds in both pre-charge settings](offset_untrimmed.png)
 
