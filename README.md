@@ -98,7 +98,7 @@ The tests (pytest, then a print of the pending list, `signoff run signoff/tomet.
 
     make test
 
-which is also what CI runs, through .ci/run. On a clean clone with an empty HOME it took 33.2 minutes and 178 CPU minutes on 8 cores (2026-12-26, commit a662036), about 71 of them in the offset bench's transients, 30 in trim_dac and 26 in the entropy bench's simulations, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core, within the 180 CPU minutes budgeted for CI and the 100 for the offset bench. The run of 51640ca gave the same figures in 188 CPU minutes: the same work has varied by about a sixth to a quarter in CPU time between runs, more than the 2 minutes to spare (design notes, section 7). The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
+which is also what CI runs, through .ci/run. On a clean clone with an empty HOME the last run took 34.1 minutes and 183 CPU minutes on 8 cores (2026-12-26, commit b15d0fd), about 72 of them in the offset bench's transients, 31 in trim_dac and 27 in the entropy bench's simulations, and ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. That is over the 180 CPU minutes budgeted for CI and within the 100 for the offset bench. The runs of a662036 and 51640ca gave the same figures in 178 and 188 CPU minutes, as the same work varies by about a sixth to a quarter in CPU time between runs (design notes, section 7), and the budget stands in the pending list. The datasheet plots are made by `make plots` from the last run. The crossings of the specified ranges are run outside CI by `make crossings`, and the residual fit of the last run by `make fit`.
 
 ## 4 Files
 

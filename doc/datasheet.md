@@ -64,7 +64,7 @@ Both counters saturate at their cutoff. An alarm stays asserted until rst_n is a
 
 ## 4 Results
 
-The results below come from the .ci/run of 2026-12-26 on a clean clone with an empty HOME (commit a662036, 8 cores, 33.2 minutes and 178 CPU minutes, within the 180 budgeted), which ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. Every tile testbench simulates the extracted core (capacitance only) with the other blocks as schematics carrying junction areas and estimated wire loads. The testbenches clock the tile at 100 MHz through a kit clock buffer, with BIT into a kit flip-flop, and couple their input onto A and B through 1 fF injection capacitors, about 1.3 % of a node's capacitance. The trim transfer rows are read in the eighth clock cycle after the operating point, each code in a run of its own. The offset rows, the residuals and the entropy of the seeds' own residuals are read in the first cycle after the operating point, and the model takes its transfer from the eighth cycle at codes 0, +-8, +-31 and +-63 and its mismatch terms from the first cycle. The first entropy row comes from the Python model with parameters simulated in the same run at the same corner, and the second from the offset testbench's own residuals with the nominal part's noise estimate at each corner (make fit). Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table.
+The results below come from the .ci/run of 2026-12-26 on a clean clone with an empty HOME (commit a662036, 8 cores, 33.2 minutes and 178 CPU minutes; three runs with the same figures took 178 to 188 CPU minutes against the 180 budgeted), which ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the core. Every tile testbench simulates the extracted core (capacitance only) with the other blocks as schematics carrying junction areas and estimated wire loads. The testbenches clock the tile at 100 MHz through a kit clock buffer, with BIT into a kit flip-flop, and couple their input onto A and B through 1 fF injection capacitors, about 1.3 % of a node's capacitance. The trim transfer rows are read in the eighth clock cycle after the operating point, each code in a run of its own. The offset rows, the residuals and the entropy of the seeds' own residuals are read in the first cycle after the operating point, and the model takes its transfer from the eighth cycle at codes 0, +-8, +-31 and +-63 and its mismatch terms from the first cycle. The first entropy row comes from the Python model with parameters simulated in the same run at the same corner, and the second from the offset testbench's own residuals with the nominal part's noise estimate at each corner (make fit). Offset figures are over 40 fixed mismatch seeds, with the trim code chosen at 27 C and 1.2 V and frozen. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The rows are listed in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|

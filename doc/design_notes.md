@@ -244,6 +244,7 @@ The CI budget is 180 CPU minutes, with at most 100 in the offset bench. The whol
 | clean clone, commit 2547110, 2026-12-26, SIGNOFF OPEN for the tile and SIGNOFF PASS for the core | clocked injection benches on 1 fF and the node capacitors (section 12) | 35.4 | 194.7 (192.3 user and 2.4 system) | 75.6, its transients alone |
 | clean clone, commit 51640ca, 2026-12-26, SIGNOFF OPEN for the tile and SIGNOFF PASS for the core | same, with the cuts listed below | 34.2 | 188.2 (185.9 user and 2.4 system) | 75.9, its transients alone |
 | clean clone, commit a662036, 2026-12-26, SIGNOFF OPEN for the tile and SIGNOFF PASS for the core | same circuits and benches, documents changed | 33.2 | 178.1 (175.9 user and 2.2 system) | 70.8, its transients alone |
+| clean clone, commit b15d0fd, 2026-12-26, SIGNOFF OPEN for the tile and SIGNOFF PASS for the core | same, documents and the pending list changed | 34.1 | 183.1 (180.8 user and 2.3 system) | 72.5, its transients alone |
 
 The five runs from 8222b30 to 669ebe0 gave the same 452 figures with the same transient count in every bench, and 8eba9ba and 1cbae6d gave the same figures as db1aa81. The CPU time of the main benches is listed below from their own figures (minutes, at tt, ss_cold and ff_hot where three are given).
 
@@ -262,6 +263,7 @@ The five runs from 8222b30 to 669ebe0 gave the same 452 figures with the same tr
 | 2547110 | 26.9, 25.9, 22.7 | 6.8 | 9.7, 12.3, 10.2 | 5.1, 11.5, 10.6 |
 | 51640ca | 27.5, 26.3, 22.1 | 7.6 | 9.1, 11.8, 9.8 | 5.0, 11.2, 10.4 |
 | a662036 | 26.3, 23.6, 20.9 | 6.1 | 9.0, 12.0, 9.3 | 4.5, 11.1, 10.6 |
+| b15d0fd | 26.4, 24.5, 21.6 | 6.2 | 9.1, 12.2, 9.7 | 4.8, 11.6, 10.7 |
 
 In the run of 2026-12-23 the tile bench took about 2 minutes a corner (one 128-cycle run each), the resolve, noise, power, clkgen, outlatch and startup benches under 0.4 each (3 runs each, power 1), tomet_core.toml (DRC, LVS, extraction, core deck, fault) and logic (Icarus Verilog, both testbenches) about 0.5 each, and flow (Yosys and the stock OpenROAD flow, two threads) about 1.6. A decision transient of the whole tile took 1.16 to 1.52 s of CPU there (mean per bench and corner), of which the operating point is about 0.3 s. The transients of each bench are listed below (at tt, ss_cold and ff_hot, a part for offset and offset_vdd).
 
@@ -312,7 +314,7 @@ From 2547110 on, trim_dac reads every code in a clocked run of its own and the e
 | noise sweep at 10 or 5 points a decade in place of 20 | entropy's noise deck at ss_cold | 0.56 against 0.61 s, the estimate within 0.1 % at 10 points and 1 % at 5 | no |
 | BIT read from 0.95 ns after EVA in steps of 0.2 to 0.3 ns, as the output latch commits 0.9 to 1.0 ns after EVA at ff_hot, 1.1 to 1.3 ns at tt and 1.5 to 1.6 ns at ss_cold | offset, seeds 1 and 2 at ss_cold, run beside the same without it | 70.5 against 70.9 s, the same figures, since after it commits the latch costs few time points | no |
 
-The run of 51640ca with the kept cuts took 188.2 CPU minutes, and that of a662036, with documents alone changed and every figure the same, 178.1, within the budget by 1.9 minutes, less than the spread between runs.
+With the kept cuts the runs of 51640ca, a662036 and b15d0fd, with documents alone changed between them and every figure the same, took 188.2, 178.1 and 183.1 CPU minutes, a mean of 183.1 against the 180 budgeted, and the budget stands in the pending list.
 
 ## 8 Health test and its flow
 
